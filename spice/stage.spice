@@ -1,0 +1,136 @@
+* ------------------------------------------------------------------------------
+* stage.spice   1.5-bit MDAC stage with calibration trim
+* ------------------------------------------------------------------------------
+
+.include tgate.spice
+.include bootstrap.spice
+.include trim_array.spice
+.include core.spice
+.include bias.spice
+.include ota.spice
+.include cmfb.spice
+.include strongarm.spice
+.include preamp.spice
+.include nonoverlap.spice
+.include decode.spice
+
+.subckt stage vdd vss vinp vinn vrefp vrefn vcm iref clk en cal pol
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 voutp voutn dhi dlo cmp
+
+* ------------------------------------------------------------------------------
+* Clocks and mode gating
+* ------------------------------------------------------------------------------
+
+xclock  vdd vss clk en ph1 ph1b ph1e ph1eb ph2 ph2b nonoverlap
+
+xcalb   calb  cal               vdd vss sg13g2_inv_1
+xpolb   polb  pol               vdd vss sg13g2_inv_1
+xtrack  track ph1 calb          vdd vss sg13g2_and2_1
+xtrackb trackb track            vdd vss sg13g2_inv_2
+xcalz   calz  ph1 cal           vdd vss sg13g2_and2_1
+xcalzb  calzb calz              vdd vss sg13g2_inv_1
+xcalp   calp  ph1 cal polb      vdd vss sg13g2_and3_1
+xcalpb  calpb calp              vdd vss sg13g2_inv_1
+xcaln   caln  ph1 cal pol       vdd vss sg13g2_and3_1
+xcalnb  calnb caln              vdd vss sg13g2_inv_1
+
+* ------------------------------------------------------------------------------
+* Sub-ADC and DAC decode
+* ------------------------------------------------------------------------------
+
+* thresholds come from the references through the quarter-width pair
+xhi     vdd vss vinp vinn vrefp vrefn ph1eb dhi dhib strongarm
+xlo     vdd vss vinp vinn vrefn vrefp ph1eb dlo dlob strongarm
+xdecode vdd vss dhi dhib dlo dlob cal pol ph2 selp selpb selz selzb seln selnb decode
+
+* ------------------------------------------------------------------------------
+* Amplifier core
+* ------------------------------------------------------------------------------
+
+* Cf of the positive side feeds the OTA input that inverts voutp
+xcore   vdd vss iref en vcm sump sumn voutn voutp vcmi vbn core
+
+* ------------------------------------------------------------------------------
+* Capacitors
+* ------------------------------------------------------------------------------
+
+* Cs is 0.5 pF less the mid-code trim of 51 fF
+xcsp    sump bsp                cap_cmim w=17.245u l=17.245u
+xcsn    sumn bsn                cap_cmim w=17.245u l=17.245u
+xcfp    sump bfp                cap_cmim w=18.205u l=18.205u
+xcfn    sumn bfn                cap_cmim w=18.205u l=18.205u
+xtrimp  vdd vss sump bsp vcm ph1e ph1eb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim_array
+xtrimn  vdd vss sumn bsn vcm ph1e ph1eb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim_array
+
+* ------------------------------------------------------------------------------
+* Sampling switches (ph1)
+* ------------------------------------------------------------------------------
+
+xinsp   vdd vss vinp bsp track trackb bootstrap
+xinsn   vdd vss vinn bsn track trackb bootstrap
+xinfp   vdd vss vinp bfp track trackb bootstrap
+xinfn   vdd vss vinn bfn track trackb bootstrap
+
+* summing nodes open first, on ph1e
+xrsp    vdd vss sump vcmi ph1e ph1eb tgate wn=8u wp=16u
+xrsn    vdd vss sumn vcmi ph1e ph1eb tgate wn=8u wp=16u
+xshort  vdd vss voutp voutn ph1 ph1b tgate wn=4u wp=8u
+
+* calibration levels: Cf takes the reference, Cs takes vcm
+xczp    vdd vss bsp vcm calz calzb tgate wn=8u wp=16u
+xczn    vdd vss bsn vcm calz calzb tgate wn=8u wp=16u
+xcfpp   vdd vss bfp vrefp calp calpb tgate wn=4u wp=8u
+xcfnn   vdd vss bfn vrefn calp calpb tgate wn=4u wp=8u
+xcfpn   vdd vss bfp vrefn caln calnb tgate wn=4u wp=8u
+xcfnp   vdd vss bfn vrefp caln calnb tgate wn=4u wp=8u
+
+* ------------------------------------------------------------------------------
+* Amplify switches (ph2)
+* ------------------------------------------------------------------------------
+
+xfbp    vdd vss bfp voutp ph2 ph2b tgate wn=8u wp=16u
+xfbn    vdd vss bfn voutn ph2 ph2b tgate wn=8u wp=16u
+xdpp    vdd vss bsp vrefp selp selpb tgate wn=8u wp=16u
+xdpn    vdd vss bsn vrefn selp selpb tgate wn=8u wp=16u
+xdnp    vdd vss bsp vrefn seln selnb tgate wn=8u wp=16u
+xdnn    vdd vss bsn vrefp seln selnb tgate wn=8u wp=16u
+xdzp    vdd vss bsp vcm selz selzb tgate wn=8u wp=16u
+xdzn    vdd vss bsn vcm selz selzb tgate wn=8u wp=16u
+
+* ------------------------------------------------------------------------------
+* Zero comparison
+* ------------------------------------------------------------------------------
+
+xpre    vdd vss voutp voutn prep pren vbn en preamp
+xzero   vdd vss prep pren vcm vcm ph2b cmp cmpb strongarm
+
+* preamp reset for the first 20 ns of ph2, calibration only
+* The output jump at the start of amplify reverses with pol, and the 8 ns
+* preamp pole would still hold part of it when the latch decides. The RC
+* delays both edges, so the short is open while the latch decides. Outside
+* calibration the release would kick the full-scale residue through the
+* preamp input capacitance, so the short stays open there.
+xrdly   ph2 ph2rc vss           rhigh w=0.5u l=36u b=0
+xcdly   ph2rc vss               cap_cmim w=14u l=14u
+xprst   prst  ph2rc calb        vdd vss sg13g2_nor2_1
+xprstb  prstb prst              vdd vss sg13g2_inv_1
+xpshort vdd vss prep pren prst prstb tgate wn=1u wp=2u
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+
+xwsp    sump  vss               cparasitic c=15f
+xwsn    sumn  vss               cparasitic c=15f
+xwop    voutp vss               cparasitic c=30f
+xwon    voutn vss               cparasitic c=30f
+xwbsp   bsp   vss               cparasitic c=15f
+xwbsn   bsn   vss               cparasitic c=15f
+xwbfp   bfp   vss               cparasitic c=10f
+xwbfn   bfn   vss               cparasitic c=10f
+xwcmi   vcmi  vss               cparasitic c=20f
+* Output-to-summing coupling of shielded routing, 0.15 fF. It adds to Cf
+* in amplify only, so the search cannot see it.
+xcop    voutp sump              cparasitic c=0.15f
+xcon    voutn sumn              cparasitic c=0.15f
+.ends stage
