@@ -1,0 +1,47 @@
+# ------------------------------------------------------------------------------
+# Makefile   build, tests and sign-off of reufold
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+NGSPICE ?= ngspice
+VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
+
+BUILD   := build
+RTL     := rtl/calibration.sv rtl/calibration_cosim.sv
+COSIM   := $(BUILD)/calibration_cosim.so
+
+.PHONY: build test ramp signoff check clean
+
+build: $(COSIM)
+
+# vlnggen names its library after the first argument ending in .v, so the
+# wrapper is linked in under that name. Verilator reads it as SystemVerilog.
+$(COSIM): $(RTL)
+	rm -rf $(BUILD)/calibration_cosim_obj_dir $(BUILD)/calibration_cosim.v $(COSIM)
+	mkdir -p $(BUILD)
+	ln -s ../rtl/calibration_cosim.sv $(BUILD)/calibration_cosim.v
+	cd $(BUILD) && $(NGSPICE) -b -- $(VLNGGEN) --top-module calibration_cosim \
+		calibration_cosim.v ../rtl/calibration.sv > vlnggen.log 2>&1 \
+		|| { tail -30 vlnggen.log; exit 1; }
+	test -f $(COSIM) || { tail -30 $(BUILD)/vlnggen.log; exit 1; }
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+# whole stage at typical, trim at mid-code from pins
+ramp: build
+	signoff sim signoff/reufold.toml ramp --corner tt
+
+# every configuration in signoff/, then the open items
+signoff: build
+	status=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		signoff run $$config || status=1; \
+	done; \
+	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
+
+# what CI runs
+check: test signoff
+
+clean:
+	rm -rf $(BUILD)
