@@ -1,0 +1,130 @@
+=====================================
+reufold design review of the plan
+=====================================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan, and each fault below was shown with a failing
+case. The table lists each finding with its severity, the fix taken into the
+plan, and the bench or test that covers it. A covering bench named here is
+the one in the sign-off configuration, and its status is that of the pending
+list, which the CI log prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - The search acted on the rising edge of clk, before the zero
+       comparator latched at the fall of ph2, so each decision used the
+       previous trial. A crossing at code 100.7 ended near code 63, a gain
+       error near -1.5%.
+     - fatal
+     - The logic acts on the falling edge of clk, about 48 ns after the
+       latch. The first comparison after a change of cal or pol is
+       discarded.
+     - calibration bench at every corner; the logic smoke deck, whose model
+       comparator changes only after the latch edge
+   * - R2
+     - Noise of one comparison reached 352 to 374 uV at ff_hot once the
+       input pair gate and the smallest MIM capacitance were counted.
+     - serious
+     - Budget set at ff_hot with the real summing node. The preamp pole near
+       20 MHz band-limits the OTA noise.
+     - noise bench at every corner
+   * - R3
+     - At 60 degrees of phase margin the amplify loop rings, about 0.9 mV of
+       envelope at 37 ns, a gain error the search cannot remove.
+     - serious
+     - The amplify loop is designed for 70 degrees with the ph2 switches in
+       it and beta GBW of at least 40 MHz.
+     - settling and stability benches at every corner
+   * - R4
+     - A window of 0.35 to 0.75 V left no margin, and the PMOS cascode went
+       into triode at ss_hot because Vdsat grows with temperature.
+     - serious
+     - Window 0.33 to 0.77 V at 1.14 V, every stack device at or below
+       130 mV of Vdsat at ss_hot.
+     - ota bench (lowest gain over the +-0.4 V output range) and ramp at
+       every corner
+   * - R5
+     - The CMFB crossover moves up five times at the ph1 load of 0.2 pF, so
+       a loop with 50 degrees at the ph2 load keeps about 13 degrees in ph1.
+     - serious
+     - The CMFB loop is compensated at the ph1 load, and its figure is the
+       worse of the two phases.
+     - stability bench (both loads), common_mode and startup benches
+   * - R6
+     - Eight CPU-minutes for each calibration and ramp run put one sign-off
+       run near 200 CPU-minutes against 150.
+     - serious
+     - Calibration and ramp runs are capped at 3 CPU-minutes at tt and the
+       other benches at 1. The calibration run starts 300 ns after en.
+     - CPU times recorded for each bench at tt (README, section 4)
+   * - R7
+     - Both searches return the floor of the crossing, so averaging does not
+       give half a step, and a crossing at 100.99 ends 0.99 steps low.
+     - minor
+     - Trim resolution is budgeted as one step (0.04%), and the final code
+       is (c0 + c1 + 1) >> 1.
+     - logic smoke deck with a crossing at a fractional code
+   * - R8
+     - The model row had only a maximum, so a signed figure of -0.25% would
+       pass.
+     - minor
+     - The model figure is abs(mean) + 3 sigma, a magnitude.
+     - not built yet (the model), listed as pending
+
+2 Second review
+===============
+
+A second reading of the plan raised three more cases, and each was run on
+the shortest bench that shows it. The table gives the result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - A stray capacitance Co from an output to the summing node that its Cf
+       feeds adds to Cf in amplify only. The search nulls at zero output and
+       cannot see it, and 0.5 fF gives -0.1% of gain.
+     - serious
+     - 0.03% is budgeted for Co (0.15 fF), which the summing wires need
+       shielding to reach. The stage wiring carries the 0.15 fF estimate, so
+       the calibration bench measures its effect.
+     - calibration bench (gain after calibration) on the schematic; the
+       extracted core is not drawn yet and is listed as pending
+   * - S2
+     - The output jump at the start of ph2 (about 0.2 V) reverses with pol,
+       and the 8 ns preamp pole still holds part of it when the zero
+       comparator latches, so averaging the two searches keeps it.
+     - serious
+     - In calibration the preamp outputs are shorted until about 20 ns into
+       ph2. In two runs of the calibration deck at tt the search ended at
+       code 129 with +0.22% of gain error without the short, and at code
+       128 with -0.11% with it.
+     - calibration bench at every corner
+   * - S3
+     - An NMOS DDA pair whose gate sits at 0.35 V at full swing may have no
+       tail headroom at ss_cold.
+     - serious
+     - Not fixed. The threshold of sg13_lv_nmos is low, and at ss_cold the
+       low-side pair's source stayed 93 mV above vss with the output at its
+       lowest level in the common_mode bench, 0.39 V. The bench does not
+       reach 0.35 V there, because the common mode sits 36 mV high from a
+       static offset between the CMFB mirror nodes. Both stay open with the
+       common-mode row on the pending list.
+     - common_mode bench at every corner
