@@ -26,7 +26,7 @@ The signal path and the calibration loop are shown below.
 
 ## 2 Results
 
-The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and ten mismatch samples at tt where a row has them. Every figure comes from the transistor schematic with estimated wire loads, simulated by `signoff run signoff/reufold.toml` (the run that `make check` makes) on this tree. No block is drawn yet, so rows that the specification states on the extracted core are judged on the schematic. Noise figures are kT/C plus `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and ten mismatch samples at tt where a row has them. Every figure comes from the transistor schematic with estimated wire loads, simulated by `signoff run signoff/reufold.toml` (the run that `make check` makes) in `.ci/run` on a clean clone of commit 5f0819b. No block is drawn yet, so rows that the specification states on the extracted core are judged on the schematic. Noise figures are kT/C plus `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
@@ -76,7 +76,7 @@ Design review finding R6 caps the calibration and ramp decks at 3 CPU-minutes ea
 | startup | 12.7 | 60 |
 | noise | 3.9 | 60 |
 
-In a run of `.ci/run` on a clean clone of commit b83621c, `signoff run` took 674 s for the rows and 136 s for the planted fault on 8 cores, and the whole script about 14 minutes.
+In the run of `.ci/run` on a clean clone of commit 5f0819b, `signoff run` took 494 s for the rows and 114 s for the planted fault on 8 cores, and the whole script about 10 minutes.
 
 ## 5 Files
 
