@@ -31,7 +31,7 @@ voff    off   0  0
 * Amplify loop, ph2 switches closed, d = 0
 * ------------------------------------------------------------------------------
 
-xcore   vdd 0 iref en vcm sump sumn voutn voutp vcmi vbn core
+xcore   vdd 0 iref en vcm sump sumn voutn voutp vcmi vbn cmfb cmfb core
 xcsp    sump bsp   cap_cmim w=17.245u l=17.245u
 xcsn    sumn bsn   cap_cmim w=17.245u l=17.245u
 xcfp    sump bfp   cap_cmim w=18.205u l=18.205u
@@ -66,7 +66,7 @@ btemp   celsius 0 v = temper
 * Capacitance probes, sampling state (ph1e just open, outputs shorted)
 * ------------------------------------------------------------------------------
 
-xcorek  vdd 0 iref en vcm kp kn kon kop kcmi kbn core
+xcorek  vdd 0 iref en vcm kp kn kon kop kcmi kbn kcmfb kcmfb core
 xcskp   kp kbsp    cap_cmim w=17.245u l=17.245u
 xcskn   kn kbsn    cap_cmim w=17.245u l=17.245u
 xcfkp   kp kbfp    cap_cmim w=18.205u l=18.205u

@@ -33,7 +33,7 @@ xcwire out   vss             cap_cmim w=10u l=10u
 * the inductors keep the DC path and open the loop for AC, and 1 Gohm
 * to vcmi gives the floating summing nodes their reset level
 iref1  vdd   iref1 20u
-xcore1 vdd vss iref1 en vcm ia inb oa ob vcmi1 vbn1 core
+xcore1 vdd vss iref1 en vcm ia inb oa ob vcmi1 vbn1 cmfb1 cmfb1 core
 xamp1p vdd vss vcm sa ob ob ph2 ph2b amplify
 xamp1n vdd vss vcm sb oa oa ph2 ph2b amplify
 lbra   sa    ia    1g

@@ -2,8 +2,11 @@
 * core.spice   analog core: bias, OTA and CMFB
 * ------------------------------------------------------------------------------
 
-.subckt core vdd vss iref en vcm inp inn outp outn vcmi vbn
+* The CMFB output (cmfb_out) and the OTA sink gates (cmfb_in) are separate
+* ports, joined by the level above, so that a bench can open the common-mode
+* loop on the same core that the stage uses, drawn or not.
+.subckt core vdd vss iref en vcm inp inn outp outn vcmi vbn cmfb_out cmfb_in
 xbias vdd vss iref en vbn vbnc vbp vbpc vcmi bias
-xota  vdd vss inp inn outp outn cmfb vbn vbnc vbp vbpc ota
-xcmfb vdd vss outp outn vcm cmfb vbn cmfb
+xota  vdd vss inp inn outp outn cmfb_in vbn vbnc vbp vbpc ota
+xcmfb vdd vss outp outn vcm cmfb_out vbn cmfb
 .ends core

@@ -48,7 +48,7 @@ xdecode vdd vss dhi dhib dlo dlob cal pol ph2 selp selpb selz selzb seln selnb d
 * ------------------------------------------------------------------------------
 
 * Cf of the positive side feeds the OTA input that inverts voutp
-xcore   vdd vss iref en vcm sump sumn voutn voutp vcmi vbn core
+xcore   vdd vss iref en vcm sump sumn voutn voutp vcmi vbn cmfb cmfb core
 
 * ------------------------------------------------------------------------------
 * Capacitors
