@@ -70,12 +70,13 @@ xload   vdd 0 voutp voutn vcm xdut.ph1 xdut.ph1b xdut.ph2 xdut.ph2b next_stage
 * against reltol=1e-4.
 .option reltol=1e-3
 .tran 1n 3.36u
-.save v(vdd) v(vinp) v(vinn) v(voutp) v(voutn) v(xdut.ph2) v(dhi) v(dlo) v(done)
+.save v(vdd) v(vinps) v(vinns) v(voutp) v(voutn) v(xdut.ph2) v(dhi) v(dlo) v(done)
 +     v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 .control
 run
-let vin  = v(vinp) - v(vinn)
+* the applied level, ahead of the 50 ohm source resistance and its kickback
+let vin  = v(vinps) - v(vinns)
 let vres = v(voutp) - v(voutn)
 let ph2  = v(xdut.ph2)
 let dhi  = v(dhi)

@@ -61,11 +61,12 @@ xload   vdd 0 voutp voutn vcm xdut.ph1 xdut.ph1b xdut.ph2 xdut.ph2b next_stage
 * against reltol=1e-4.
 .option reltol=1e-3
 .tran 1n 5.15u
-.save v(vinp) v(vinn) v(voutp) v(voutn) v(xdut.ph2) v(dhi) v(dlo)
+.save v(vinps) v(vinns) v(voutp) v(voutn) v(xdut.ph2) v(dhi) v(dlo)
 
 .control
 run
-let vin  = v(vinp) - v(vinn)
+* the applied level, ahead of the 50 ohm source resistance and its kickback
+let vin  = v(vinps) - v(vinns)
 let vres = v(voutp) - v(voutn)
 let ph2  = v(xdut.ph2)
 let dhi  = v(dhi)

@@ -16,7 +16,7 @@ import numpy as np
 VREF         = 0.4       # V, vrefp - vrefn
 THRESHOLD    = VREF / 4  # V, sub-ADC thresholds at +-Vref/4
 REDUNDANCY   = 0.05      # V, either decision accepted this close to a threshold
-VIN_LEAD     = 1e-9      # s, vin is read this long before ph2 rises
+VIN_LEAD     = 5e-9      # s, vin is read this long before ph2 rises
 SETTLE       = 42e-9     # s, default residue sample delay after ph2 rises
 MINIMUM_ROWS = 4
 MINIMUM_FIT  = 3
@@ -123,7 +123,7 @@ def rising_edges(time, signal, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def sample(columns, settle=SETTLE, after_done=False, start=None):
+def sample(columns, settle=SETTLE, after_done=False, start=None, lead=VIN_LEAD):
     """vin, vres and d at every counted ph2 pulse."""
     time = columns["time"]
     level = 0.5 * np.max(columns["ph2"])
@@ -149,10 +149,14 @@ def sample(columns, settle=SETTLE, after_done=False, start=None):
     if start is not None:
         edges = edges[edges >= start]
 
-    edges = edges[(edges + settle <= time[-1]) & (edges - VIN_LEAD >= time[0])]
+    # The input is read while ph1 still tracks, ahead of ph1e. At the end of
+    # sampling the pins carry switch injection and the sub-ADC's kickback for
+    # about 1.5 ns, and a reading there scales with the input, so it biases
+    # the fitted gain.
+    edges = edges[(edges + settle <= time[-1]) & (edges - lead >= time[0])]
     sample_time = edges + settle
 
-    vin = np.interp(edges - VIN_LEAD, time, columns["vin"])
+    vin = np.interp(edges - lead, time, columns["vin"])
     vres = np.interp(sample_time, time, columns["vres"])
     high = np.interp(sample_time, time, columns["dhi"]) >= level
     low = np.interp(sample_time, time, columns["dlo"]) < level
@@ -190,9 +194,9 @@ def gain_fit(vin, vres, decision):
     return tuple(float(value) for value in coefficients)
 
 
-def measure(path, settle=SETTLE, after_done=False, start=None, points=None):
+def measure(path, settle=SETTLE, after_done=False, start=None, points=None, lead=VIN_LEAD):
     columns = read_wrdata(path)
-    vin, vres, decision = sample(columns, settle, after_done, start)
+    vin, vres, decision = sample(columns, settle, after_done, start, lead)
     if points is not None and vin.size != points:
         raise ResidueError(f"{path}: {vin.size} ph2 samples, {points} expected")
     if vin.size < MINIMUM_FIT:

@@ -85,6 +85,19 @@ def test_known_answer_printed():
     assert figures["points"] == "41"
 
 
+def test_kickback_before_amplify_ignored():
+    # The pins carry a 2% kick from 1.4 ns to 0.1 ns before ph2 rises. Read
+    # ahead of it, the fit gives the known answer; read 1 ns before ph2, as
+    # the first cut did, the gain comes out about 2% low.
+    result = measure(CASES / "kickback.txt")
+    assert result.points == 41
+    assert result.gain_error_pct == pytest.approx(0.1, abs=1e-6)
+    assert result.residue_error_mv == pytest.approx(1.3, abs=1e-6)
+    late = measure(CASES / "kickback.txt", lead=1e-9)
+    assert late.gain_error_pct < -1.5
+    assert late.residue_error_mv > 5
+
+
 def test_early_settle_time_is_seen():
     result = measure(CASES / "known_answer.txt", settle=10e-9)
     assert result.residue_error_mv > 10

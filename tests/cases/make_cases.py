@@ -30,7 +30,7 @@ def interpolate(points, time):
     return points[-1][1]
 
 
-def cycles(inputs, residues, decisions, done_cycle=None):
+def cycles(inputs, residues, decisions, done_cycle=None, kick=0.0):
     """Rows of a transient with one ph2 pulse per input."""
     ph2, vin, vres, dhi, dlo, done = [], [], [], [], [], []
     for k, (x, y, d) in enumerate(zip(inputs, residues, decisions)):
@@ -42,6 +42,12 @@ def cycles(inputs, residues, decisions, done_cycle=None):
         # input steps late in the previous amplify phase
         previous = inputs[k - 1] if k else x
         vin += [(at(-25.0), previous), (at(-24.8), x)]
+
+        # injection and kickback at the end of sampling, inside the last
+        # 1.5 ns before ph2 rises, in proportion to the input
+        if kick:
+            vin += [(at(49.7), x), (at(49.8), x * (1 + kick)), (at(50.4), x * (1 + kick)),
+                    (at(51.0), x)]
 
         # sub-ADC latches at the end of ph1
         old = decisions[k - 1] if k else d
@@ -103,6 +109,9 @@ def cases():
     # known answer: 1.3 mV at full scale and 0.1 %
     known = cycles(*stage(FIGURES, 2.002, 0.5e-3, step=VREF))
     files["known_answer.txt"] = render(*known)
+
+    # the known answer with a 2% kick on the pins just before ph2
+    files["kickback.txt"] = render(*cycles(*stage(FIGURES, 2.002, 0.5e-3, step=VREF), kick=0.02))
 
     # the worst point (3 mV) at either end of the ramp, 2 mV at the other
     files["worst_first.txt"] = render(*cycles(*stage(FIGURES, 2.0, 0.0, extra={0: 3e-3, 40: -2e-3})))
