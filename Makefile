@@ -6,13 +6,28 @@ PYTHON  ?= python3
 NGSPICE ?= ngspice
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 
+MAGIC   ?= magic
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
 BUILD   := build
 RTL     := rtl/calibration.sv rtl/calibration_cosim.sv
 COSIM   := $(BUILD)/calibration_cosim.so
+LAYOUT  := $(BUILD)/layout/bias.gds
 
-.PHONY: build test ramp signoff check clean
+.PHONY: build layout test ramp signoff check clean
 
-build: $(COSIM)
+build: $(COSIM) $(LAYOUT)
+
+layout: $(LAYOUT)
+
+# The generators write their cells beside the layout, so Magic runs in the
+# build folder.
+$(LAYOUT): layout/*.tcl
+	rm -rf $(BUILD)/layout
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+		../../layout/core.tcl > magic.log 2>&1 || { tail -30 magic.log; exit 1; }
+	test -f $(LAYOUT) || { tail -30 $(BUILD)/layout/magic.log; exit 1; }
 
 # vlnggen names its library after the first argument ending in .v, so the
 # wrapper is linked in under that name. Verilator reads it as SystemVerilog.

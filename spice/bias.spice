@@ -42,5 +42,7 @@ xmp3   pcm   vbp   vdd  vdd  sg13_lv_pmos w=16u l=1u   ng=2
 xmpc3  vcmi  vbpc  pcm  vdd  sg13_lv_pmos w=16u l=1u   ng=2
 xmrep  vcmi  vcmi  tail vss  sg13_lv_nmos w=8u  l=0.75u ng=2
 xmtail tail  tail  vss  vss  sg13_lv_nmos w=40u l=1u   ng=4
-xcdec  vcmi  vss             cap_cmim w=36u l=36u
+* two halves of a 36 um square, each within the kit's 30 um cap_cmim limit
+xcdec1 vcmi  vss             cap_cmim w=25.46u l=25.46u
+xcdec2 vcmi  vss             cap_cmim w=25.46u l=25.46u
 .ends bias

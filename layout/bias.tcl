@@ -1,0 +1,100 @@
+# ------------------------------------------------------------------------------
+# bias.tcl   layout of the bias block
+# ------------------------------------------------------------------------------
+
+load bias -silent
+
+# ------------------------------------------------------------------------------
+# Transistors
+# ------------------------------------------------------------------------------
+
+# NMOS row, centre line at 0
+set x 0
+foreach {name w l nf} {
+    mtail 10 1    4
+    mrep  4  0.75 2
+    mn1   2  1    2
+    mnc1  4  1    2
+    mn2   2  1    2
+    mnc2  4  1    2
+    meni  1  0.13 1
+    moffi 2  0.13 1
+    moffn 1  0.13 1
+    moffc 1  0.13 1
+} {
+    set dev($name) [mos $name nmos $w $l $nf $x 0]
+    set x [expr {[lindex [dict get $dev($name) bbox] 2] + 0.4}]
+}
+set right $x
+
+# PMOS row, centre line at 19
+# Neighbouring wells are 0.7 um apart, over the 0.62 um rule.
+set x 0
+foreach {name w l nf} {
+    mp1   8 1    4
+    mpc1  8 1    4
+    mp3   8 1    2
+    mpc3  8 1    2
+    menip 2 0.13 1
+    moffp 2 0.13 1
+    moffq 2 0.13 1
+} {
+    set dev($name) [mos $name pmos $w $l $nf $x 19]
+    set x [expr {[lindex [dict get $dev($name) bbox] 2] + 0.7}]
+}
+
+# ------------------------------------------------------------------------------
+# Resistors and decoupling
+# ------------------------------------------------------------------------------
+
+set xr [expr {max($right, $x) + 1.0}]
+set dev(rin) [res rin 1   2  $xr 9]
+set dev(rn)  [res rn  0.5 23 [expr {$xr + 3}] 9]
+set dev(rp)  [res rp  0.5 19 [expr {$xr + 6}] 9]
+hints
+
+# Two cap_cmim of 25.46 um stand for a 36 um square, beyond the kit's 30 um
+# limit. Their bottom plates sit on the vss trunk and are bridged, and the
+# top plates come down to vcmi at the left.
+set vss -7.0
+set xc [expr {$xr + 12.5}]
+set dev(cd1) [mim cd1 25.46 25.46 $xc [expr {$vss - 0.15}]]
+set dev(cd2) [mim cd2 25.46 25.46 $xc [expr {$vss - 0.15 + 27.0}]]
+rect metal5 $xc [expr {$vss + 25.85}] [expr {$xc + 26.66}] [expr {$vss + 27.85}]
+lassign [dict get $dev(cd1) top] xt y1
+lassign [dict get $dev(cd2) top] xt y2
+rect metal6 [expr {$xt - 0.85}] $y1 [expr {$xt + 0.85}] $y2
+topvia $xt 11.8
+
+# ------------------------------------------------------------------------------
+# Nets
+# ------------------------------------------------------------------------------
+
+set drops [net vss $vss {
+    mtail s 1  mn1 s 1  mn2 s 1  meni s 1  moffi s 1  moffn s 1  moffc s 1
+    mtail tie t  mrep tie t  mn1 tie t  mnc1 tie t  mn2 tie t  mnc2 tie t
+    meni tie t  moffi tie t  moffn tie t  moffc tie t
+} 1]
+trunk $vss [list [lindex $drops 0] [expr {$xc + 1.0}]]
+
+net tail  7.0 {mtail d 0  mtail g -1  mrep s 1}
+net nmid  7.6 {mn1 d 0  mnc1 s 1}
+net pbot  8.2 {mn2 d 0  mnc2 s 1}
+net iref  8.8 {moffi d 0  rin p c} 1
+net vbn   9.4 {mn1 g -1  mn2 g -1  mnc1 d 0  moffn d 0  rn n c} 1
+net vbnc 10.0 {mnc1 g -1  mnc2 g -1  moffc d 0  rin n c  rn p c} 1
+net enb  10.6 {meni d 0  moffi g -1  moffn g -1  moffc g -1  menip d 0}
+net en   11.2 {meni g -1  menip g -1  moffp g -1  moffq g -1} 1
+set drops [net vcmi 11.8 {mrep d 0  mrep g -1  mpc3 d 0} 1]
+trunk 11.8 [list [lindex [lsort -real $drops] end] $xt]
+net vbpc 12.4 {mnc2 d 0  mpc1 g -1  mpc3 g -1  moffq d 0  rp n c} 1
+net vbp  25.6 {mp1 g -1  mp3 g -1  mpc1 d 0  moffp d 0  rp p c} 1
+net pmid 26.2 {mp1 d 0  mpc1 s 1}
+net pcm  26.8 {mp3 d 0  mpc3 s 1}
+net vdd  27.6 {
+    mp1 s 1  mp3 s 1  menip s 1  moffp s 1  moffq s 1
+    mp1 tie t  mpc1 tie t  mp3 tie t  mpc3 tie t  menip tie t  moffp tie t  moffq tie t
+} 1
+
+select top cell
+save bias

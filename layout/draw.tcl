@@ -1,0 +1,334 @@
+# ------------------------------------------------------------------------------
+# draw.tcl   placement, straps and wiring on the kit's generators
+# ------------------------------------------------------------------------------
+
+# Every coordinate is in um. Each device gets its drains, sources and gates
+# strapped on metal3 bars. A net is a metal5 trunk, reached from each bar by a
+# via3, a metal4 drop and a via4.
+
+proc r {v} {return [format %.3fum $v]}
+proc max {a b} {expr {$a > $b ? $a : $b}}
+proc min {a b} {expr {$a < $b ? $a : $b}}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [r [min $x1 $x2]] [r [min $y1 $y2]] [r [max $x1 $x2]] [r [max $y1 $y2]]
+    paint $layer
+}
+
+# ------------------------------------------------------------------------------
+# Generated cells
+# ------------------------------------------------------------------------------
+
+# Places a generated cell with its left edge at x and its centre line at y,
+# and returns its bounding box.
+proc place {name generator parameters x y} {
+    box [r $x] [r $y] [r $x] [r $y]
+    magic::gencell sg13g2::$generator $name {*}$parameters
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move [r [expr {$x - $x1}]] [r [expr {$y - ($y1 + $y2) / 2.0}]]
+    set placed [box values]
+    select clear
+    return $placed
+}
+
+# ---- transistors --------------------------------------------------------------
+# One transistor of nf fingers of width w, with its own guard ring. Drains
+# sit on the even stripes and are strapped above the middle, sources below.
+proc mos {name type w l nf x y} {
+    lassign [place $name sg13_lv_$type [list w $w l $l nf $nf guard 1] $x $y] x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2.0}]
+    set pitch [expr {$l + 0.38}]
+    set hs [expr {$w / 2.0 - 0.19}]
+    set hb [min 0.3 [expr {($hs * 2 - 0.21) / 2.0}]]
+    set pad [max 0.2 [expr {$l - 0.22}]]
+    set bars [dict create bbox [list $x1 $y1 $x2 $y2]]
+
+    # drains and sources
+    # Each bar is at least 1.3 um long, for the metal3 area rule and room
+    # for three drops.
+    foreach {term parity ya yb} [list d 0 [expr {$hs - $hb}] $hs s 1 [expr {-$hs}] [expr {-$hs + $hb}]] {
+        set xs {}
+        for {set k $parity} {$k <= $nf} {incr k 2} {
+            set xk [expr {$xc + ($k - $nf / 2.0) * $pitch}]
+            lappend xs $xk
+            rect via2 [expr {$xk - 0.1}] [expr {$y + $ya}] [expr {$xk + 0.1}] [expr {$y + $yb}]
+        }
+        set grow [max 0.15 [expr {(1.3 - ([lindex $xs end] - [lindex $xs 0])) / 2.0}]]
+        set xa [expr {[lindex $xs 0] - $grow}]
+        set xb [expr {[lindex $xs end] + $grow}]
+        rect metal3 $xa [expr {$y + $ya}] $xb [expr {$y + $yb}]
+        dict set bars $term [list $xa [expr {$y + $ya}] $xb [expr {$y + $yb}]]
+    }
+
+    # gates along the top pads
+    # Pads narrower than 0.5 um are lengthened on metal2, top and bottom, for
+    # its area rule.
+    set ga [expr {$y + $w / 2.0 + 0.075}]
+    set gb [expr {$y + $w / 2.0 + 0.365}]
+    set gm [max $gb [expr {$ga + 0.16 / $pad}]]
+    set gx {}
+    for {set j 0} {$j < $nf} {incr j} {
+        set xj [expr {$xc + ($j + 0.5 - $nf / 2.0) * $pitch}]
+        rect metal2 [expr {$xj - $pad / 2}] $ga [expr {$xj + $pad / 2}] $gm
+        rect metal2 [expr {$xj - $pad / 2}] [expr {2 * $y - $gm}] [expr {$xj + $pad / 2}] [expr {2 * $y - $ga}]
+        rect via2 [expr {$xj - $pad / 2}] $ga [expr {$xj + $pad / 2}] $gb
+        lappend gx $xj
+    }
+    set grow [max [expr {$pad / 2 + 0.05}] [expr {(1.3 - ([lindex $gx end] - [lindex $gx 0])) / 2.0}]]
+    set xa [expr {[lindex $gx 0] - $grow}]
+    set xb [expr {[lindex $gx end] + $grow}]
+    rect metal3 $xa $ga $xb $gb
+    dict set bars g [list $xa $ga $xb $gb]
+    return [tie $bars]
+}
+
+# ---- interdigitated arrays ------------------------------------------------------
+# Transistors that share a source, drawn as one diffusion of two-finger
+# units. The pattern gives a letter for each unit, or x for a dummy. Each
+# unit is a drain stripe between two source stripes. The gates of the first
+# letter are strapped along the top pads and those of the second along the
+# bottom pads. A dummy has its gate and drain on the source.
+proc array {name type w l pattern x y} {
+    set nf [expr {2 * [llength $pattern]}]
+    lassign [place $name sg13_lv_$type [list w $w l $l nf $nf guard 1] $x $y] x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2.0}]
+    set pitch [expr {$l + 0.38}]
+    set hs [expr {$w / 2.0 - 0.19}]
+    set hb 0.3
+    set pad [max 0.2 [expr {$l - 0.22}]]
+    set letters {}
+    foreach letter $pattern {
+        if {$letter ne "x" && $letter ni $letters} {lappend letters $letter}
+    }
+    set bars [dict create bbox [list $x1 $y1 $x2 $y2]]
+
+    # sources, and the drains of the dummies
+    set ya [expr {$y - $hs}]
+    set yb [expr {$ya + $hb}]
+    set stripes {}
+    for {set k 0} {$k <= $nf} {incr k} {lappend stripes [expr {$xc + ($k - $nf / 2.0) * $pitch}]}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set unit [lindex $pattern [expr {$k / 2}]]
+        if {$k % 2 == 0 || $unit eq "x"} {
+            set xk [lindex $stripes $k]
+            rect via2 [expr {$xk - 0.1}] $ya [expr {$xk + 0.1}] $yb
+        }
+    }
+    set xa [expr {[lindex $stripes 0] - 0.15}]
+    set xb [expr {[lindex $stripes end] + 0.15}]
+    rect metal3 $xa $ya $xb $yb
+    dict set bars s [list $xa $ya $xb $yb]
+
+    # drains, one band a letter, down from the top of the stripes
+    set band 0
+    foreach letter $letters {
+        set ya [expr {$y + $hs - ($band + 1) * $hb - $band * 0.21}]
+        set yb [expr {$ya + $hb}]
+        set xs {}
+        set u 0
+        foreach unit $pattern {
+            if {$unit eq $letter} {
+                set xk [lindex $stripes [expr {2 * $u + 1}]]
+                lappend xs $xk
+                rect via2 [expr {$xk - 0.1}] $ya [expr {$xk + 0.1}] $yb
+            }
+            incr u
+        }
+        set xa [expr {[lindex $xs 0] - 0.15}]
+        set xb [expr {[lindex $xs end] + 0.15}]
+        rect metal3 $xa $ya $xb $yb
+        dict set bars d$letter [list $xa $ya $xb $yb]
+        dict set bars stripes$letter $xs
+        incr band
+    }
+
+    # gates
+    set top    [list [expr {$y + $w / 2.0 + 0.075}] [expr {$y + $w / 2.0 + 0.365}]]
+    set bottom [list [expr {$y - $w / 2.0 - 0.365}] [expr {$y - $w / 2.0 - 0.075}]]
+    foreach letter $letters side {top bottom} {
+        lassign [set $side] ga gb
+        set xs {}
+        set u 0
+        foreach unit $pattern {
+            if {$unit eq $letter} {
+                foreach j [list [expr {2 * $u}] [expr {2 * $u + 1}]] {
+                    set xj [expr {$xc + ($j + 0.5 - $nf / 2.0) * $pitch}]
+                    lappend xs $xj
+                    rect via2 [expr {$xj - $pad / 2}] $ga [expr {$xj + $pad / 2}] $gb
+                }
+            }
+            incr u
+        }
+        set xa [expr {[lindex $xs 0] - $pad / 2 - 0.05}]
+        set xb [expr {[lindex $xs end] + $pad / 2 + 0.05}]
+        rect metal3 $xa $ga $xb $gb
+        dict set bars g$letter [list $xa $ga $xb $gb]
+        dict set bars fingers$letter $xs
+    }
+
+    # dummy gates down to the source bar
+    lassign $bottom ga gb
+    set u 0
+    foreach unit $pattern {
+        if {$unit eq "x"} {
+            foreach j [list [expr {2 * $u}] [expr {2 * $u + 1}]] {
+                set xj [expr {$xc + ($j + 0.5 - $nf / 2.0) * $pitch}]
+                rect via2 [expr {$xj - $pad / 2}] $ga [expr {$xj + $pad / 2}] $gb
+                rect metal3 [expr {$xj - $pad / 2 - 0.05}] $ga [expr {$xj + $pad / 2 + 0.05}] [expr {$y - $hs + $hb}]
+            }
+        }
+        incr u
+    }
+    return [tie $bars]
+}
+
+# ---- guard ring tap -------------------------------------------------------------
+# A via stack on the guard ring's lower-left corner, up to a metal3 pad
+# (bar tie). The generator draws the ring's metal1 0.38 um inside the cell.
+proc tie {bars} {
+    lassign [dict get $bars bbox] x1 y1 x2 y2
+    set x [expr {$x1 + 0.35}]
+    set y [expr {$y1 + 0.34}]
+    stack $x $y 1 3
+    dict set bars tie [list [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]]
+    return $bars
+}
+
+# ---- resistors ------------------------------------------------------------------
+# A vertical rppd. Its ends get metal3 pads (bars p at the top and n at the
+# bottom), and each end takes its drop 0.55 um to its own side, so that a
+# drop running past the far end never shares its column.
+set extblock {}
+proc res {name w l x y} {
+    lassign [place $name rppd [list w $w l $l bar 0] $x $y] x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2.0}]
+    set bars [dict create bbox [list $x1 $y1 $x2 $y2]]
+    foreach {term sign} {p 1 n -1} {
+        set yt [expr {$y + $sign * ($l / 2.0 + 0.24)}]
+        rect metal2 [expr {$xc - 0.2}] [expr {$yt - 0.2}] [expr {$xc + 0.2}] [expr {$yt + 0.2}]
+        rect via2 [expr {$xc - 0.1}] [expr {$yt - 0.1}] [expr {$xc + 0.1}] [expr {$yt + 0.1}]
+        set xa [expr {$xc - 0.2 - ($sign > 0 ? 0.6 : 0)}]
+        set xb [expr {$xc + 0.2 + ($sign < 0 ? 0.6 : 0)}]
+        rect metal3 $xa [expr {$yt - 0.2}] $xb [expr {$yt + 0.2}]
+        dict set bars $term [list $xa [expr {$yt - 0.2}] $xb [expr {$yt + 0.2}]]
+        dict set bars ${term}x [expr {$xc - $sign * 0.55}]
+    }
+
+    # Magic writes no EXTBlock over an rppd, so its body gets a mask hint
+    set ex [expr {$w / 2.0 + 0.18}]
+    set ey [expr {$l / 2.0 + 0.18}]
+    lappend ::extblock [expr {$xc - $ex}] [expr {$y - $ey}] [expr {$xc + $ex}] [expr {$y + $ey}]
+    return $bars
+}
+
+proc hints {} {
+    if {$::extblock eq ""} return
+    set current [units]
+    units microns
+    property MASKHINTS_EXTBLOCK [join [lmap v $::extblock {format %.3f $v}] " "]
+    units {*}$current
+    set ::extblock {}
+}
+
+# ---- MIM capacitors -------------------------------------------------------------
+# A cap_cmim with its lower-left corner at (x, y). The top plate is taken out
+# on TopMetal1 to the left, far enough to keep the plate's spacing, and its
+# end is returned as top. The bottom plate is the cell's metal5.
+proc mim {name w l x y} {
+    lassign [place $name cap_cmim [list w $w l $l] $x 0] x1 y1 x2 y2
+    select cell $name
+    move [r 0] [r [expr {$y - $y1}]]
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    set yc [expr {($y1 + $y2) / 2.0}]
+    set xt [expr {$x1 - 2.5}]
+    rect metal6 [expr {$xt - 0.85}] [expr {$yc - 0.85}] [expr {$x1 + 3.0}] [expr {$yc + 0.85}]
+    return [dict create bbox [list $x1 $y1 $x2 $y2] top [list $xt $yc]]
+}
+
+# TopMetal1 down to a metal5 trunk
+proc topvia {x y} {
+    rect metal6 [expr {$x - 0.85}] [expr {$y - 0.85}] [expr {$x + 0.85}] [expr {$y + 0.85}]
+    rect metal5 [expr {$x - 0.41}] [expr {$y - 0.41}] [expr {$x + 0.41}] [expr {$y + 0.41}]
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+}
+
+# ------------------------------------------------------------------------------
+# Wiring
+# ------------------------------------------------------------------------------
+
+set metals {metal1 metal2 metal3 metal4 metal5}
+set cuts   {via1 via2 via3 via4}
+
+# single cuts at (x, y) from metal level a to level b, on 0.4 um pads
+proc stack {x y a b} {
+    for {set k $a} {$k <= $b} {incr k} {
+        rect [lindex $::metals [expr {$k - 1}]] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+    for {set k $a} {$k < $b} {incr k} {
+        rect [lindex $::cuts [expr {$k - 1}]] [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
+# Every metal4 drop is kept, and one that would run within 0.41 um of
+# another's column over a common stretch stops the script, because the two
+# nets would short.
+set verticals {}
+proc claim {x ya yb} {
+    foreach v $::verticals {
+        lassign $v xv y1 y2
+        if {abs($xv - $x) < 0.41 && $ya < $y2 + 0.21 && $yb > $y1 - 0.21} {
+            puts stderr "metal4 drop at x = $x ($ya to $yb) runs into the one at x = $xv ($y1 to $y2)"
+            exit 1
+        }
+    }
+    lappend ::verticals [list $x $ya $yb]
+}
+
+# a via3 on a metal3 bar at x, a metal4 drop to the trunk at y, and a via4
+proc drop {bars term x y} {
+    lassign [dict get $bars $term] x1 y1 x2 y2
+    set yb [expr {($y1 + $y2) / 2.0}]
+    rect via3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+    set up [expr {$y > $yb ? 1 : -1}]
+    set ya [expr {$yb - $up * (($y2 - $y1) / 2.0 + 0.06)}]
+    set ye [expr {$y + $up * 0.16}]
+    claim $x [min $ya $ye] [max $ya $ye]
+    rect metal4 [expr {$x - 0.1}] $ya [expr {$x + 0.1}] $ye
+    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    return $x
+}
+
+# a metal5 trunk at y over the drops at xs, labelled as a port if named
+proc trunk {y xs {name ""}} {
+    set xs [lsort -real $xs]
+    rect metal5 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.25}] [expr {$y + 0.15}]
+    if {$name ne ""} {
+        label $name c metal5
+        port make
+    }
+}
+
+# The column of a drop: k = -1, 0 or 1 about a device's centre for its gate,
+# drain and source, c for a resistor end, or a number for itself.
+proc column {bars term k} {
+    lassign [dict get $bars bbox] x1 y1 x2 y2
+    switch -- $k {
+        c       {return [dict get $bars ${term}x]}
+        t       {lassign [dict get $bars tie] a b c d; return [expr {($a + $c) / 2.0}]}
+        -1 - 0 - 1 {return [expr {($x1 + $x2) / 2.0 + $k * 0.42}]}
+        default {return $k}
+    }
+}
+
+# a net: drops from {device terminal column ...} to a trunk at y
+proc net {name y items {port 0}} {
+    set xs {}
+    foreach {device term k} $items {
+        upvar #0 dev($device) bars
+        lappend xs [drop $bars $term [column $bars $term $k] $y]
+    }
+    trunk $y $xs [expr {$port ? $name : ""}]
+    return $xs
+}
