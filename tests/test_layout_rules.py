@@ -178,3 +178,13 @@ def test_several_top_cells_need_a_name(tmp_path):
     assert check(gds, cell="case") == []
     with pytest.raises(LayoutError, match="no cell"):
         check(gds, cell="nokit")
+
+
+# ------------------------------------------------------------------------------
+# The drawn core
+# ------------------------------------------------------------------------------
+def test_drawn_core_keeps_both_rules():
+    gds = ROOT / "build" / "layout" / "bias.gds"
+    assert gds.is_file(), "build/layout/bias.gds is missing, run make layout"
+    found = check(gds)
+    assert [(violation.rule, violation.box) for violation in found] == []
