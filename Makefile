@@ -14,7 +14,10 @@ RTL     := rtl/calibration.sv rtl/calibration_cosim.sv
 COSIM   := $(BUILD)/calibration_cosim.so
 LAYOUT  := $(BUILD)/layout/bias.gds
 
-.PHONY: build layout test ramp signoff check clean
+CROSSING_CORNERS := ss_1v32_cold ff_1v14_hot ss_hot_bcs ff_cold_wcs
+CROSSING_BENCHES := ota common_mode stability startup noise settling offset
+
+.PHONY: build layout test ramp crossings signoff check clean
 
 build: $(COSIM) $(LAYOUT)
 
@@ -46,6 +49,16 @@ test: build
 # whole stage at typical, trim at mid-code from pins
 ramp: build
 	signoff sim signoff/reufold.toml ramp --corner tt
+
+# each block's shortest bench once at the crossings of the ranges, outside CI
+crossings: build
+	rm -f $(BUILD)/crossings.log
+	status=0; for corner in $(CROSSING_CORNERS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			signoff sim benches/crossings/crossings.toml $$bench --corner $$corner \
+				>> $(BUILD)/crossings.log 2>&1 || status=1; \
+		done; \
+	done; cat $(BUILD)/crossings.log; exit $$status
 
 # every configuration in signoff/, then the open items
 signoff: build
