@@ -4,6 +4,9 @@
 
 load bias -silent
 
+# ports run on to the left edge
+set edge -1.5
+
 # ------------------------------------------------------------------------------
 # Transistors
 # ------------------------------------------------------------------------------
@@ -96,5 +99,5 @@ net vdd  27.6 {
     mp1 tie t  mpc1 tie t  mp3 tie t  mpc3 tie t  menip tie t  moffp tie t  moffq tie t
 } 1
 
-select top cell
+set edge ""
 save bias

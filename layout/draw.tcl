@@ -300,13 +300,22 @@ proc drop {bars term x y} {
     return $x
 }
 
-# a metal5 trunk at y over the drops at xs, labelled as a port if named
+# A metal5 trunk at y over the drops at xs. A named trunk is a port: it is
+# labelled, runs on to the cell's edge at x = edge, and its end is kept in
+# ports(CELL,NAME) for the level above.
+set edge ""
 proc trunk {y xs {name ""}} {
+    if {$name ne "" && $::edge ne ""} {lappend xs $::edge}
     set xs [lsort -real $xs]
-    rect metal5 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.25}] [expr {$y + 0.15}]
+    set x1 [expr {[lindex $xs 0] - 0.25}]
+    set x2 [expr {[lindex $xs end] + 0.25}]
+    rect metal5 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
     if {$name ne ""} {
         label $name c metal5
         port make
+        set cell [cellname list self]
+        set end [expr {$::edge ne "" && abs($::edge - [lindex $xs 0]) < 1e-6 ? $x1 : $x2}]
+        lappend ::ports($cell,$name) [list $end $y]
     }
 }
 
@@ -331,4 +340,32 @@ proc net {name y items {port 0}} {
     }
     trunk $y $xs [expr {$port ? $name : ""}]
     return $xs
+}
+
+# ---- long resistors ---------------------------------------------------------------
+# A long rppd as n vertical segments in series, side by side from x, joined
+# alternately at the bottom and the top on metal3. Returns bars p (the first
+# segment's top) and n (the last segment's free end) with their columns.
+proc res_chain {name w l n x y} {
+    set segment [expr {$l / $n}]
+    set ends {}
+    for {set i 0} {$i < $n} {incr i} {
+        set bars [res $name$i $w $segment $x $y]
+        lappend ends $bars
+        set x [expr {[lindex [dict get $bars bbox] 2] + 0.4}]
+    }
+    for {set i 0} {$i < $n - 1} {incr i} {
+        set term [expr {$i % 2 == 0 ? "n" : "p"}]
+        lassign [dict get [lindex $ends $i] $term] x1 y1 x2 y2
+        lassign [dict get [lindex $ends [expr {$i + 1}]] $term] a1 b1 a2 b2
+        rect metal3 $x1 $y1 $a2 $b2
+    }
+    set first [lindex $ends 0]
+    set last [lindex $ends end]
+    set free [expr {$n % 2 == 0 ? "p" : "n"}]
+    lassign [dict get $first bbox] x1 y1
+    lassign [dict get $last bbox] a1 b1 x2 y2
+    return [dict create bbox [list $x1 $y1 $x2 $y2] \
+        p [dict get $first p] px [dict get $first px] \
+        n [dict get $last $free] nx [dict get $last ${free}x]]
 }
