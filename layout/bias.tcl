@@ -99,5 +99,4 @@ net vdd  27.6 {
     mp1 tie t  mpc1 tie t  mp3 tie t  mpc3 tie t  menip tie t  moffp tie t  moffq tie t
 } 1
 
-set edge ""
-save bias
+finish

@@ -89,7 +89,7 @@ proc mos {name type w l nf x y} {
 # unit is a drain stripe between two source stripes. The gates of the first
 # letter are strapped along the top pads and those of the second along the
 # bottom pads. A dummy has its gate and drain on the source.
-proc array {name type w l pattern x y} {
+proc matched {name type w l pattern x y} {
     set nf [expr {2 * [llength $pattern]}]
     lassign [place $name sg13_lv_$type [list w $w l $l nf $nf guard 1] $x $y] x1 y1 x2 y2
     set xc [expr {($x1 + $x2) / 2.0}]
@@ -368,4 +368,51 @@ proc res_chain {name w l n x y} {
     return [dict create bbox [list $x1 $y1 $x2 $y2] \
         p [dict get $first p] px [dict get $first px] \
         n [dict get $last $free] nx [dict get $last ${free}x]]
+}
+
+# ------------------------------------------------------------------------------
+# Hierarchy
+# ------------------------------------------------------------------------------
+
+# Saves the cell being drawn and keeps its bounding box for the level above.
+# Its metal4 drops are forgotten, because the level above keeps its own
+# wiring out of the cell.
+proc finish {} {
+    set cell [cellname list self]
+    select top cell
+    set ::bbox($cell) [box values]
+    select clear
+    save $cell
+    set ::verticals {}
+    set ::edge ""
+}
+
+# Places a drawn cell with its left edge at x and its bottom at y, mirrored
+# left to right with flip, and keeps the ends of its ports as
+# ports(NAME,PORT) in this cell's coordinates.
+proc inst {cell name x y {flip ""}} {
+    box [r $x] [r $y] [r $x] [r $y]
+    getcell $cell
+    identify $name
+    if {$flip eq "flip"} {sideways}
+    lassign [box values] x1 y1 x2 y2
+    move [r [expr {$x - $x1}]] [r [expr {$y - $y1}]]
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    lassign $::bbox($cell) lx1 ly1 lx2 ly2
+    foreach key [array names ::ports $cell,*] {
+        set port [lindex [split $key ,] 1]
+        set ::ports($name,$port) {}
+        foreach end $::ports($key) {
+            lassign $end px py
+            set gx [expr {$flip eq "flip" ? $x2 - ($px - $lx1) : $x1 + ($px - $lx1)}]
+            lappend ::ports($name,$port) [list $gx [expr {$y1 + ($py - $ly1)}]]
+        }
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# the end of an instance's port, or of its k-th trunk of that name
+proc terminal {name port {k 0}} {
+    return [lindex $::ports($name,$port) $k]
 }
