@@ -12,13 +12,14 @@ set edge -1.5
 # ------------------------------------------------------------------------------
 
 # NMOS row, centre line at 0
+# The two reference sinks (mn1 a, mn2 b) are interdigitated with dummies.
 set x 0
+set dev(mn) [matched mn nmos 2 1 {x a b x} $x 0]
+set x [expr {[lindex [dict get $dev(mn) bbox] 2] + 0.4}]
 foreach {name w l nf} {
     mtail 10 1    4
     mrep  4  0.75 2
-    mn1   2  1    2
     mnc1  4  1    2
-    mn2   2  1    2
     mnc2  4  1    2
     meni  1  0.13 1
     moffi 2  0.13 1
@@ -31,17 +32,21 @@ foreach {name w l nf} {
 set right $x
 
 # PMOS row, centre line at 19
-# Neighbouring wells are 0.7 um apart, over the 0.62 um rule.
+# Neighbouring wells are 0.7 um apart, over the 0.62 um rule. The two
+# sources (mp1 a twice, mp3 b) share a common centroid.
 set x 0
+set dev(mp) [matched mp pmos 8 1 {x a b a x} $x 19]
+set x [expr {[lindex [dict get $dev(mp) bbox] 2] + 0.7}]
+# The enable switches sit beyond the NMOS row, so that their drops into the
+# channel never share a column with the NMOS drops.
 foreach {name w l nf} {
-    mp1   8 1    4
     mpc1  8 1    4
-    mp3   8 1    2
     mpc3  8 1    2
     menip 2 0.13 1
     moffp 2 0.13 1
     moffq 2 0.13 1
 } {
+    if {$name eq "menip"} {set x [max $x $right]}
     set dev($name) [mos $name pmos $w $l $nf $x 19]
     set x [expr {[lindex [dict get $dev($name) bbox] 2] + 0.7}]
 }
@@ -74,29 +79,29 @@ topvia $xt 11.8
 # ------------------------------------------------------------------------------
 
 set drops [net vss $vss {
-    mtail s 1  mn1 s 1  mn2 s 1  meni s 1  moffi s 1  moffn s 1  moffc s 1
-    mtail tie t  mrep tie t  mn1 tie t  mnc1 tie t  mn2 tie t  mnc2 tie t
+    mtail s 1  mn s l  meni s 1  moffi s 1  moffn s 1  moffc s 1
+    mtail tie t  mrep tie t  mn tie t  mnc1 tie t  mnc2 tie t
     meni tie t  moffi tie t  moffn tie t  moffc tie t
 } 1]
 trunk $vss [list [lindex $drops 0] [expr {$xc + 1.0}]]
 
 net tail  7.0 {mtail d 0  mtail g -1  mrep s 1}
-net nmid  7.6 {mn1 d 0  mnc1 s 1}
-net pbot  8.2 {mn2 d 0  mnc2 s 1}
+net nmid  7.6 {mn da f  mnc1 s 1}
+net pbot  8.2 {mn db f  mnc2 s 1}
 net iref  8.8 {moffi d 0  rin p c} 1
-net vbn   9.4 {mn1 g -1  mn2 g -1  mnc1 d 0  moffn d 0  rn n c} 1
+net vbn   9.4 {mn ga f  mn gb l  mnc1 d 0  moffn d 0  rn n c} 1
 net vbnc 10.0 {mnc1 g -1  mnc2 g -1  moffc d 0  rin n c  rn p c} 1
 net enb  10.6 {meni d 0  moffi g -1  moffn g -1  moffc g -1  menip d 0}
 net en   11.2 {meni g -1  menip g -1  moffp g -1  moffq g -1} 1
 set drops [net vcmi 11.8 {mrep d 0  mrep g -1  mpc3 d 0} 1]
 trunk 11.8 [list [lindex [lsort -real $drops] end] $xt]
 net vbpc 12.4 {mnc2 d 0  mpc1 g -1  mpc3 g -1  moffq d 0  rp n c} 1
-net vbp  25.6 {mp1 g -1  mp3 g -1  mpc1 d 0  moffp d 0  rp p c} 1
-net pmid 26.2 {mp1 d 0  mpc1 s 1}
-net pcm  26.8 {mp3 d 0  mpc3 s 1}
+net vbp  25.6 {mp ga f  mp gb l  mpc1 d 0  moffp d 0  rp p c} 1
+net pmid 26.2 {mp da f  mpc1 s 1}
+net pcm  26.8 {mp db f  mpc3 s 1}
 net vdd  27.6 {
-    mp1 s 1  mp3 s 1  menip s 1  moffp s 1  moffq s 1
-    mp1 tie t  mpc1 tie t  mp3 tie t  mpc3 tie t  menip tie t  moffp tie t  moffq tie t
+    mp s l  menip s 1  moffp s 1  moffq s 1
+    mp tie t  mpc1 tie t  mpc3 tie t  menip tie t  moffp tie t  moffq tie t
 } 1
 
 finish

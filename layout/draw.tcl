@@ -119,11 +119,13 @@ proc matched {name type w l pattern x y} {
     set xb [expr {[lindex $stripes end] + 0.15}]
     rect metal3 $xa $ya $xb $yb
     dict set bars s [list $xa $ya $xb $yb]
+    dict set bars sf [lindex $stripes 0]
+    dict set bars sl [lindex $stripes end]
 
     # drains, one band a letter, down from the top of the stripes
     set band 0
     foreach letter $letters {
-        set ya [expr {$y + $hs - ($band + 1) * $hb - $band * 0.21}]
+        set ya [expr {$y + $hs - ($band + 1) * $hb - $band * 0.25}]
         set yb [expr {$ya + $hb}]
         set xs {}
         set u 0
@@ -135,11 +137,13 @@ proc matched {name type w l pattern x y} {
             }
             incr u
         }
-        set xa [expr {[lindex $xs 0] - 0.15}]
-        set xb [expr {[lindex $xs end] + 0.15}]
+        set grow [max 0.15 [expr {(0.75 - ([lindex $xs end] - [lindex $xs 0])) / 2.0}]]
+        set xa [expr {[lindex $xs 0] - $grow}]
+        set xb [expr {[lindex $xs end] + $grow}]
         rect metal3 $xa $ya $xb $yb
         dict set bars d$letter [list $xa $ya $xb $yb]
-        dict set bars stripes$letter $xs
+        dict set bars d${letter}f [lindex $xs 0]
+        dict set bars d${letter}l [lindex $xs end]
         incr band
     }
 
@@ -164,7 +168,8 @@ proc matched {name type w l pattern x y} {
         set xb [expr {[lindex $xs end] + $pad / 2 + 0.05}]
         rect metal3 $xa $ga $xb $gb
         dict set bars g$letter [list $xa $ga $xb $gb]
-        dict set bars fingers$letter $xs
+        dict set bars g${letter}f [lindex $xs 0]
+        dict set bars g${letter}l [lindex $xs end]
     }
 
     # dummy gates down to the source bar
@@ -320,14 +325,19 @@ proc trunk {y xs {name ""}} {
 }
 
 # The column of a drop: k = -1, 0 or 1 about a device's centre for its gate,
-# drain and source, c for a resistor end, or a number for itself.
+# drain and source, @n for the n-th 0.42 um column about the centre, f or l
+# for the first or last stripe or finger of a bar of a matched group, c for
+# a resistor end, t for the guard ring tap, or a number for itself.
 proc column {bars term k} {
     lassign [dict get $bars bbox] x1 y1 x2 y2
-    switch -- $k {
-        c       {return [dict get $bars ${term}x]}
-        t       {lassign [dict get $bars tie] a b c d; return [expr {($a + $c) / 2.0}]}
-        -1 - 0 - 1 {return [expr {($x1 + $x2) / 2.0 + $k * 0.42}]}
-        default {return $k}
+    set centre [expr {($x1 + $x2) / 2.0}]
+    switch -glob -- $k {
+        c          {return [dict get $bars ${term}x]}
+        f - l      {return [dict get $bars $term$k]}
+        t          {lassign [dict get $bars tie] a b c d; return [expr {($a + $c) / 2.0}]}
+        -1 - 0 - 1 {return [expr {$centre + $k * 0.42}]}
+        @*         {return [expr {$centre + [string range $k 1 end] * 0.42}]}
+        default    {return $k}
     }
 }
 
