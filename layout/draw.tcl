@@ -354,7 +354,8 @@ proc net {name y items {port 0}} {
 
 # ---- long resistors ---------------------------------------------------------------
 # A long rppd as n vertical segments in series, side by side from x, joined
-# alternately at the bottom and the top on metal3. Returns bars p (the first
+# alternately at the bottom and the top on metal3. Keep each segment a whole
+# number of um: 27.5 um segments were extracted as 27 um each. Returns bars p (the first
 # segment's top) and n (the last segment's free end) with their columns.
 proc res_chain {name w l n x y} {
     set segment [expr {$l / $n}]
@@ -425,4 +426,14 @@ proc inst {cell name x y {flip ""}} {
 # the end of an instance's port, or of its k-th trunk of that name
 proc terminal {name port {k 0}} {
     return [lindex $::ports($name,$port) $k]
+}
+
+# metal5 at (x, y1) to metal5 at (x, y2) through a metal4 jog
+proc jog {x y1 y2} {
+    claim $x [expr {[min $y1 $y2] - 0.16}] [expr {[max $y1 $y2] + 0.16}]
+    foreach y [list $y1 $y2] {
+        rect metal5 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+    rect metal4 [expr {$x - 0.1}] [expr {[min $y1 $y2] - 0.16}] [expr {$x + 0.1}] [expr {[max $y1 $y2] + 0.16}]
 }
