@@ -32,6 +32,9 @@ proc place {name generator parameters x y} {
     return $placed
 }
 
+# width of a generated transistor cell of nf fingers
+proc width {nf l} {expr {$nf * ($l + 0.38) + 1.94}}
+
 # ---- transistors --------------------------------------------------------------
 # One transistor of nf fingers of width w, with its own guard ring. Drains
 # sit on the even stripes and are strapped above the middle, sources below.
@@ -148,8 +151,18 @@ proc matched {name type w l pattern x y} {
     }
 
     # gates
+    # Pads narrower than 0.5 um are lengthened outward on metal2, for its
+    # area rule.
     set top    [list [expr {$y + $w / 2.0 + 0.075}] [expr {$y + $w / 2.0 + 0.365}]]
     set bottom [list [expr {$y - $w / 2.0 - 0.365}] [expr {$y - $w / 2.0 - 0.075}]]
+    set reach [max 0.29 [expr {0.16 / $pad}]]
+    for {set j 0} {$j < $nf} {incr j} {
+        set xj [expr {$xc + ($j + 0.5 - $nf / 2.0) * $pitch}]
+        set ga [lindex $top 0]
+        set gb [lindex $bottom 1]
+        rect metal2 [expr {$xj - $pad / 2}] $ga [expr {$xj + $pad / 2}] [expr {$ga + $reach}]
+        rect metal2 [expr {$xj - $pad / 2}] [expr {$gb - $reach}] [expr {$xj + $pad / 2}] $gb
+    }
     foreach letter $letters side {top bottom} {
         lassign [set $side] ga gb
         set xs {}
@@ -428,12 +441,15 @@ proc terminal {name port {k 0}} {
     return [lindex $::ports($name,$port) $k]
 }
 
-# metal5 at (x, y1) to metal5 at (x, y2) through a metal4 jog
-proc jog {x y1 y2} {
-    claim $x [expr {[min $y1 $y2] - 0.16}] [expr {[max $y1 $y2] + 0.16}]
-    foreach y [list $y1 $y2] {
+# metal5 at (x, y) for each y joined through a metal4 jog at x
+proc jog {x args} {
+    set ys [lsort -real $args]
+    set ya [expr {[lindex $ys 0] - 0.16}]
+    set yb [expr {[lindex $ys end] + 0.16}]
+    claim $x $ya $yb
+    foreach y $ys {
         rect metal5 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
         rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     }
-    rect metal4 [expr {$x - 0.1}] [expr {[min $y1 $y2] - 0.16}] [expr {$x + 0.1}] [expr {[max $y1 $y2] + 0.16}]
+    rect metal4 [expr {$x - 0.1}] $ya [expr {$x + 0.1}] $yb
 }
