@@ -289,30 +289,45 @@ proc stack {x y a b} {
     }
 }
 
-# Every metal4 drop is kept, and one that would run within 0.41 um of
-# another's column over a common stretch stops the script, because the two
+# Every metal4 line is kept. A drop that would run within 0.41 um of another
+# line's column over a common stretch moves along its bar to the nearest
+# free column, and one that finds none stops the script, because the two
 # nets would short.
 set verticals {}
-proc claim {x ya yb} {
+proc free {x ya yb} {
     foreach v $::verticals {
         lassign $v xv y1 y2
-        if {abs($xv - $x) < 0.41 && $ya < $y2 + 0.21 && $yb > $y1 - 0.21} {
-            puts stderr "metal4 drop at x = $x ($ya to $yb) runs into the one at x = $xv ($y1 to $y2)"
-            exit 1
-        }
+        if {abs($xv - $x) < 0.41 && $ya < $y2 + 0.21 && $yb > $y1 - 0.21} {return 0}
+    }
+    return 1
+}
+proc claim {x ya yb} {
+    if {![free $x $ya $yb]} {
+        puts stderr "metal4 line at x = $x ($ya to $yb) runs into another"
+        exit 1
     }
     lappend ::verticals [list $x $ya $yb]
 }
 
-# a via3 on a metal3 bar at x, a metal4 drop to the trunk at y, and a via4
+# a via3 on a metal3 bar near x, a metal4 drop to the trunk at y, and a via4
 proc drop {bars term x y} {
     lassign [dict get $bars $term] x1 y1 x2 y2
     set yb [expr {($y1 + $y2) / 2.0}]
-    rect via3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
     set up [expr {$y > $yb ? 1 : -1}]
     set ya [expr {$yb - $up * (($y2 - $y1) / 2.0 + 0.06)}]
     set ye [expr {$y + $up * 0.16}]
+    set chosen $x
+    foreach step {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6} {
+        set xs [expr {$x + $step * 0.21}]
+        if {$xs < $x1 + 0.15 || $xs > $x2 - 0.15} continue
+        if {[free $xs [min $ya $ye] [max $ya $ye]]} {
+            set chosen $xs
+            break
+        }
+    }
+    set x $chosen
     claim $x [min $ya $ye] [max $ya $ye]
+    rect via3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
     rect metal4 [expr {$x - 0.1}] $ya [expr {$x + 0.1}] $ye
     rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     return $x

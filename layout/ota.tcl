@@ -61,3 +61,113 @@ net vdd   37.15 {mps s l  mps tie t  mpc1 tie t  mpc2 tie t} 1
 jog -1.0 -6.7 10.25 18.6 19.8 21.0
 
 finish
+
+# ------------------------------------------------------------------------------
+# Boost amplifiers
+# ------------------------------------------------------------------------------
+
+# A boost amplifier's compensation: the cap_cmim from out to cz and the rppd
+# from cz to vss, beyond the rows, with cz on a trunk at y below vss.
+proc compensation {cap x y} {
+    upvar #0 dev dev
+    set dev(rz) [res rz 0.5 5 $x 0]
+    set xc [expr {[lindex [dict get $dev(rz) bbox] 2] + 4.0}]
+    set dev(cc) [mim cc $cap $cap $xc -2.0]
+    lassign [dict get $dev(cc) bbox] x1 y1 x2 y2
+    set xb [expr {$x1 + 1.5}]
+    jog $xb [expr {($y1 + $y2) / 2.0}] $y
+    trunk $y [list [drop $dev(rz) p [dict get $dev(rz) px] $y] $xb]
+    return [dict get $dev(cc) top]
+}
+
+# ---- NMOS cascode boost -----------------------------------------------------------
+load nboost -silent
+set edge -1.5
+
+# NMOS below, PMOS above; the NMOS row is shifted so that no drop into the
+# channel between the rows shares a column with one from above.
+set x 0.9
+foreach {name w l nf} {
+    msa 3.2 1 1
+    msb 3.2 1 1
+    mca 2.4 1 1
+    mcb 2.4 1 1
+} {
+    set dev($name) [mos $name nmos $w $l $nf $x 0]
+    set x [expr {[lindex [dict get $dev($name) bbox] 2] + 0.4}]
+}
+set x 0
+set dev(mt) [mos mt pmos 8 1 4 $x 13.75]
+set x [expr {[lindex [dict get $dev(mt) bbox] 2] + 0.7}]
+set dev(pair) [matched pair pmos 5 0.5 {x a b x} $x 13.75]
+set x [expr {[lindex [dict get $dev(pair) bbox] 2] + 0.7}]
+foreach name {mm mo} {
+    set dev($name) [mos $name pmos 2 0.5 1 $x 13.75]
+    set x [expr {[lindex [dict get $dev($name) bbox] 2] + 0.7}]
+}
+lassign [compensation 11 [expr {$x + 1.0}] -4.0] xt yt
+hints
+
+net vss  -3.3 {msa s 1  msb s 1  msa tie t  msb tie t  mca tie t  mcb tie t  rz n c} 1
+net vbn   3.3 {msa g -1  msb g -1} 1
+net vbnc  3.9 {mca g -1  mcb g -1} 1
+net fa    4.5 {msa d 0  mca s 1  pair da f}
+net fb    5.1 {msb d 0  mcb s 1  pair db f}
+net md    5.7 {mca d 0  mm d 0  mm g -1  mo g -1}
+set out [net out 6.3 {mcb d 0  mo d 0} 1]
+net tail  6.9 {mt d 0  pair s l}
+net ref   7.5 {pair ga f} 1
+net sense 8.1 {pair gb l} 1
+net vbp  19.45 {mt g -1} 1
+net vdd  20.05 {mt s 1  mm s 1  mo s 1  mt tie t  pair tie t  mm tie t  mo tie t} 1
+topvia $xt $yt
+jog $xt $yt 6.3
+trunk 6.3 [list [lindex [lsort -real $out] end] $xt]
+
+finish
+
+# ---- PMOS cascode boost -----------------------------------------------------------
+load pboost -silent
+set edge -1.5
+
+set x 0
+foreach {name w l nf} {
+    mt 5.2 1 1
+} {
+    set dev($name) [mos $name nmos $w $l $nf $x 0]
+    set x [expr {[lindex [dict get $dev($name) bbox] 2] + 0.4}]
+}
+set dev(pair) [matched pair nmos 6 0.5 {x a b x} $x 0]
+set x [expr {[lindex [dict get $dev(pair) bbox] 2] + 0.4}]
+foreach name {mm mo} {
+    set dev($name) [mos $name nmos 1 0.5 1 $x 0]
+    set x [expr {[lindex [dict get $dev($name) bbox] 2] + 0.4}]
+}
+set right $x
+set x 0.9
+set dev(ms) [matched ms pmos 7 0.5 {x a b b a x} $x 14.95]
+set x [expr {[lindex [dict get $dev(ms) bbox] 2] + 0.7}]
+foreach name {mca mcb} {
+    set dev($name) [mos $name pmos 4.8 0.5 1 $x 14.95]
+    set x [expr {[lindex [dict get $dev($name) bbox] 2] + 0.7}]
+}
+lassign [compensation 14 [expr {max($x, $right) + 1.0}] -5.3] xt yt
+hints
+
+net vss  -4.7 {mt s 1  mm s 1  mo s 1  mt tie t  pair tie t  mm tie t  mo tie t  rz n c} 1
+net vbn   4.3 {mt g -1} 1
+net tail  4.9 {mt d 0  pair s l}
+net ref   5.5 {pair ga f} 1
+net sense 6.1 {pair gb l} 1
+net fa    6.7 {pair da f  ms da f  mca s 1}
+net fb    7.3 {pair db f  ms db f  mcb s 1}
+net md    7.9 {mm d 0  mm g -1  mo g -1  mca d 0}
+set out [net out 8.5 {mo d 0  mcb d 0} 1]
+net vbpc 19.6 {mca g -1  mcb g -1} 1
+net vbp  20.2 {ms ga f  ms gb l} 1
+net vdd  20.8 {ms s l  ms tie t  mca tie t  mcb tie t} 1
+topvia $xt $yt
+jog $xt $yt 8.5
+trunk 8.5 [list [lindex [lsort -real $out] end] $xt]
+
+finish
