@@ -293,20 +293,23 @@ proc stack {x y a b} {
 # line's column over a common stretch moves along its bar to the nearest
 # free column, and one that finds none stops the script, because the two
 # nets would short.
+# Lines of the net being drawn (current) may touch.
 set verticals {}
+set current ""
 proc free {x ya yb} {
     foreach v $::verticals {
-        lassign $v xv y1 y2
+        lassign $v xv y1 y2 owner
+        if {$owner ne "" && $owner eq $::current} continue
         if {abs($xv - $x) < 0.41 && $ya < $y2 + 0.21 && $yb > $y1 - 0.21} {return 0}
     }
     return 1
 }
 proc claim {x ya yb} {
     if {![free $x $ya $yb]} {
-        puts stderr "metal4 line at x = $x ($ya to $yb) runs into another"
+        puts stderr "metal4 line at x = $x ($ya to $yb) of $::current runs into another"
         exit 1
     }
-    lappend ::verticals [list $x $ya $yb]
+    lappend ::verticals [list $x $ya $yb $::current]
 }
 
 # a via3 on a metal3 bar near x, a metal4 drop to the trunk at y, and a via4
@@ -371,12 +374,14 @@ proc column {bars term k} {
 
 # a net: drops from {device terminal column ...} to a trunk at y
 proc net {name y items {port 0}} {
+    set ::current $name
     set xs {}
     foreach {device term k} $items {
         upvar #0 dev($device) bars
         lappend xs [drop $bars $term [column $bars $term $k] $y]
     }
     trunk $y $xs [expr {$port ? $name : ""}]
+    set ::current ""
     return $xs
 }
 

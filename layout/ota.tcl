@@ -171,3 +171,56 @@ jog $xt $yt 8.5
 trunk 8.5 [list [lindex [lsort -real $out] end] $xt]
 
 finish
+
+# ------------------------------------------------------------------------------
+# Boost references
+# ------------------------------------------------------------------------------
+
+load otaref -silent
+set edge -1.5
+
+set x 0
+foreach {name w l nf} {
+    mnd  3   0.3 1
+    mnc  3   0.3 1
+    mns  5.6 0.5 1
+    mpt1 1   1   1
+    mpt2 1   1   1
+} {
+    set dev($name) [mos $name nmos $w $l $nf $x 0]
+    set x [expr {[lindex [dict get $dev($name) bbox] 2] + 0.4}]
+}
+set right $x
+set x 0
+foreach {name w l nf} {
+    mnt1 8   1   1
+    mnt2 8   1   1
+    mpd  4.4 0.3 1
+    mpc  4.4 0.3 1
+    mps  8   1   1
+} {
+    set dev($name) [mos $name pmos $w $l $nf $x 14.95]
+    set x [expr {[lindex [dict get $dev($name) bbox] 2] + 0.7}]
+}
+
+# each 70 um rppd as two segments of 35 um, both ends at the top
+set dev(rn) [res_chain rn 0.5 70 2 [expr {max($x, $right) + 1.0}] 7.0]
+set dev(rp) [res_chain rp 0.5 70 2 [expr {[lindex [dict get $dev(rn) bbox] 2] + 1.0}] 7.0]
+hints
+
+net vss  -4.5 {mns s 1  mpt1 s 1  mpt2 s 1  rn n c
+               mnd tie t  mnc tie t  mns tie t  mpt1 tie t  mpt2 tie t} 1
+net ngc   4.5 {mnt1 d 0  mnd d 0  mnd g -1  mnc g -1}
+net nr    5.1 {mnd s 1  rn p c}
+net ngs   5.7 {mnt2 d 0  mnc d 0  mns g -1}
+net refn  6.3 {mnc s 1  mns d 0} 1
+net pgc   6.9 {mpt1 d 0  mpd d 0  mpd g -1  mpc g -1}
+net pr    7.5 {mpd s 1  rp n c}
+net pgs   8.1 {mpt2 d 0  mpc d 0  mps g -1}
+net refp  8.7 {mpc s 1  mps d 0} 1
+net vbn   9.3 {mpt1 g -1  mpt2 g -1} 1
+net vbp  20.65 {mnt1 g -1  mnt2 g -1} 1
+net vdd  21.25 {mnt1 s 1  mnt2 s 1  mps s 1  rp p c
+               mnt1 tie t  mnt2 tie t  mpd tie t  mpc tie t  mps tie t} 1
+
+finish
