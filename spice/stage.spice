@@ -101,7 +101,12 @@ xdzn    vdd vss bsn vcm selz selzb tgate wn=8u wp=16u
 * Zero comparison
 * ------------------------------------------------------------------------------
 
-xpre    vdd vss voutp voutn prep pren vbn en preamp
+* The preamp runs only in calibration. Powered in amplify, its input pair's
+* gate-drain capacitance, multiplied by its gain, pulled a tail from the
+* outputs with the time constant of its output pole (14 ns), 0.7 mV at 42 ns
+* at ff_cold.
+xpreen  preen en cal            vdd vss sg13g2_and2_1
+xpre    vdd vss voutp voutn prep pren vbn preen preamp
 xzero   vdd vss prep pren vcm vcm ph2b cmp cmpb strongarm
 
 * preamp reset for the first 20 ns of ph2, calibration only
