@@ -1,4 +1,4 @@
-* common_mode.sp   output common-mode error over +-0.4 V output
+* common_mode.sp   output common-mode error over the output window
 .include $ROOT/spice/bias.spice
 .include $ROOT/spice/ota.spice
 .include $ROOT/spice/cmfb.spice
@@ -28,19 +28,69 @@ cload1 outp  0     0.95p
 cload2 outn  0     0.95p
 
 .control
-dc vdiff -0.4 0.4 0.01
+save v(outp) v(outn) v(vcm) v(xcore.xcmfb.sense) v(cmfb) v(xcore.xcmfb.pf) v(xcore.xcmfb.pg)
+save v(xcore.xcmfb.sa1) v(xcore.xcmfb.sb1) @n.xcore.xcmfb.xmta1.nsg13_lv_nmos[ids] @n.xcore.xcmfb.xmtb1.nsg13_lv_nmos[ids]
+save @n.xcore.xcmfb.xmpf.nsg13_lv_pmos[ids] @n.xcore.xcmfb.xmpg.nsg13_lv_pmos[ids] @n.xcore.xcmfb.xmpt.nsg13_lv_pmos[ids] v(vdd)
+save @n.xcore.xcmfb.xmta1.nsg13_lv_nmos[vdss] @n.xcore.xcmfb.xmtb1.nsg13_lv_nmos[vdss]
+
+* The sweep runs past the window so that both outputs reach 0.33 and 0.77 V
+* at every corner. The figure is taken over the points inside the window.
+dc vdiff -0.48 0.48 0.0025
+let inside = (v(outp) ge 0.33) and (v(outp) le 0.77) and (v(outn) ge 0.33) and (v(outn) le 0.77)
 let cmerr = abs(0.5*(v(outp) + v(outn)) - v(vcm)) * 1000
-meas dc errmax max cmerr
-let cmv = (0.5*(v(outp) + v(outn)) - v(vcm))*1000
-meas dc cm0 find cmv at=0
-meas dc cmhi find cmv at=0.4
-meas dc vhigh find v(xcore.xcmfb.high) at=0
-meas dc vsense find v(xcore.xcmfb.sense) at=0
-meas dc vsb1 find v(xcore.xcmfb.sb1) at=0.4
-meas dc vodmax max v(outp)
-meas dc vodmin min v(outp)
-let error_mv = errmax
+let error_mv = vecmax(cmerr * inside)
+let outp_min = vecmin(v(outp))
+let outp_max = vecmax(v(outp))
+let outn_min = vecmin(v(outn))
+let outn_max = vecmax(v(outn))
+
+* mirror drains and fold nodes, at zero swing and their worst gap in the window
+let mirror_gap = abs(v(xcore.xcmfb.sense) - v(cmfb)) * 1000
+let fold_gap = abs(v(xcore.xcmfb.pf) - v(xcore.xcmfb.pg)) * 1000
+let mirror_gap_mv = vecmax(mirror_gap * inside)
+let fold_gap_mv = vecmax(fold_gap * inside)
+meas dc sense_v find v(xcore.xcmfb.sense) at=0
+meas dc cmfb_v find v(cmfb) at=0
+meas dc pf_v find v(xcore.xcmfb.pf) at=0
+meas dc pg_v find v(xcore.xcmfb.pg) at=0
+
+* tail of the pair whose output sits at the low window edge
+let itail_p = @n.xcore.xcmfb.xmta1.nsg13_lv_nmos[ids]
+let itail_n = @n.xcore.xcmfb.xmtb1.nsg13_lv_nmos[ids]
+meas dc dif_pl when v(outp)=0.33
+meas dc dif_nl when v(outn)=0.33
+meas dc tail_p_v find v(xcore.xcmfb.sa1) at=dif_pl
+meas dc tail_n_v find v(xcore.xcmfb.sb1) at=dif_nl
+meas dc tail_p_i find itail_p at=dif_pl
+meas dc tail_n_i find itail_n at=dif_nl
+meas dc tail_0_i find itail_p at=0
+meas dc cm_zero_mv find cmerr at=0
+let vdsat_p = @n.xcore.xcmfb.xmta1.nsg13_lv_nmos[vdss]
+let vdsat_n = @n.xcore.xcmfb.xmtb1.nsg13_lv_nmos[vdss]
+meas dc tail_p_sat find vdsat_p at=dif_pl
+meas dc tail_n_sat find vdsat_n at=dif_nl
+let tail_headroom_mv = min(tail_p_v, tail_n_v) * 1000
+let tail_vdsat_mv = max(tail_p_sat, tail_n_sat) * 1000
+let tail_current_pct = min(tail_p_i, tail_n_i) / tail_0_i * 100
+
+* The three PMOS sources carry every supply current of the CMFB
+let isupply = abs(@n.xcore.xcmfb.xmpf.nsg13_lv_pmos[ids]) + abs(@n.xcore.xcmfb.xmpg.nsg13_lv_pmos[ids]) + abs(@n.xcore.xcmfb.xmpt.nsg13_lv_pmos[ids])
+let psupply = isupply * v(vdd) * 1e6
+meas dc cmfb_uw find psupply at=0
+
 echo "error_mv = $&error_mv"
-echo "outp_max = $&vodmax"
-echo "outp_min = $&vodmin"
+echo "outp_min = $&outp_min"
+echo "outp_max = $&outp_max"
+echo "outn_min = $&outn_min"
+echo "outn_max = $&outn_max"
+echo "mirror_sense_v = $&sense_v"
+echo "mirror_cmfb_v = $&cmfb_v"
+echo "mirror_gap_mv = $&mirror_gap_mv"
+echo "fold_pf_v = $&pf_v"
+echo "fold_pg_v = $&pg_v"
+echo "fold_gap_mv = $&fold_gap_mv"
+echo "tail_headroom_mv = $&tail_headroom_mv"
+echo "tail_vdsat_mv = $&tail_vdsat_mv"
+echo "tail_current_pct = $&tail_current_pct"
+echo "cmfb_uw = $&cmfb_uw"
 .endc

@@ -30,8 +30,9 @@ xcwire out   vss             cap_cmim w=10u l=10u
 .ends amplify
 
 * ---- amplify loop, broken at the OTA inputs -------------------------------------------
-* the inductors keep the DC path and open the loop for AC, and 1 Gohm
-* to vcmi gives the floating summing nodes their reset level
+* The inductors keep the DC path and open the loop for AC. The summing
+* nodes take their reset level through inductors too, because 1 Gohm against
+* the gate leakage of the input pair left them anywhere from 0.32 to 0.54 V.
 iref1  vdd   iref1 20u
 xcore1 vdd vss iref1 en vcm ia inb oa ob vcmi1 vbn1 cmfb1 cmfb1 core
 xamp1p vdd vss vcm sa ob ob ph2 ph2b amplify
@@ -42,52 +43,64 @@ cinja  ia    inja  1
 cinjb  inb   injb  1
 vinja  inja  0     dc 0 ac 0.5
 vinjb  injb  0     dc 0 ac -0.5
-rdca   vcmi1 sa    1g
-rdcb   vcmi1 sb    1g
+ldca   vcmi1 sa    1g
+ldcb   vcmi1 sb    1g
 
-* ---- CMFB loop in ph2, broken at the cmfb net ------------------------------------------
+* ---- CMFB loops, opened between cmfb_out and cmfb_in ----------------------------------
+* Each loop carries a probe for double injection: a voltage source from the
+* CMFB output side, then a current source into the node and a 0 V source
+* that reads the current into the sink gates. The two injections run one
+* after the other, and the loop gain is formed from both, so the high
+* impedance of cmfb_out and the gate load of cmfb_in both stay in the loop.
+
+* ph2: amplify configuration, about 0.95 pF per output
 iref2  vdd   iref2 20u
-xbias2 vdd vss iref2 en vbn2 vbnc2 vbp2 vbpc2 vcmi2 bias
-xota2  vdd vss ic2 id2 oc2 od2 cmin2 vbn2 vbnc2 vbp2 vbpc2 ota
-xcmfb2 vdd vss oc2 od2 vcm cmout2 vbn2 cmfb
+xcore2 vdd vss iref2 en vcm sc2 sd2 oc2 od2 vcmi2 vbn2 y2 x2 core
 xamp2p vdd vss vcm sc2 od2 od2 ph2 ph2b amplify
 xamp2n vdd vss vcm sd2 oc2 oc2 ph2 ph2b amplify
-lbr2   sc2   ic2   1n
-lbr2b  sd2   id2   1n
-rdc2a  vcmi2 sc2   1g
-rdc2b  vcmi2 sd2   1g
-lcm2   cmout2 cmin2 1g
-ccm2   cmin2 inj2  1
-vinj2  inj2  0     dc 0 ac 1
+ldc2a  vcmi2 sc2   1g
+ldc2b  vcmi2 sd2   1g
+vti2   m2    y2    dc 0 ac 1
+iti2   0     m2    dc 0 ac 0
+vsx2   m2    x2    0
 
-* ---- CMFB loop in ph1, broken at the cmfb net -------------------------------------------
-* inputs reset to vcmi, outputs shorted, 0.2 pF per output
+* ph1: summing nodes reset to vcmi, outputs shorted, 0.2 pF per output
 iref3  vdd   iref3 20u
-xbias3 vdd vss iref3 en vbn3 vbnc3 vbp3 vbpc3 vcmi3 bias
-xota3  vdd vss ie3 if3 oe3 of3 cmin3 vbn3 vbnc3 vbp3 vbpc3 ota
-xcmfb3 vdd vss oe3 of3 vcm cmout3 vbn3 cmfb
-xswr3a vdd vss ie3 vcmi3 ph2 ph2b tgate wn=8u wp=16u
-xswr3b vdd vss if3 vcmi3 ph2 ph2b tgate wn=8u wp=16u
-xsho3  vdd vss oe3 of3 ph2 ph2b tgate wn=8u wp=16u
+xcore3 vdd vss iref3 en vcm se3 sf3 oe3 of3 vcmi3 vbn3 y3 x3 core
+xswr3a vdd vss se3 vcmi3 ph2 ph2b tgate wn=8u wp=16u
+xswr3b vdd vss sf3 vcmi3 ph2 ph2b tgate wn=8u wp=16u
+xsho3  vdd vss oe3 of3 ph2 ph2b tgate wn=4u wp=8u
 xcl3a  oe3   vss             cap_cmim w=11u l=11u
 xcl3b  of3   vss             cap_cmim w=11u l=11u
-lcm3   cmout3 cmin3 1g
-ccm3   cmin3 inj3  1
-vinj3  inj3  0     dc 0 ac 1
+vti3   m3    y3    dc 0 ac 1
+iti3   0     m3    dc 0 ac 0
+vsx3   m3    x3    0
 
-.nodeset v(oa)=0.55 v(ob)=0.55 v(oc2)=0.55 v(od2)=0.55 v(oe3)=0.55 v(of3)=0.55 v(cmin2)=0.3 v(cmin3)=0.3 v(cmout2)=0.3 v(cmout3)=0.3
-.option itl1=500
+.nodeset v(oa)=0.55 v(ob)=0.55 v(oc2)=0.55 v(od2)=0.55 v(oe3)=0.55 v(of3)=0.55
 
 .control
+* voltage injection
 ac dec 40 1e3 3e9
 let tamp = -(v(sa) - v(sb)) / (v(ia) - v(inb))
-let tcm2 = -v(cmout2) / v(cmin2)
-let tcm3 = -v(cmout3) / v(cmin3)
+let tv2 = -v(y2) / v(x2)
+let tv3 = -v(y3) / v(x3)
+
+* current injection
+alter @vti2[acmag] = 0
+alter @vti3[acmag] = 0
+alter @iti2[acmag] = 1
+alter @iti3[acmag] = 1
+ac dec 40 1e3 3e9
+let ti2 = i(vti2) / i(vsx2)
+let ti3 = i(vti3) / i(vsx3)
+let tcm2 = (ac1.tv2 * ti2 - 1) / (ac1.tv2 + ti2 + 2)
+let tcm3 = (ac1.tv3 * ti3 - 1) / (ac1.tv3 + ti3 + 2)
+let tamp = ac1.tamp
+
 let mamp = db(tamp)
 let mcm2 = db(tcm2)
 let mcm3 = db(tcm3)
-* phase taken into (-360, 0] before the margin, because the Miller path
-* of the CMFB lifts the unwrapped phase of the ph1 loop above zero
+* phase taken into (-360, 0] before the margin
 let qamp = cph(tamp) * 180 / pi
 let qcm2 = cph(tcm2) * 180 / pi
 let qcm3 = cph(tcm3) * 180 / pi
@@ -101,9 +114,12 @@ meas ac pm_amp find pamp when mamp=0
 meas ac pm_c2 find pcm2 when mcm2=0
 meas ac pm_c3 find pcm3 when mcm3=0
 meas ac t0amp find mamp at=1e3
-meas ac t0cm find mcm3 at=1e3
+meas ac t0cm2 find mcm2 at=1e3
+meas ac t0cm3 find mcm3 at=1e3
 let pm_amplify_deg = pm_amp
 let pm_cmfb_deg = min(pm_c2, pm_c3)
 echo "pm_amplify_deg = $&pm_amplify_deg"
+echo "pm_cmfb_ph2_deg = $&pm_c2"
+echo "pm_cmfb_ph1_deg = $&pm_c3"
 echo "pm_cmfb_deg = $&pm_cmfb_deg"
 .endc

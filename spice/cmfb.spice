@@ -1,36 +1,44 @@
 * ------------------------------------------------------------------------------
-* cmfb.spice   DDA common-mode feedback with follower output
+* cmfb.spice   folded DDA common-mode feedback
 * ------------------------------------------------------------------------------
 
-.subckt cmfb vdd vss outp outn vcm cmfb vbn
+.subckt cmfb vdd vss outp outn vcm cmfb vbp vbpc
+
+* ---- folding sources ---------------------------------------------------------------
+* copies of the bias PMOS reference stack at its current density, so both
+* fold nodes sit at its drain level and every pair drain sees the same voltage
+xmpf   pf    vbp   vdd  vdd  sg13_lv_pmos w=10u l=1u   ng=2   $ 6.25 uA, 0.3 of the OTA source
+xmpg   pg    vbp   vdd  vdd  sg13_lv_pmos w=10u l=1u   ng=2   $ 6.25 uA
+xmcf   cmfb  vbpc  pf   vdd  sg13_lv_pmos w=10u l=1u   ng=2   $ reference cascode density
+xmcg   sense vbpc  pg   vdd  sg13_lv_pmos w=10u l=1u   ng=2   $ reference cascode density
+
+* ---- tail bias -----------------------------------------------------------------------
+xmpt   pt    vbp   vdd  vdd  sg13_lv_pmos w=4u  l=1u   ng=1   $ 2.5 uA
+xmct   tail  vbpc  pt   vdd  sg13_lv_pmos w=4u  l=1u   ng=1
+xmnt   tail  tail  vss  vss  sg13_lv_nmos w=40u l=4u   ng=8   $ weak inversion, low Vdsat
 
 * ---- degenerated pairs ---------------------------------------------------------------
-* wide inputs in weak inversion keep the tails alive with an output at 0.35 V
-xmta1  sa1   vbn   vss  vss  sg13_lv_nmos w=2u  l=2u   ng=1
-xmta2  sa2   vbn   vss  vss  sg13_lv_nmos w=2u  l=2u   ng=1
-xmtb1  sb1   vbn   vss  vss  sg13_lv_nmos w=2u  l=2u   ng=1
-xmtb2  sb2   vbn   vss  vss  sg13_lv_nmos w=2u  l=2u   ng=1
-xma1   sense outp  sa1  vss  sg13_lv_nmos w=40u l=1u   ng=8
-xma2   high  vcm   sa2  vss  sg13_lv_nmos w=40u l=1u   ng=8
-xmb1   sense outn  sb1  vss  sg13_lv_nmos w=40u l=1u   ng=8
-xmb2   high  vcm   sb2  vss  sg13_lv_nmos w=40u l=1u   ng=8
-xrda   sa1   sa2   vss       rppd w=0.5u l=110u b=0
-xrdb   sb1   sb2   vss       rppd w=0.5u l=110u b=0
+* Each tail sits under its own device, so a pair stays odd over the swing.
+* The output devices fold into the diode side, the vcm devices into cmfb.
+xmta1  sa1   tail  vss  vss  sg13_lv_nmos w=15u l=4u   ng=3   $ 1.5 uA, 90 mV at ss_cold
+xmta2  sa2   tail  vss  vss  sg13_lv_nmos w=15u l=4u   ng=3
+xmtb1  sb1   tail  vss  vss  sg13_lv_nmos w=15u l=4u   ng=3
+xmtb2  sb2   tail  vss  vss  sg13_lv_nmos w=15u l=4u   ng=3
+xma1   pg    outp  sa1  vss  sg13_lv_nmos w=40u l=1u   ng=8   $ low Vgs with the output at 0.33 V
+xma2   pf    vcm   sa2  vss  sg13_lv_nmos w=40u l=1u   ng=8
+xmb1   pg    outn  sb1  vss  sg13_lv_nmos w=40u l=1u   ng=8
+xmb2   pf    vcm   sb2  vss  sg13_lv_nmos w=40u l=1u   ng=8
+xrda   sa1   sa2   vss       rppd w=0.5u l=385u b=0          $ 200 kohm, linear over 0.22 V
+xrdb   sb1   sb2   vss       rppd w=0.5u l=385u b=0
 
-* ---- mirror load -------------------------------------------------------------------------
-xmps   sense sense vdd  vdd  sg13_lv_pmos w=32u l=2u   ng=4
-xmpm   high  sense vdd  vdd  sg13_lv_pmos w=32u l=2u   ng=4
-
-* ---- follower to the sink gates -----------------------------------------------------------
-* The tail alone discharges the sink gates, so it is 40 uA to avoid a
-* slew-limited common-mode limit cycle at wake (ff corners). The follower
-* is widened with it to keep its Vgs, and so the level of high.
-xmsf   vdd   high  cmfb vss  sg13_lv_nmos w=4u  l=0.5u ng=2
-xmsft  cmfb  vbn   vss  vss  sg13_lv_nmos w=8u  l=1u   ng=4
+* ---- NMOS mirror -------------------------------------------------------------------------
+* same density as the OTA sinks, so sense and cmfb sit at one level
+xmns   sense sense vss  vss  sg13_lv_nmos w=4.5u l=2u ng=1   $ 3.25 uA
+xmnm   cmfb  sense vss  vss  sg13_lv_nmos w=4.5u l=2u ng=1
 
 * ---- compensation ---------------------------------------------------------------------
-* Miller capacitors from each output to the high node, equal so the
+* Miller capacitors from each output to the sink gates, equal so that the
 * differential signal cancels and only the common mode is compensated
-xccp   high  outp            cap_cmim w=8u l=8u
-xccn   high  outn            cap_cmim w=8u l=8u
+xccp   cmfb  outp            cap_cmim w=8u l=8u
+xccn   cmfb  outn            cap_cmim w=8u l=8u
 .ends cmfb

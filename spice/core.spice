@@ -8,5 +8,5 @@
 .subckt core vdd vss iref en vcm inp inn outp outn vcmi vbn cmfb_out cmfb_in
 xbias vdd vss iref en vbn vbnc vbp vbpc vcmi bias
 xota  vdd vss inp inn outp outn cmfb_in vbn vbnc vbp vbpc ota
-xcmfb vdd vss outp outn vcm cmfb_out vbn cmfb
+xcmfb vdd vss outp outn vcm cmfb_out vbp vbpc cmfb
 .ends core
