@@ -44,6 +44,20 @@ let outp_max = vecmax(v(outp))
 let outn_min = vecmin(v(outn))
 let outn_max = vecmax(v(outn))
 
+* a sweep that misses a window edge has not shown the full swing
+if outp_min gt 0.33
+  let error_mv = 1000
+end
+if outn_min gt 0.33
+  let error_mv = 1000
+end
+if outp_max lt 0.77
+  let error_mv = 1000
+end
+if outn_max lt 0.77
+  let error_mv = 1000
+end
+
 * mirror drains and fold nodes, at zero swing and their worst gap in the window
 let mirror_gap = abs(v(xcore.xcmfb.sense) - v(cmfb)) * 1000
 let fold_gap = abs(v(xcore.xcmfb.pf) - v(xcore.xcmfb.pg)) * 1000
@@ -76,7 +90,7 @@ let tail_current_pct = min(tail_p_i, tail_n_i) / tail_0_i * 100
 * The three PMOS sources carry every supply current of the CMFB
 let isupply = abs(@n.xcore.xcmfb.xmpf.nsg13_lv_pmos[ids]) + abs(@n.xcore.xcmfb.xmpg.nsg13_lv_pmos[ids]) + abs(@n.xcore.xcmfb.xmpt.nsg13_lv_pmos[ids])
 let psupply = isupply * v(vdd) * 1e6
-meas dc cmfb_uw find psupply at=0
+meas dc cmfb_power find psupply at=0
 
 echo "error_mv = $&error_mv"
 echo "outp_min = $&outp_min"
@@ -92,5 +106,5 @@ echo "fold_gap_mv = $&fold_gap_mv"
 echo "tail_headroom_mv = $&tail_headroom_mv"
 echo "tail_vdsat_mv = $&tail_vdsat_mv"
 echo "tail_current_pct = $&tail_current_pct"
-echo "cmfb_uw = $&cmfb_uw"
+echo "cmfb_uw = $&cmfb_power"
 .endc

@@ -31,8 +31,8 @@ xcwire out   vss             cap_cmim w=10u l=10u
 
 * ---- amplify loop, broken at the OTA inputs -------------------------------------------
 * The inductors keep the DC path and open the loop for AC. The summing
-* nodes take their reset level through inductors too, because 1 Gohm against
-* the gate leakage of the input pair left them anywhere from 0.32 to 0.54 V.
+* nodes take vcmi through inductors too, because with 1 Gohm the gate
+* leakage of the input pair could pull the OTA inputs down to 0.32 V.
 iref1  vdd   iref1 20u
 xcore1 vdd vss iref1 en vcm ia inb oa ob vcmi1 vbn1 cmfb1 cmfb1 core
 xamp1p vdd vss vcm sa ob ob ph2 ph2b amplify

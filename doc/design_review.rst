@@ -121,10 +121,12 @@ the shortest bench that shows it. The table gives the result.
      - An NMOS DDA pair whose gate sits at 0.35 V at full swing may have no
        tail headroom at ss_cold.
      - serious
-     - Not fixed. The threshold of sg13_lv_nmos is low, and at ss_cold the
-       low-side pair's source stayed 93 mV above vss with the output at its
-       lowest level in the common_mode bench, 0.39 V. The bench does not
-       reach 0.35 V there, because the common mode sits 36 mV high from a
-       static offset between the CMFB mirror nodes. Both stay open with the
-       common-mode row on the pending list.
-     - common_mode bench at every corner
+     - The DDA tails run in weak inversion at about 1 uA from their own
+       bias, and the degeneration is 200 kohm, so the device at the low
+       edge carries little current. At ss_cold the tail drain sits at
+       116 mV against a saturation voltage of 90 mV with the output at
+       0.33 V. The DDA is folded onto an NMOS mirror at the sink gates,
+       which removed the mirror offset that had held the common mode 36 mV
+       high.
+     - common_mode bench at every corner, swept past 0.33 and 0.77 V, with
+       the tail drain and its saturation voltage printed at 0.33 V
