@@ -123,7 +123,7 @@ the shortest bench that shows it. The table gives the result.
      - serious
      - The DDA tails run in weak inversion at about 1 uA from their own
        bias, and the degeneration is 200 kohm, so the device at the low
-       edge carries little current. At ss_cold the tail drain sits at
+       edge carries less current. At ss_cold the tail drain sits at
        116 mV against a saturation voltage of 90 mV with the output at
        0.33 V. The DDA is folded onto an NMOS mirror at the sink gates,
        which removed the mirror offset that had held the common mode 36 mV
