@@ -15,7 +15,7 @@ xmcg   sense vbpc  pg   vdd  sg13_lv_pmos w=10u l=1u   ng=2   $ holds pg at the 
 * ---- tail bias -----------------------------------------------------------------------
 xmpt   pt    vbp   vdd  vdd  sg13_lv_pmos w=4u  l=1u   ng=1   $ 2.6 uA
 xmct   tail  vbpc  pt   vdd  sg13_lv_pmos w=4u  l=1u   ng=1
-xmnt   tail  tail  vss  vss  sg13_lv_nmos w=40u l=4u   ng=8   $ weak inversion, Vdsat 90 mV at ss_cold
+xmnt   tail  tail  vss  vss  sg13_lv_nmos w=40u l=4u   ng=8   $ weak inversion, tail Vdsat 90 mV at ss_cold
 
 * ---- degenerated pairs ---------------------------------------------------------------
 * Each tail sits under its own device, so a pair stays odd over the swing.
@@ -33,12 +33,12 @@ xrdb   sb1   sb2   vss       rppd w=0.5u l=385u b=0
 
 * ---- NMOS mirror -------------------------------------------------------------------------
 * near the density of the OTA sinks, so sense and cmfb sit at one level
-xmns   sense sense vss  vss  sg13_lv_nmos w=4.5u l=2u ng=1   $ 4.3 uA, drain within 14 mV of cmfb
+xmns   sense sense vss  vss  sg13_lv_nmos w=4.5u l=2u ng=1   $ 4.3 uA, drain within 15 mV of cmfb
 xmnm   cmfb  sense vss  vss  sg13_lv_nmos w=4.5u l=2u ng=1   $ 2 um, a drain gap costs little
 
 * ---- compensation ---------------------------------------------------------------------
 * Miller capacitors from each output to the sink gates, equal so that the
 * differential signal cancels and only the common mode is compensated
-xccp   cmfb  outp            cap_cmim w=8u l=8u                 $ 0.1 pF, 69 deg at ph2 load
+xccp   cmfb  outp            cap_cmim w=8u l=8u                 $ 0.1 pF, 71 deg at ph2 load
 xccn   cmfb  outn            cap_cmim w=8u l=8u
 .ends cmfb
