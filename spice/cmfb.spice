@@ -33,8 +33,8 @@ xrdb   sb1   sb2   vss       rppd w=0.5u l=385u b=0
 
 * ---- NMOS mirror -------------------------------------------------------------------------
 * near the density of the OTA sinks, so sense and cmfb sit at one level
-xmns   sense sense vss  vss  sg13_lv_nmos w=4.5u l=2u ng=1   $ 4.3 uA, drain within 15 mV of cmfb
-xmnm   cmfb  sense vss  vss  sg13_lv_nmos w=4.5u l=2u ng=1   $ 2 um, a drain gap costs little
+xmns   sense sense vss  vss  sg13_lv_nmos w=4.5u l=2u ng=2   $ 4.3 uA, drain within 15 mV of cmfb, two fingers to interdigitate
+xmnm   cmfb  sense vss  vss  sg13_lv_nmos w=4.5u l=2u ng=2   $ 2 um, a drain gap costs little
 
 * ---- compensation ---------------------------------------------------------------------
 * Miller capacitors from each output to the sink gates, equal so that the
