@@ -5,25 +5,31 @@
 .subckt bootstrap vdd vss in out ph phb
 
 * sampling switch
-xmsw   out  gate in   vss sg13_lv_nmos w=6u   l=0.13u ng=3  $ ron x 0.5 pF near 0.5 ns at ss_cold
+xmsw   out  gate in   vss  sg13_lv_nmos w=6u   l=0.13u ng=3  $ ron x 0.5 pF near 0.5 ns at ss_cold
 
 * boost capacitor
-xcb    top  bot  cap_cmim w=10u l=10u                       $ 150 fF, ten times the gate load
+xcb    top  bot  cap_cmim w=10u l=10u                        $ 150 fF, ten times the gate load
 
 * precharge while ph is low
+* The bottom plate is released through an RC delay. It must stay at vss
+* until the gate has risen far enough for xmin to take it over, or the
+* charge that top hands to the gate pulls bot and ctl below vss.
 xmch   vdd  gate top  top  sg13_lv_pmos w=1u   l=0.13u ng=1  $ refills 150 fF in the off phase
-xmbot  bot  phb  vss  vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xmbot  bot  slow vss  vss  sg13_lv_nmos w=12u  l=0.13u ng=1  $ holds bot while top charges the gate
+xrslow phb  slow vss       rhigh w=0.5u l=8u b=0             $ 22 kohm, about 0.5 ns on the xmbot gate
 
 * gate discharge
 * The cascode holds the lower device below vdd while the gate sits at
-* vdd plus the input.
-xmdc   gate vdd  mid  vss  sg13_lv_nmos w=2u   l=0.13u ng=1  $ turn-off within about 0.3 ns
-xmdd   mid  phb  vss  vss  sg13_lv_nmos w=2u   l=0.13u ng=1
+* vdd plus the input. The lower device is the weak one, so mid falls only
+* as fast as the cascode can follow with the gate.
+xmdc   gate vdd  mid  vss  sg13_lv_nmos w=6u   l=0.13u ng=1  $ Vds below vdd at turn-off, ss_cold
+xmdd   mid  phb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1  $ paces the discharge
 
 * boost path while ph is high
 xmin   bot  gate in   vss  sg13_lv_nmos w=2u   l=0.13u ng=1  $ lifts bot to the input
-xmtg   gate ctl  top  top  sg13_lv_pmos w=2u   l=0.13u ng=1  $ passes top to the gate
+xmtg   gate ctl  top  top  sg13_lv_pmos w=1u   l=0.13u ng=1  $ slow enough for xmbot to hold bot
 xmcu   ctl  ph   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1  $ keeps xmtg off while ph is low
-xmcd   ctl  ph   bot  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmcd   ctl  ph   bot  vss  sg13_lv_nmos w=1u   l=0.13u ng=1  $ drives ctl and its capacitor
+xcctl  ctl  vss  cap_cmim w=3u l=3u                          $ 14 fF against the ph edge kick
 
 .ends bootstrap

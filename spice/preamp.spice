@@ -5,17 +5,17 @@
 .subckt preamp vdd vss inp inn outp outn vbn en
 
 * loads
-xrlp   vdd  outp vss rppd w=1u l=100u b=0                   $ 26 kohm, gain near 10
+xrlp   vdd  outp vss rppd w=1u l=100u b=0                   $ 26 kohm, output near 0.55 V at tt
 xrln   vdd  outn vss rppd w=1u l=100u b=0
 
 * band limit
 * The two capacitors are placed in anti-parallel so that each output carries
 * one top plate and one bottom plate.
-xcbp   outp outn cap_cmim w=9u l=9u                        $ pole near 20 MHz
-xcbn   outn outp cap_cmim w=9u l=9u
+xcbp   outp outn cap_cmim w=10u l=10u                      $ pole 14 to 19 MHz with the latch load
+xcbn   outn outp cap_cmim w=10u l=10u
 
 * input pair
-xmip   outn inp  tail vss sg13_lv_nmos w=48u l=0.5u ng=8     $ 1.5 mV offset sigma, weak inversion
+xmip   outn inp  tail vss sg13_lv_nmos w=48u l=0.5u ng=8     $ 1.1 mV offset sigma, weak inversion
 xmin   outp inn  tail vss sg13_lv_nmos w=48u l=0.5u ng=8
 
 * tail

@@ -11,9 +11,10 @@ vvdd   vdd    0      {vdd}
 
 * sampling clock
 * ph is high for 47 ns of each 100 ns period and starts low so that the
-* boost capacitor charges first.
+* boost capacitor charges first. phb follows ph by 60 ps, as it does behind
+* the stage's inverter.
 vph    ph_s   0      pulse(0 {vdd} 50n 0.2n 0.2n 46.8n 100n)
-vphb   phb_s  0      pulse({vdd} 0 50n 0.2n 0.2n 46.8n 100n)
+vphb   phb_s  0      pulse({vdd} 0 50.06n 0.2n 0.2n 46.8n 100n)
 rph    ph_s   ph     50
 rphb   phb_s  phb    50
 
@@ -53,9 +54,12 @@ xstep  vdd vss instep outstep ph phb bootstrap
 .option sparse
 
 .control
-save inlow outlow inmid outmid inhigh outhigh instep outstep ph phb
-+ xhigh.gate xhigh.top xhigh.bot xhigh.ctl xhigh.mid vdd
-tran 20p 250n
+save inlow outlow inmid outmid inhigh outhigh instep outstep ph phb vdd
++ xlow.gate xlow.top xlow.bot xlow.ctl xlow.mid xlow.slow
++ xmid.gate xmid.top xmid.bot xmid.ctl xmid.mid xmid.slow
++ xhigh.gate xhigh.top xhigh.bot xhigh.ctl xhigh.mid xhigh.slow
++ xstep.gate xstep.top xstep.bot xstep.ctl xstep.mid xstep.slow
+tran 5p 250n
 
 * on-resistance
 let drop_low  = v(outlow)-v(inlow)
@@ -74,10 +78,12 @@ let ron_high = (loaded_high - idle_high)/10u
 let ron_ohm  = ron_low
 let ron_ohm  = ron_ohm + (ron_mid-ron_ohm)*(ron_mid gt ron_ohm)
 let ron_ohm  = ron_ohm + (ron_high-ron_ohm)*(ron_high gt ron_ohm)
+let ron_tau_ns = ron_ohm*0.5p*1e9
 echo "ron_low_ohm = $&ron_low"
 echo "ron_mid_ohm = $&ron_mid"
 echo "ron_high_ohm = $&ron_high"
 echo "ron_ohm = $&ron_ohm"
+echo "ron_tau_ns = $&ron_tau_ns"
 
 * tracking at the end of the sample
 meas tran track_err find error_step at=196.5n
@@ -85,38 +91,43 @@ let tracking_error_mv = track_err*1e3
 echo "tracking_error_mv = $&tracking_error_mv"
 
 * turn-off
-meas tran t_ph_fall   when v(ph)=0.6 fall=2
-meas tran t_gate_fall when v(xhigh.gate)=0.6 fall=2
+let half = v(vdd)[0]/2
+set half = "$&half"
+meas tran t_ph_fall   when v(ph)=$half fall=2
+meas tran t_gate_fall when v(xhigh.gate)=$half fall=2
 let turn_off_ns = (t_gate_fall - t_ph_fall)*1e9
 echo "turn_off_ns = $&turn_off_ns"
 
-* device stress at the 0.75 V input
-let g  = v(xhigh.gate)
-let t  = v(xhigh.top)
-let b  = v(xhigh.bot)
-let c  = v(xhigh.ctl)
-let m  = v(xhigh.mid)
-let vi = v(inhigh)
-let vo = v(outhigh)
-let vd = v(vdd)
-let vp = v(ph)
-let vn = v(phb)
-let vgs = abs(g-vo)
-let vgs = vgs + (abs(g-vi)-vgs)*(abs(g-vi) gt vgs)
-let gate_stress = vecmax(vgs)
-foreach term abs(g-t) abs(g-vd) abs(vn-b) abs(vd-g) abs(vd-m) abs(vn-m) abs(g-b) abs(c-t) abs(c-g) abs(vp-c) abs(vp-vd) abs(vp-b)
-  let value = vecmax($term)
-  let gate_stress = gate_stress + (value-gate_stress)*(value gt gate_stress)
+* device stress
+* Every pair among drain, gate and source of every device, and both plates
+* of every capacitor, over the whole run in all four switches, less vdd.
+* The bulk is left out: an NMOS gate at vdd plus the input sits above its
+* grounded bulk by design, with the channel between them.
+let stress = -1
+let boost_peak_v = 0
+foreach side low mid high step
+  let g  = v(x{$side}.gate)
+  let t  = v(x{$side}.top)
+  let b  = v(x{$side}.bot)
+  let c  = v(x{$side}.ctl)
+  let m  = v(x{$side}.mid)
+  let s  = v(x{$side}.slow)
+  let vi = v(in{$side})
+  let vo = v(out{$side})
+  let vd = v(vdd)
+  let vp = v(ph)
+  let vn = v(phb)
+  let z  = 0*vd
+  let peak = vecmax(g)
+  let boost_peak_v = boost_peak_v + (peak-boost_peak_v)*(peak gt boost_peak_v)
+  foreach pair vo-g g-vi vo-vi vd-g g-t vd-t b-s s-z b-z vn-s g-vd vd-m g-m m-vn vn-z m-z b-g g-vi b-vi g-c c-t g-t c-vp vp-vd c-vd c-vp vp-b c-b t-b c-z
+    let value = vecmax(abs($pair) - vd)
+    let stress = stress + (value-stress)*(value gt stress)
+  end
 end
-let drain_stress = vecmax(abs(vo-vi))
-foreach term abs(vd-t) abs(b) abs(g-m) abs(m) abs(b-vi) abs(g-t) abs(c-vd) abs(c-b)
-  let value = vecmax($term)
-  let drain_stress = drain_stress + (value-drain_stress)*(value gt drain_stress)
-end
-let gate_peak = vecmax(g)
-echo "boost_peak_v = $&gate_peak"
-echo "vgs_max_v = $&gate_stress"
-echo "vds_max_v = $&drain_stress"
+let overstress_mv = stress*1e3
+echo "boost_peak_v = $&boost_peak_v"
+echo "overstress_mv = $&overstress_mv"
 .endc
 
 .end
