@@ -21,8 +21,8 @@ xmrn   dp   refn tail vss sg13_lv_nmos w=2u   l=0.26u ng=1
 * integration capacitors
 * Extra capacitance on the pair drains lengthens the integration phase, which
 * lowers the latch noise that the zero comparison sees.
-xcip   dp   vss  cap_cmim w=7u   l=7u                       $ 74 fF, 1.5 ns at ss_cold for 1 mV
-xcin   dn   vss  cap_cmim w=7u   l=7u
+xcip   dp   vss  cap_cmim w=5u   l=5u                       $ 38 fF, latch noise near 0.3 mV
+xcin   dn   vss  cap_cmim w=5u   l=5u
 
 * regenerative latch
 xmnp   outp outn dp   vss sg13_lv_nmos w=2u   l=0.13u ng=1  $ gm for regeneration
