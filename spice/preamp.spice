@@ -5,13 +5,13 @@
 .subckt preamp vdd vss inp inn outp outn vbn en
 
 * loads
-xrlp   vdd  outp vss rppd w=1u l=100u b=0                   $ 26 kohm, output near 0.55 V at tt
+xrlp   vdd  outp vss rppd w=1u l=100u b=0                   $ 26 kohm, output near 0.58 V at tt
 xrln   vdd  outn vss rppd w=1u l=100u b=0
 
 * band limit
 * The two capacitors are placed in anti-parallel so that each output carries
 * one top plate and one bottom plate.
-xcbp   outp outn cap_cmim w=10u l=10u                      $ pole 14 to 19 MHz with the latch load
+xcbp   outp outn cap_cmim w=10u l=10u                      $ pole 15 to 20 MHz with the latch load
 xcbn   outn outp cap_cmim w=10u l=10u
 
 * input pair
