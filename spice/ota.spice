@@ -2,64 +2,73 @@
 * ota.spice   gain-boosted folded-cascode OTA, NMOS input
 * ------------------------------------------------------------------------------
 
-.subckt ota vdd vss inp inn outp outn cmfb vbn vbnc vbp vbpc
+* ---- NMOS cascode boost amplifier -------------------------------------------------
+.subckt nboost vdd vss ref sense out vbn vbnc vbp
+xmt    tail  vbp   vdd  vdd  sg13_lv_pmos w=19.2u l=1u   ng=4
+xma    fa    ref   tail vdd  sg13_lv_pmos w=6u   l=0.5u  ng=2
+xmb    fb    sense tail vdd  sg13_lv_pmos w=6u   l=0.5u  ng=2
+xmsa   fa    vbn   vss  vss  sg13_lv_nmos w=2.4u l=1u    ng=1
+xmsb   fb    vbn   vss  vss  sg13_lv_nmos w=2.4u l=1u    ng=1
+xmca   md    vbnc  fa   vss  sg13_lv_nmos w=2.4u l=1u    ng=1
+xmcb   out   vbnc  fb   vss  sg13_lv_nmos w=2.4u l=1u    ng=1
+xmm    md    md    vdd  vdd  sg13_lv_pmos w=2u   l=0.5u  ng=1
+xmo    out   md    vdd  vdd  sg13_lv_pmos w=2u   l=0.5u  ng=1
+xcc    out   vss   cap_cmim w=8u l=8u
+.ends nboost
 
-* ---- input pair and tail ---------------------------------------------------------
+* ---- PMOS cascode boost amplifier ---------------------------------------------------
+.subckt pboost vdd vss ref sense out vbn vbp vbpc
+xmt    tail  vbn   vss  vss  sg13_lv_nmos w=2.4u l=1u    ng=1
+xma    fa    ref   tail vss  sg13_lv_nmos w=6u   l=0.5u  ng=2
+xmb    fb    sense tail vss  sg13_lv_nmos w=6u   l=0.5u  ng=2
+xmsa   fa    vbp   vdd  vdd  sg13_lv_pmos w=19.2u l=1u   ng=4
+xmsb   fb    vbp   vdd  vdd  sg13_lv_pmos w=19.2u l=1u   ng=4
+xmca   md    vbpc  fa   vdd  sg13_lv_pmos w=4.8u l=0.5u  ng=1
+xmcb   out   vbpc  fb   vdd  sg13_lv_pmos w=4.8u l=0.5u  ng=1
+xmm    md    md    vss  vss  sg13_lv_nmos w=1u   l=0.5u  ng=1
+xmo    out   md    vss  vss  sg13_lv_nmos w=1u   l=0.5u  ng=1
+xcc    out   vss   cap_cmim w=8u l=8u
+.ends pboost
+
+* ---- boost references ----------------------------------------------------------------
+.subckt otaref vdd vss refn refp vbn vbp
+xmnt1  ngc   vbp   vdd  vdd  sg13_lv_pmos w=8u   l=1u    ng=1
+xmnd   ngc   ngc   nr   vss  sg13_lv_nmos w=3u   l=0.3u  ng=1
+xrn    nr    vss   vss       rppd w=0.5u l=70u b=0
+xmnt2  ngs   vbp   vdd  vdd  sg13_lv_pmos w=8u   l=1u    ng=1
+xmnc   ngs   ngc   refn vss  sg13_lv_nmos w=3u   l=0.3u  ng=1
+xmns   refn  ngs   vss  vss  sg13_lv_nmos w=3u   l=0.5u  ng=1
+
+xmpt1  pgc   vbn   vss  vss  sg13_lv_nmos w=1u   l=1u    ng=1
+xmpd   pgc   pgc   pr   vdd  sg13_lv_pmos w=4.4u l=0.3u  ng=1
+xrp    vdd   pr    vss       rppd w=0.5u l=70u b=0
+xmpt2  pgs   vbn   vss  vss  sg13_lv_nmos w=1u   l=1u    ng=1
+xmpc   pgs   pgc   refp vdd  sg13_lv_pmos w=4.4u l=0.3u  ng=1
+xmps   refp  pgs   vdd  vdd  sg13_lv_pmos w=8u   l=1u    ng=1
+.ends otaref
+
+* ---- main amplifier ---------------------------------------------------------------------
+.subckt ota_main vdd vss inp inn outp outn cmfb vbn vbp foldn foldp sinkn sinkp gpn gpp gnn gnp
 xmtail tail  vbn   vss  vss  sg13_lv_nmos w=22u  l=1u    ng=11
 xmin1  foldn inp   tail vss  sg13_lv_nmos w=40u  l=0.75u ng=8
 xmin2  foldp inn   tail vss  sg13_lv_nmos w=40u  l=0.75u ng=8
 
-* ---- output stack ----------------------------------------------------------------
 xmps1  foldn vbp   vdd  vdd  sg13_lv_pmos w=192u l=1u    ng=24
 xmps2  foldp vbp   vdd  vdd  sg13_lv_pmos w=192u l=1u    ng=24
-xmpc1  outn  gpn   foldn vdd sg13_lv_pmos w=80u  l=0.5u  ng=8
-xmpc2  outp  gpp   foldp vdd sg13_lv_pmos w=80u  l=0.5u  ng=8
-xmnc1  outn  gnn   sinkn vss sg13_lv_nmos w=40u  l=0.5u  ng=4
-xmnc2  outp  gnp   sinkp vss sg13_lv_nmos w=40u  l=0.5u  ng=4
+xmpc1  outn  gpn   foldn vdd sg13_lv_pmos w=60u  l=0.3u  ng=8
+xmpc2  outp  gpp   foldp vdd sg13_lv_pmos w=60u  l=0.3u  ng=8
+xmnc1  outn  gnn   sinkn vss sg13_lv_nmos w=36u  l=0.3u  ng=4
+xmnc2  outp  gnp   sinkp vss sg13_lv_nmos w=36u  l=0.3u  ng=4
 xmns1  sinkn cmfb  vss  vss  sg13_lv_nmos w=40u  l=0.5u  ng=4
 xmns2  sinkp cmfb  vss  vss  sg13_lv_nmos w=40u  l=0.5u  ng=4
+.ends ota_main
 
-* ---- boost references ---------------------------------------------------------------
-* replicas of the sink and source drains, narrow cascodes pull them toward the rails
-xmrnd  rntop rntop vdd  vdd  sg13_lv_pmos w=2u   l=0.5u  ng=1
-xmrnc  rntop vbnc  refn vss  sg13_lv_nmos w=1u   l=2u    ng=1
-xmrns  refn  vbn   vss  vss  sg13_lv_nmos w=1u   l=1u    ng=1
-xmrps  refp  vbp   vdd  vdd  sg13_lv_pmos w=8u   l=1u    ng=1
-xmrpc  rpbot vbpc  refp vdd  sg13_lv_pmos w=8u   l=1u    ng=1
-xmrpd  rpbot rpbot vss  vss  sg13_lv_nmos w=2u   l=1u    ng=1
-
-* ---- NMOS cascode boost, one per side ----------------------------------------------
-xmant1 ans1  vbp   vdd  vdd  sg13_lv_pmos w=8u   l=1u    ng=1
-xmana1 and1  refn  ans1 vdd  sg13_lv_pmos w=4u   l=0.5u  ng=1
-xmanb1 gnn   sinkn ans1 vdd  sg13_lv_pmos w=4u   l=0.5u  ng=1
-xmanm1 and1  and1  vss  vss  sg13_lv_nmos w=1u   l=1u    ng=1
-xmano1 gnn   and1  vss  vss  sg13_lv_nmos w=1u   l=1u    ng=1
-
-xmant2 ans2  vbp   vdd  vdd  sg13_lv_pmos w=8u   l=1u    ng=1
-xmana2 and2  refn  ans2 vdd  sg13_lv_pmos w=4u   l=0.5u  ng=1
-xmanb2 gnp   sinkp ans2 vdd  sg13_lv_pmos w=4u   l=0.5u  ng=1
-xmanm2 and2  and2  vss  vss  sg13_lv_nmos w=1u   l=1u    ng=1
-xmano2 gnp   and2  vss  vss  sg13_lv_nmos w=1u   l=1u    ng=1
-
-* ---- PMOS cascode boost, one per side ------------------------------------------------
-* folded, because an NMOS pair at the fold node cannot reach the cascode gate
-xmapt1 aps1  vbn   vss  vss  sg13_lv_nmos w=2u   l=2u    ng=1
-xmapa1 apd1  refp  aps1 vss  sg13_lv_nmos w=4u   l=0.5u  ng=1
-xmapb1 ape1  foldn aps1 vss  sg13_lv_nmos w=4u   l=0.5u  ng=1
-xmaps1 apd1  vbp   vdd  vdd  sg13_lv_pmos w=8u   l=1u    ng=1
-xmapr1 ape1  vbp   vdd  vdd  sg13_lv_pmos w=8u   l=1u    ng=1
-xmapc1 apm1  vbpc  apd1 vdd  sg13_lv_pmos w=4u   l=0.5u  ng=1
-xmapd1 gpn   vbpc  ape1 vdd  sg13_lv_pmos w=4u   l=0.5u  ng=1
-xmapm1 apm1  apm1  vss  vss  sg13_lv_nmos w=1u   l=1u    ng=1
-xmapo1 gpn   apm1  vss  vss  sg13_lv_nmos w=1u   l=1u    ng=1
-
-xmapt2 aps2  vbn   vss  vss  sg13_lv_nmos w=2u   l=2u    ng=1
-xmapa2 apd2  refp  aps2 vss  sg13_lv_nmos w=4u   l=0.5u  ng=1
-xmapb2 ape2  foldp aps2 vss  sg13_lv_nmos w=4u   l=0.5u  ng=1
-xmaps2 apd2  vbp   vdd  vdd  sg13_lv_pmos w=8u   l=1u    ng=1
-xmapr2 ape2  vbp   vdd  vdd  sg13_lv_pmos w=8u   l=1u    ng=1
-xmapc2 apm2  vbpc  apd2 vdd  sg13_lv_pmos w=4u   l=0.5u  ng=1
-xmapd2 gpp   vbpc  ape2 vdd  sg13_lv_pmos w=4u   l=0.5u  ng=1
-xmapm2 apm2  apm2  vss  vss  sg13_lv_nmos w=1u   l=1u    ng=1
-xmapo2 gpp   apm2  vss  vss  sg13_lv_nmos w=1u   l=1u    ng=1
+* ---- OTA -------------------------------------------------------------------------------
+.subckt ota vdd vss inp inn outp outn cmfb vbn vbnc vbp vbpc
+xmain  vdd vss inp inn outp outn cmfb vbn vbp foldn foldp sinkn sinkp gpn gpp gnn gnp ota_main
+xref   vdd vss refn refp vbn vbp otaref
+xbn1   vdd vss refn sinkn gnn vbn vbnc vbp nboost
+xbn2   vdd vss refn sinkp gnp vbn vbnc vbp nboost
+xbp1   vdd vss refp foldn gpn vbn vbp vbpc pboost
+xbp2   vdd vss refp foldp gpp vbn vbp vbpc pboost
 .ends ota
