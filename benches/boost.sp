@@ -19,8 +19,9 @@ vdiff   dif   0     0.4
 
 * The OTA is built here from the same subcircuits and nets as the ota cell,
 * so that the sense input of one boost amplifier can be reached from the top
-* level. The sensed nodes sinkn and foldn and the sense pins of the two boost
-* amplifiers of outn are ports, and the caller joins or opens them.
+* level, and this wiring must follow the ota subcircuit. The sensed nodes
+* sinkn and foldn and the sense pins of the two boost amplifiers of outn are
+* ports, and the caller joins or opens them.
 .subckt loop vdd vss vcm en dif nsense sinkn psense foldn
 iref    vdd   iref  20u
 xbias   vdd vss iref en vbn vbnc vbp vbpc vcmi bias
@@ -32,8 +33,8 @@ xbn2    vdd vss refn sinkp gnp vbn vbnc vbp nboost
 xbp1    vdd vss refp psense gpn vbn vbp vbpc pboost
 xbp2    vdd vss refp foldp gpp vbn vbp vbpc pboost
 
-* Amplify-phase load: Cf back to the input, Cs with the trim array and
-* wiring to vcm, and the next stage with the preamp on each output. The
+* Amplify-phase load: Cf back to the input, Cs, trim array and wiring as one
+* capacitor to vcm, and the next stage with the preamp on each output. The
 * 1 Gohm resistors set the output to 2 v(dif) at DC only.
 esrcp   srcp  0     vol='2*v(vcmi) - v(vcm) + 0.5*v(dif)'
 esrcn   srcn  0     vol='2*v(vcmi) - v(vcm) - 0.5*v(dif)'
@@ -53,9 +54,11 @@ xcln    outn  0     cap_cmim w=19.4u   l=19.4u
 * Opened loops
 * ------------------------------------------------------------------------------
 
-* Each loop is opened at the sense pin of the boost amplifier of outn, with a
-* series source (voltage injection) and a shunt source (current injection)
-* that keep the operating point and every load. The other loop is closed.
+* Each loop is opened at the sense pin of the boost amplifier of outn, where
+* a gate meets the low impedance of a cascode source, with a series source
+* (voltage injection) and a shunt source (current injection). Both keep the
+* operating point and every load, and the pair of them gives the loop gain
+* without the error of either alone. The other loop of the copy is closed.
 xloopn  vdd 0 vcm en dif nx ny pc pc loop
 vtn     nx    ny    dc 0 ac 1
 itn     0     nx    dc 0 ac 0
@@ -67,15 +70,15 @@ itp     0     px    dc 0 ac 0
 * Loop gain at both ends of the swing
 * ------------------------------------------------------------------------------
 
-* Double injection: T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv = -v(y)/v(x)
+* Double injection: T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv = -v(y) / v(x)
 * under voltage injection and Ti = i(vt) / (1 - i(vt)) under current
-* injection, i(vt) being the current into the sensed node.
+* injection, i(vt) being the current into the sensed node. A differential
+* output of +0.4 V puts outn, which the opened loops serve, at the low end.
 .control
-set pmlist = ( )
-let pm_n = 0
-let pm_p = 0
 foreach level 0.4 -0.4
   alter vdiff dc = $level
+
+  * voltage injection
   alter @vtn[acmag] = 1
   alter @vtp[acmag] = 1
   alter @itn[acmag] = 0
@@ -84,6 +87,8 @@ foreach level 0.4 -0.4
   set vplot = $curplot
   let tvn = -v(ny) / v(nx)
   let tvp = -v(py) / v(px)
+
+  * current injection
   alter @vtn[acmag] = 0
   alter @vtp[acmag] = 0
   alter @itn[acmag] = 1
@@ -91,6 +96,8 @@ foreach level 0.4 -0.4
   ac dec 40 1e4 1e10
   let tin = i(vtn) / (1 - i(vtn))
   let tip = i(vtp) / (1 - i(vtp))
+
+  * loop gain and margins
   let tn = ({$vplot}.tvn * tin - 1) / ({$vplot}.tvn + tin + 2)
   let tp = ({$vplot}.tvp * tip - 1) / ({$vplot}.tvp + tip + 2)
   let mn = db(tn)
@@ -105,29 +112,37 @@ foreach level 0.4 -0.4
   meas ac pmp find php when mp=0 fall=1
   meas ac dcn find mn at=1e4
   meas ac dcp find mp at=1e4
-  echo "level $level: nboost ugf $&fn Hz pm $&pmn deg dc $&dcn dB, pboost ugf $&fp Hz pm $&pmp deg dc $&dcp dB"
+
   if $level > 0
     let ugf_nboost_low_mhz = fn / 1e6
     let ugf_pboost_low_mhz = fp / 1e6
     let pm_nboost_low_deg = pmn
     let pm_pboost_low_deg = pmp
+    let gain_nboost_low_db = dcn
+    let gain_pboost_low_db = dcp
     echo "ugf_nboost_low_mhz = $&ugf_nboost_low_mhz"
     echo "ugf_pboost_low_mhz = $&ugf_pboost_low_mhz"
     echo "pm_nboost_low_deg = $&pm_nboost_low_deg"
     echo "pm_pboost_low_deg = $&pm_pboost_low_deg"
-    set pnl = "$&pmn"
-    set ppl = "$&pmp"
+    echo "gain_nboost_low_db = $&gain_nboost_low_db"
+    echo "gain_pboost_low_db = $&gain_pboost_low_db"
+    set pmnlow = "$&pmn"
+    set pmplow = "$&pmp"
   else
     let ugf_nboost_high_mhz = fn / 1e6
     let ugf_pboost_high_mhz = fp / 1e6
     let pm_nboost_high_deg = pmn
     let pm_pboost_high_deg = pmp
+    let gain_nboost_high_db = dcn
+    let gain_pboost_high_db = dcp
     echo "ugf_nboost_high_mhz = $&ugf_nboost_high_mhz"
     echo "ugf_pboost_high_mhz = $&ugf_pboost_high_mhz"
     echo "pm_nboost_high_deg = $&pm_nboost_high_deg"
     echo "pm_pboost_high_deg = $&pm_pboost_high_deg"
-    let pm_nboost_deg = ($pnl + pmn - abs($pnl - pmn)) / 2
-    let pm_pboost_deg = ($ppl + pmp - abs($ppl - pmp)) / 2
+    echo "gain_nboost_high_db = $&gain_nboost_high_db"
+    echo "gain_pboost_high_db = $&gain_pboost_high_db"
+    let pm_nboost_deg = ($pmnlow + pmn - abs($pmnlow - pmn)) / 2
+    let pm_pboost_deg = ($pmplow + pmp - abs($pmplow - pmp)) / 2
     echo "pm_nboost_deg = $&pm_nboost_deg"
     echo "pm_pboost_deg = $&pm_pboost_deg"
   end
