@@ -5,7 +5,7 @@
 * ---- NMOS cascode boost amplifier -------------------------------------------------
 * The series RC at the output sets the loop's unity-gain frequency above the
 * amplify loop's crossover at every corner and puts a zero near it. With a
-* plain capacitor the loop kept only 25 to 40 degrees at ff_cold.
+* plain capacitor the boost loops kept only 55 to 62 degrees at ff_cold.
 .subckt nboost vdd vss ref sense out vbn vbnc vbp
 xmt    tail  vbp   vdd  vdd  sg13_lv_pmos w=32u  l=1u    ng=4  $ 21 uA at the vbp density
 xma    fa    ref   tail vdd  sg13_lv_pmos w=10u  l=0.5u  ng=2  $ weak inversion, 150 uS sets the loop ugf
@@ -16,7 +16,7 @@ xmca   md    vbnc  fa   vss  sg13_lv_nmos w=2.4u l=1u    ng=1  $ vbnc density, f
 xmcb   out   vbnc  fb   vss  sg13_lv_nmos w=2.4u l=1u    ng=1  $ as xmca
 xmm    md    md    vdd  vdd  sg13_lv_pmos w=2u   l=0.5u  ng=1  $ short, mirror pole far above the ugf
 xmo    out   md    vdd  vdd  sg13_lv_pmos w=2u   l=0.5u  ng=1  $ as xmm
-xcc    out   cz              cap_cmim w=11u l=11u              $ ugf 62 to 118 MHz over corners
+xcc    out   cz              cap_cmim w=11u l=11u              $ ugf 62 to 117 MHz over corners
 xrz    cz    vss   vss       rppd w=0.5u l=5u b=0              $ zero near the ugf, 76 deg or more
 .ends nboost
 
@@ -33,7 +33,7 @@ xmca   md    vbpc  fa   vdd  sg13_lv_pmos w=8u   l=0.5u  ng=1  $ small fold node
 xmcb   out   vbpc  fb   vdd  sg13_lv_pmos w=8u   l=0.5u  ng=1  $ as xmca
 xmm    md    md    vss  vss  sg13_lv_nmos w=1u   l=0.5u  ng=1  $ short, mirror pole far above the ugf
 xmo    out   md    vss  vss  sg13_lv_nmos w=1u   l=0.5u  ng=1  $ as xmm
-xcc    out   cz              cap_cmim w=14u l=14u              $ ugf 64 to 185 MHz over corners
+xcc    out   cz              cap_cmim w=14u l=14u              $ ugf 63 to 184 MHz over corners
 xrz    cz    vss   vss       rppd w=0.5u l=5u b=0              $ zero near the ugf, 65 deg or more
 .ends pboost
 
@@ -48,10 +48,10 @@ xrz    cz    vss   vss       rppd w=0.5u l=5u b=0              $ zero near the u
 .subckt otaref vdd vss refn refp vbn vbp
 xmnt1  ngc   vbp   vdd  vdd  sg13_lv_pmos w=8u   l=1u    ng=1  $ 5.4 uA at the vbp density
 xmnd   ngc   ngc   nr   vss  sg13_lv_nmos w=3u   l=0.3u  ng=1  $ NMOS cascode density
-xrn    nr    vss   vss       rppd w=0.5u l=70u b=0             $ refn 0.14 to 0.19 V over corners
+xrn    nr    vss   vss       rppd w=0.5u l=70u b=0             $ refn 0.15 to 0.19 V over corners
 xmnt2  ngs   vbp   vdd  vdd  sg13_lv_pmos w=8u   l=1u    ng=1  $ as xmnt1
 xmnc   ngs   ngc   refn vss  sg13_lv_nmos w=3u   l=0.3u  ng=1  $ as xmnd
-xmns   refn  ngs   vss  vss  sg13_lv_nmos w=5.6u l=0.5u  ng=1  $ sink density, 0.95 uA/um
+xmns   refn  ngs   vss  vss  sg13_lv_nmos w=4.8u l=0.5u  ng=1  $ sink density, 1.1 uA/um
 
 xmpt1  pgc   vbn   vss  vss  sg13_lv_nmos w=1u   l=1u    ng=1  $ 5.3 uA at the vbn density
 xmpd   pgc   pgc   pr   vdd  sg13_lv_pmos w=4.4u l=0.3u  ng=1  $ PMOS cascode density
@@ -63,20 +63,20 @@ xmps   refp  pgs   vdd  vdd  sg13_lv_pmos w=8u   l=1u    ng=1  $ source density,
 
 * ---- main amplifier ---------------------------------------------------------------------
 * The sources carry less than the tail, so a fully steered pair empties one
-* fold node while the output slews. The folded current was lowered to 37 uA
+* fold node while the output slews. The folded current was lowered to 44 uA
 * because the sources and sinks set most of the comparison noise.
 .subckt ota_main vdd vss inp inn outp outn cmfb vbn vbp foldn foldp sinkn sinkp gpn gpp gnn gnp
 xmtail tail  vbn   vss  vss  sg13_lv_nmos w=22u  l=1u    ng=11 $ 108 uA at the vbn density
 xmin1  foldn inp   tail vss  sg13_lv_nmos w=40u  l=0.75u ng=8  $ 1 mV offset sigma, 0.97 mS at tt
 xmin2  foldp inn   tail vss  sg13_lv_nmos w=40u  l=0.75u ng=8  $ as xmin1
 
-xmps1  foldn vbp   vdd  vdd  sg13_lv_pmos w=144u l=1u    ng=18 $ 91 uA, vdss 0.18 V at ss_hot
-xmps2  foldp vbp   vdd  vdd  sg13_lv_pmos w=144u l=1u    ng=18 $ as xmps1
-xmpc1  outn  gpn   foldn vdd sg13_lv_pmos w=32u  l=0.3u  ng=4  $ short, small gate load on the boost
-xmpc2  outp  gpp   foldp vdd sg13_lv_pmos w=32u  l=0.3u  ng=4  $ as xmpc1
-xmnc1  outn  gnn   sinkn vss sg13_lv_nmos w=20u  l=0.3u  ng=4  $ short, small gate load on the boost
-xmnc2  outp  gnp   sinkp vss sg13_lv_nmos w=20u  l=0.3u  ng=4  $ as xmnc1
-xmns1  sinkn cmfb  vss  vss  sg13_lv_nmos w=40u  l=0.5u  ng=4  $ CMFB sink, 37 uA
+xmps1  foldn vbp   vdd  vdd  sg13_lv_pmos w=156u l=1u    ng=19 $ 98 uA, vdss 0.18 V at ss_hot
+xmps2  foldp vbp   vdd  vdd  sg13_lv_pmos w=156u l=1u    ng=19 $ as xmps1
+xmpc1  outn  gpn   foldn vdd sg13_lv_pmos w=36u  l=0.3u  ng=4  $ short, small gate load on the boost
+xmpc2  outp  gpp   foldp vdd sg13_lv_pmos w=36u  l=0.3u  ng=4  $ as xmpc1
+xmnc1  outn  gnn   sinkn vss sg13_lv_nmos w=24u  l=0.3u  ng=4  $ short, small gate load on the boost
+xmnc2  outp  gnp   sinkp vss sg13_lv_nmos w=24u  l=0.3u  ng=4  $ as xmnc1
+xmns1  sinkn cmfb  vss  vss  sg13_lv_nmos w=40u  l=0.5u  ng=4  $ CMFB sink, 44 uA
 xmns2  sinkp cmfb  vss  vss  sg13_lv_nmos w=40u  l=0.5u  ng=4  $ as xmns1
 .ends ota_main
 
