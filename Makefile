@@ -12,7 +12,7 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BUILD   := build
 RTL     := rtl/calibration.sv rtl/calibration_cosim.sv
 COSIM   := $(BUILD)/calibration_cosim.so
-LAYOUT  := $(BUILD)/layout/bias.gds
+LAYOUT  := $(BUILD)/layout/core.gds
 
 CROSSING_CORNERS := ss_1v32_cold ff_1v14_hot ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := ota common_mode stability startup noise settling offset

@@ -13,22 +13,22 @@ set edge -1.5
 # between the two halves of its tail, the PMOS sources between their
 # cascodes, each row centred on xc. The NMOS cascodes sit beyond the pair's
 # row, so that their drops to the output trunks above it meet none of its.
-set xc 34.0
+set xc 36.7
 set row1 [expr {[width 6 1] + 0.4 + [width 20 0.75] / 2.0}]
 
 set dev(mns)  [matched mns nmos 10 0.5 {x a b b a x} [expr {$xc - [width 12 0.5] / 2.0}] 0]
-set dev(mnc1) [mos mnc1 nmos 5 0.3 4 [expr {$xc - $row1 - 0.4 - [width 4 0.3]}] 0]
-set dev(mnc2) [mos mnc2 nmos 5 0.3 4 [expr {$xc + $row1 + 0.4}] 0]
+set dev(mnc1) [mos mnc1 nmos 6 0.3 4 [expr {$xc - $row1 - 0.4 - [width 4 0.3]}] 0]
+set dev(mnc2) [mos mnc2 nmos 6 0.3 4 [expr {$xc + $row1 + 0.4}] 0]
 
 # The tail of 11 fingers is split 6 and 5 on either side of the pair.
 set dev(pair)  [matched pair nmos 5 0.75 {x a b b a a b b a x} [expr {$xc - [width 20 0.75] / 2.0}] 14.4]
 set dev(tail1) [mos tail1 nmos 2 1 6 [expr {$xc - $row1}] 14.4]
 set dev(tail2) [mos tail2 nmos 2 1 5 [expr {$xc + [width 20 0.75] / 2.0 + 0.4}] 14.4]
 
-set half [expr {[width 40 1] / 2.0}]
-set dev(mps)  [matched mps pmos 8 1 {x a b b a a b b a a b b a a b b a a b x} [expr {$xc - $half}] 29.65]
-set dev(mpc1) [mos mpc1 pmos 8 0.3 4 [expr {$xc - $half - 0.7 - [width 4 0.3]}] 29.65]
-set dev(mpc2) [mos mpc2 pmos 8 0.3 4 [expr {$xc + $half + 0.7}] 29.65]
+set half [expr {[width 44 1] / 2.0}]
+set dev(mps)  [matched mps pmos 7.8 1 {x a b b a a b b a a b b a a b b a a b b a x} [expr {$xc - $half}] 30.15]
+set dev(mpc1) [mos mpc1 pmos 9 0.3 4 [expr {$xc - $half - 0.7 - [width 4 0.3]}] 30.15]
+set dev(mpc2) [mos mpc2 pmos 9 0.3 4 [expr {$xc + $half + 0.7}] 30.15]
 
 # ---- nets ----------------------------------------------------------------------
 net vss -6.7 {mns s l  mns tie t  mnc1 tie t  mnc2 tie t} 1
@@ -52,10 +52,10 @@ net foldp 22.8 {pair db f  mps db f  mpc2 s 1} 1
 net outn  23.4 {mnc1 d 0  mpc1 d 0} 1
 net outp  24.0 {mnc2 d 0  mpc2 d 0} 1
 
-net gpn   35.35 {mpc1 g -1} 1
-net gpp   35.95 {mpc2 g -1} 1
-net vbp   36.55 {mps ga f  mps gb l} 1
-net vdd   37.15 {mps s l  mps tie t  mpc1 tie t  mpc2 tie t} 1
+net gpn   36.35 {mpc1 g -1} 1
+net gpp   36.95 {mpc2 g -1} 1
+net vbp   37.55 {mps ga f  mps gb l} 1
+net vdd   38.15 {mps s l  mps tie t  mpc1 tie t  mpc2 tie t} 1
 
 # the vss trunks joined at the left
 jog -1.0 -6.7 10.25 18.6 19.8 21.0
@@ -148,7 +148,7 @@ set x 0.9
 set dev(ms) [matched ms pmos 7 0.5 {x a b b a x} $x 14.95]
 set x [expr {[lindex [dict get $dev(ms) bbox] 2] + 0.7}]
 foreach name {mca mcb} {
-    set dev($name) [mos $name pmos 4.8 0.5 1 $x 14.95]
+    set dev($name) [mos $name pmos 8 0.5 1 $x 14.95]
     set x [expr {[lindex [dict get $dev($name) bbox] 2] + 0.7}]
 }
 lassign [compensation 14 [expr {max($x, $right) + 1.0}] -5.3] xt yt
@@ -163,9 +163,9 @@ net fa    6.7 {pair da f  ms da f  mca s 1}
 net fb    7.3 {pair db f  ms db f  mcb s 1}
 net md    7.9 {mm d 0  mm g -1  mo g -1  mca d 0}
 set out [net out 8.5 {mo d 0  mcb d 0} 1]
-net vbpc 19.6 {mca g -1  mcb g -1} 1
-net vbp  20.2 {ms ga f  ms gb l} 1
-net vdd  20.8 {ms s l  ms tie t  mca tie t  mcb tie t} 1
+net vbpc 20.65 {mca g -1  mcb g -1} 1
+net vbp  21.25 {ms ga f  ms gb l} 1
+net vdd  21.85 {ms s l  ms tie t  mca tie t  mcb tie t} 1
 topvia $xt $yt
 jog $xt $yt 8.5
 trunk 8.5 [list [lindex [lsort -real $out] end] $xt]
@@ -183,7 +183,7 @@ set x 0
 foreach {name w l nf} {
     mnd  3   0.3 1
     mnc  3   0.3 1
-    mns  5.6 0.5 1
+    mns  4.8 0.5 1
     mpt1 1   1   1
     mpt2 1   1   1
 } {

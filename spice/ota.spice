@@ -70,8 +70,8 @@ xmtail tail  vbn   vss  vss  sg13_lv_nmos w=22u  l=1u    ng=11 $ 108 uA at the v
 xmin1  foldn inp   tail vss  sg13_lv_nmos w=40u  l=0.75u ng=8  $ 1 mV offset sigma, 0.97 mS at tt
 xmin2  foldp inn   tail vss  sg13_lv_nmos w=40u  l=0.75u ng=8  $ as xmin1
 
-xmps1  foldn vbp   vdd  vdd  sg13_lv_pmos w=156u l=1u    ng=19 $ 98 uA, vdss 0.18 V at ss_hot
-xmps2  foldp vbp   vdd  vdd  sg13_lv_pmos w=156u l=1u    ng=19 $ as xmps1
+xmps1  foldn vbp   vdd  vdd  sg13_lv_pmos w=156u l=1u    ng=20 $ 98 uA, vdss 0.18 V at ss_hot, even fingers for a common centroid
+xmps2  foldp vbp   vdd  vdd  sg13_lv_pmos w=156u l=1u    ng=20 $ as xmps1
 xmpc1  outn  gpn   foldn vdd sg13_lv_pmos w=36u  l=0.3u  ng=4  $ short, small gate load on the boost
 xmpc2  outp  gpp   foldp vdd sg13_lv_pmos w=36u  l=0.3u  ng=4  $ as xmpc1
 xmnc1  outn  gnn   sinkn vss sg13_lv_nmos w=24u  l=0.3u  ng=4  $ short, small gate load on the boost

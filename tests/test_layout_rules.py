@@ -184,7 +184,7 @@ def test_several_top_cells_need_a_name(tmp_path):
 # The drawn core
 # ------------------------------------------------------------------------------
 def test_drawn_core_keeps_both_rules():
-    gds = ROOT / "build" / "layout" / "bias.gds"
-    assert gds.is_file(), "build/layout/bias.gds is missing, run make layout"
+    gds = ROOT / "build" / "layout" / "core.gds"
+    assert gds.is_file(), "build/layout/core.gds is missing, run make layout"
     found = check(gds)
     assert [(violation.rule, violation.box) for violation in found] == []
