@@ -29,9 +29,7 @@ cload2 outn  0     0.95p
 
 .control
 save v(outp) v(outn) v(vcm) v(xcore.xcmfb.sense) v(cmfb) v(xcore.xcmfb.pf) v(xcore.xcmfb.pg)
-save v(xcore.xcmfb.sa1) v(xcore.xcmfb.sb1) @n.xcore.xcmfb.xmta1.nsg13_lv_nmos[ids] @n.xcore.xcmfb.xmtb1.nsg13_lv_nmos[ids]
-save @n.xcore.xcmfb.xmpf.nsg13_lv_pmos[ids] @n.xcore.xcmfb.xmpg.nsg13_lv_pmos[ids] @n.xcore.xcmfb.xmpt.nsg13_lv_pmos[ids] v(vdd)
-save @n.xcore.xcmfb.xmta1.nsg13_lv_nmos[vdss] @n.xcore.xcmfb.xmtb1.nsg13_lv_nmos[vdss]
+save v(xcore.xcmfb.sa1) v(xcore.xcmfb.sb1)
 
 * The sweep runs past the window so that both outputs reach 0.33 and 0.77 V
 * at every corner. The figure is taken over the points inside the window.
@@ -68,29 +66,15 @@ meas dc cmfb_v find v(cmfb) at=0
 meas dc pf_v find v(xcore.xcmfb.pf) at=0
 meas dc pg_v find v(xcore.xcmfb.pg) at=0
 
-* tail of the pair whose output sits at the low window edge
-let itail_p = @n.xcore.xcmfb.xmta1.nsg13_lv_nmos[ids]
-let itail_n = @n.xcore.xcmfb.xmtb1.nsg13_lv_nmos[ids]
+* Drain of the tail under the pair whose output sits at the low window edge.
+* The core is drawn, and its extracted netlist has no device names to
+* probe, so the tail's saturation voltage is read from the schematic alone.
 meas dc dif_pl when v(outp)=0.33
 meas dc dif_nl when v(outn)=0.33
 meas dc tail_p_v find v(xcore.xcmfb.sa1) at=dif_pl
 meas dc tail_n_v find v(xcore.xcmfb.sb1) at=dif_nl
-meas dc tail_p_i find itail_p at=dif_pl
-meas dc tail_n_i find itail_n at=dif_nl
-meas dc tail_0_i find itail_p at=0
 meas dc cm_zero_mv find cmerr at=0
-let vdsat_p = @n.xcore.xcmfb.xmta1.nsg13_lv_nmos[vdss]
-let vdsat_n = @n.xcore.xcmfb.xmtb1.nsg13_lv_nmos[vdss]
-meas dc tail_p_sat find vdsat_p at=dif_pl
-meas dc tail_n_sat find vdsat_n at=dif_nl
 let tail_headroom_mv = min(tail_p_v, tail_n_v) * 1000
-let tail_vdsat_mv = max(tail_p_sat, tail_n_sat) * 1000
-let tail_current_pct = min(tail_p_i, tail_n_i) / tail_0_i * 100
-
-* The three PMOS sources carry every supply current of the CMFB
-let isupply = abs(@n.xcore.xcmfb.xmpf.nsg13_lv_pmos[ids]) + abs(@n.xcore.xcmfb.xmpg.nsg13_lv_pmos[ids]) + abs(@n.xcore.xcmfb.xmpt.nsg13_lv_pmos[ids])
-let psupply = isupply * v(vdd) * 1e6
-meas dc cmfb_power find psupply at=0
 
 echo "error_mv = $&error_mv"
 echo "outp_min = $&outp_min"
@@ -104,7 +88,4 @@ echo "fold_pf_v = $&pf_v"
 echo "fold_pg_v = $&pg_v"
 echo "fold_gap_mv = $&fold_gap_mv"
 echo "tail_headroom_mv = $&tail_headroom_mv"
-echo "tail_vdsat_mv = $&tail_vdsat_mv"
-echo "tail_current_pct = $&tail_current_pct"
-echo "cmfb_uw = $&cmfb_power"
 .endc
