@@ -25,7 +25,7 @@ vdiff   dif   0     0.4
 .subckt loop vdd vss vcm en dif nsense sinkn psense foldn
 iref    vdd   iref  20u
 xbias   vdd vss iref en vbn vbnc vbp vbpc vcmi bias
-xcmfb   vdd vss outp outn vcm cmfb vbn cmfb
+xcmfb   vdd vss outp outn vcm cmfb vbp vbpc cmfb
 xmain   vdd vss inp inn outp outn cmfb vbn vbp foldn foldp sinkn sinkp gpn gpp gnn gnp ota_main
 xref    vdd vss refn refp vbn vbp otaref
 xbn1    vdd vss refn nsense gnn vbn vbnc vbp nboost
