@@ -25,11 +25,18 @@ xrslow phb  slow vss       rhigh w=0.5u l=8u b=0             $ 22 kohm, about 0.
 xmdc   gate vdd  mid  vss  sg13_lv_nmos w=6u   l=0.13u ng=1  $ Vds below vdd at turn-off, ss_cold
 xmdd   mid  phb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1  $ paces the discharge
 
+* edge compensation
+* Each dummy has drain and source on the node it guards and takes the
+* opposite clock, so that its channel cancels the charge that the falling
+* phb (at mid) and the rising ph (at ctl) push in at turn-on.
+xmdum  mid  ph   mid  vss  sg13_lv_nmos w=0.9u l=0.13u ng=1  $ gate dip at turn-on from 17 to 1.5 mV
+xmcdum ctl  phb  ctl  vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1  $ ctl kick above vdd from 22 to 18 mV
+
 * boost path while ph is high
 xmin   bot  gate in   vss  sg13_lv_nmos w=2u   l=0.13u ng=1  $ lifts bot to the input
 xmtg   gate ctl  top  top  sg13_lv_pmos w=1u   l=0.13u ng=1  $ slow enough for xmbot to hold bot
 xmcu   ctl  ph   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1  $ keeps xmtg off while ph is low
 xmcd   ctl  ph   bot  vss  sg13_lv_nmos w=1u   l=0.13u ng=1  $ drives ctl and its capacitor
-xcctl  ctl  vss  cap_cmim w=3u l=3u                          $ 14 fF against the ph edge kick
+xcctl  ctl  bot  cap_cmim w=3u l=3u                          $ 14 fF against the ph edge kick, to bot so ctl follows it
 
 .ends bootstrap
