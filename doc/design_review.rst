@@ -105,8 +105,9 @@ the shortest bench that shows it. The table gives the result.
      - 0.03% is budgeted for Co (0.15 fF), which the summing wires need
        shielding to reach. The stage wiring carries the 0.15 fF estimate, so
        the calibration bench measures its effect.
-     - calibration bench (gain after calibration) on the schematic; the
-       extracted core is not drawn yet and is listed as pending
+     - calibration bench (gain after calibration) with the extracted core,
+       whose summing-node inputs run between vss shields; the stage wiring
+       outside the core keeps its 0.15 fF estimate
    * - S2
      - The output jump at the start of ph2 (about 0.2 V) reverses with pol,
        and the 8 ns preamp pole still holds part of it when the zero
@@ -129,4 +130,74 @@ the shortest bench that shows it. The table gives the result.
        which removed the mirror offset that had held the common mode 36 mV
        high.
      - common_mode bench at every corner, swept past 0.33 and 0.77 V, with
-       the tail drain and its saturation voltage printed at 0.33 V
+       the tail drain printed at 0.33 V (its saturation voltage was read
+       on the schematic, since the extracted core has no device names)
+
+3 Review of the first cut
+=========================
+
+The first cut of the whole stage was reviewed after it landed, by reading
+its netlists and sign-off results and by short runs at one corner each.
+The table lists each finding with its fix and the bench that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R9
+     - The gain fit read the input at the pins 1 ns before ph2 rose,
+       during switch injection and comparator kickback, so every fitted
+       gain came out about 0.15% high.
+     - serious
+     - The decks write the applied source level, and the fit reads it
+       5 ns before ph2 rises, before ph1e falls.
+     - residue tests (a kick on vin in the last 1.5 ns before ph2, which
+       the old reading turns into -1.9%); ramp and calibration benches
+   * - R10
+     - A 14 ns tail in the amplify settling at ff_cold, 0.70 mV at 42 ns.
+     - serious
+     - The tail was not in the OTA: a linear OTA model kept it, and
+       powering the preamp down removed it. The preamp's Miller current
+       followed its own output pole. The preamp now runs only in
+       calibration. The boost loops were redesigned as well, with each
+       unity-gain frequency above the amplify loop's crossover.
+     - settling bench and the boost loop bench (pm_nboost, pm_pboost at
+       both ends of the swing) at every corner
+   * - R11
+     - The CMFB mirror drains sat 0.36 V apart at ss_cold, a static
+       common-mode error of 36 mV at full swing, which also failed start-up.
+     - serious
+     - The DDA is folded onto an NMOS mirror at the sink gates, with the
+       fold nodes held by copies of the bias reference stack, so the mirror
+       drains sit at one level.
+     - common_mode bench (mirror and fold voltages printed) and startup
+       bench at every corner
+   * - R12
+     - The low-side DDA tail had about 46 mV of headroom at ss_cold with the
+       output at 0.33 V.
+     - serious
+     - Weak-inversion tails at about 1 uA under each device, with 200 kohm
+       of degeneration (see S3).
+     - common_mode bench at every corner with the outputs past 0.33 and
+       0.77 V
+   * - R13
+     - The boost amplifiers gave about 73% of the comparison noise at
+       ff_hot, and the latch term was not counted.
+     - serious
+     - Folded boost amplifiers with input pairs at 10 to 17 uA, replica
+       references, a smaller folded current. The noise bench now counts the
+       preamp and the latch over the latch window, and its kT/C probe has
+       its own reference current (the shared one had halved every bias).
+     - noise bench at every corner
+   * - R14
+     - The OTA gain fell to 66.3 dB at ff_hot.
+     - serious
+     - Folded boost amplifiers with more gain at 105 C, references that
+       hold the main devices at their best drain level over the swing.
+     - ota bench on the schematic and on the extracted core, and the
+       calibration bench, at every corner
