@@ -1,0 +1,77 @@
+=====================================
+reufold runs at the crossings
+=====================================
+
+1 Runs
+======
+
+The specification's ranges allow four corners beyond the five of the
+sign-off: slow transistors at the highest supply, fast transistors at the
+lowest supply and 105 C, and passives against transistors. Each block's
+shortest bench was run once at each of them by ``make crossings``, which
+calls ``signoff sim benches/crossings/crossings.toml BENCH --corner C`` for
+the ota, common_mode, stability, startup, noise, settling and offset
+benches. The corners are defined in benches/crossings/crossings.toml. The
+core was the extracted drawn core, and every other block its schematic.
+The run was made on the working tree from commit 13e5288 on. The
+bootstrap dummies of commit c912b5d entered the tree while it ran, near
+the second corner, so the settling figures were not all made with the same
+sampling switch. Only the stage benches (settling) contain that switch.
+
+The table below lists the rows that these benches carry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ss, 1.32 V, -40 C
+     - ff, 1.14 V, 105 C
+     - ss, 105 C, bcs passives
+     - ff, -40 C, wcs passives
+   * - dc_gain (dB, at least 66)
+     - 36.8 (see below)
+     - 73.5
+     - 75.4
+     - 91.7
+   * - output_cm (mV, at most 15)
+     - 9.5
+     - 9.9
+     - 11.1
+     - 8.8
+   * - pm_amplify (deg, at least 60)
+     - 85.9
+     - 84.3
+     - 83.5
+     - 85.3
+   * - pm_cmfb (deg, at least 50)
+     - 65.2
+     - 66.7
+     - 60.2
+     - 65.1
+   * - startup (ns, at most 1000)
+     - 216
+     - 161
+     - 175
+     - 169
+   * - noise (uV, at most 350)
+     - 203
+     - 326
+     - 331
+     - 203
+   * - settling (mV, at most 0.4)
+     - 0.106
+     - 0.022
+     - 0.126
+     - 0.019
+
+2 Open case
+===========
+
+At slow transistors, 1.32 V and -40 C the ota bench reports 36.8 dB. Its DC
+sweep starts at -0.44 V, where gmin stepping fails, and it follows a second
+solution until -0.376 V, where the output jumps and the derivative gives
+the low figure. The same deck swept downward from +0.44 V gives 90.8 dB
+over the whole range, and the stage's full-scale settling at the same
+crossing is 0.106 mV, because each amplify phase starts from shorted
+outputs. Whether the OTA has a second operating point at that end of its
+swing has not been settled, so the case is listed in the pending list.
