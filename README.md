@@ -2,7 +2,7 @@
 
 reufold is a self-calibrating, fully differential 1.5-bit MDAC on IHP SG13G2, built from sg13_lv devices only. It is the first stage of a 10-bit, 10 MS/s pipeline ADC. The stage samples on Cs and Cf (0.5 pF each per side) with bootstrapped bottom-plate switches and amplifies by flip-around with a gain-boosted folded-cascode OTA and a differential-difference CMFB. Two StrongARM comparators at plus and minus Vref/4 form the sub-ADC. An 8-bit binary trim array behind a series bridge capacitor adds to Cs, and at every wake a successive-approximation search, run twice with opposite polarity through a preamplifier and a third StrongARM, finds the trim code that makes the residue gain two. The search is synthesisable SystemVerilog, run inside ngspice through d_cosim and Verilator.
 
-Every block is a hand-written SPICE subcircuit in `spice/`, on the kit's devices, resistors (rppd, rhigh), MIM capacitors (cap_cmim) and standard cells. This release is the first cut of the whole stage at the typical corner. Corners, mismatch and the drawn core are still open, and every open item is listed in `signoff/pending`.
+Every block is a hand-written SPICE subcircuit in `spice/`, on the kit's devices, resistors (rppd, rhigh), MIM capacitors (cap_cmim) and standard cells. The analog core (bias, OTA and CMFB) is drawn by a short Magic script in `layout/` from the kit's generators, and it is simulated in the stage as extracted (capacitance only), while the other blocks are simulated as schematics with estimated wire loads. The OTA is a folded cascode with a folded boost amplifier on each cascode, and the CMFB is a degenerated differential-difference amplifier folded onto an NMOS mirror at the OTA's sink gates. The real-number model, the rest of the logic with its flow and the datasheet are still open, and every open item is listed in `signoff/pending`.
 
 ## 1 Block diagram
 
@@ -48,46 +48,59 @@ The model rows, the logic rows and the stretch SNDR row have no bench yet. Every
 
 ## 3 Use
 
-The project needs these tools: `signoff` (the sign-off command, installed on the machine), ngspice 45 with d_cosim, Verilator, the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make, and Python 3.11 with numpy and pytest. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` means that the design is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs these tools: `signoff` (the sign-off command, installed on the machine), ngspice 45 with d_cosim, Verilator, Magic, the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make, and Python 3.11 with numpy, pytest and the klayout module. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` means that the design is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 The stage's main job, the 41-point ramp at the typical corner with the trim at mid-code from pins:
 
     make ramp
 
+The drawn core, written to `build/layout/core.gds`:
+
+    make layout
+
 The tests and the sign-off, as CI runs them:
 
     make check
 
-`make check` builds the d_cosim library from `rtl/`, runs the tests in `tests/`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+`make check` builds the d_cosim library from `rtl/` and the core's layout from `layout/`, runs the tests in `tests/`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The configuration `signoff/reufold.toml` holds the stage's rows, with the core extracted from its layout. The configuration `signoff/core.toml` holds the core alone: DRC and LVS of the drawn core, its extraction, the OTA's DC gain on the extracted core at every corner, and the planted layout fault.
 
-## 4 CPU time of the benches
+Each block's shortest bench at the four corners that the ranges allow beyond the sign-off corners, outside CI:
 
-Design review finding R6 caps the calibration and ramp decks at 3 CPU-minutes each at tt and every other deck at 1. The table below gives the CPU time of each deck at tt, from one ngspice run of the deck on one thread on this machine. The calibration and power decks ran alone, and the others while other runs shared the cores.
+    make crossings
+
+## 4 Layout
+
+The core is drawn by `layout/core.tcl` and the files it sources, one for each block. Every transistor comes from the kit's Magic generator with its own guard ring and substrate or well tie. Matched devices that share a source are drawn as one diffusion of two-finger units with dummies at both ends: the input pair, the NMOS sinks and the PMOS sources of the OTA in common-centroid order, and the mirrors of the bias and CMFB interdigitated. Each side's cascodes are placed symmetrically about the main rows. The blocks are stacked with their ports at the left edge, and all wiring between them runs in one channel, where the summing-node inputs run between vss shields on the far side from the outputs. The figure below is made by `layout/plot.py` from `build/layout/core.gds`.
+
+![core layout](doc/core_layout.png)
+
+## 5 CPU time of the benches
+
+Design review finding R6 caps the calibration and ramp decks at 3 CPU-minutes each at tt and every other deck at 1. The table below gives the CPU time of `signoff sim signoff/reufold.toml BENCH --corner tt --samples 0` for each deck, with the extracted core, measured by `/usr/bin/time` on commit 2b9d3cd while a `.ci/run` shared the cores.
 
 | Deck | CPU seconds at tt | Cap |
 |---|---|---|
-| ramp | 170 | 180 |
-| calibration | 168 | 180 |
-| settling | 33 | 60 |
-| power | 42 | 60 |
-| ota | 0.4 | 60 |
-| stability | 3.9 | 60 |
-| common_mode | 0.4 | 60 |
-| startup | 12.7 | 60 |
-| noise | 3.9 | 60 |
+| calibration | 524 | 180 |
+| noise | 124 | 60 |
+| settling | 88 | 60 |
+| startup | 81 | 60 |
+| stability | 41 | 60 |
+| ota | 11 | 60 |
+| common_mode | 8 | 60 |
 
-In the run of `.ci/run` on a clean clone of commit 5f0819b, `signoff run` took 494 s for the rows and 114 s for the planted fault on 8 cores, and the whole script about 10 minutes.
+The calibration, noise, settling and startup decks are over their caps. The larger OTA (four folded boost amplifiers) and the extracted core make each stage transient slower than on the first cut (calibration 168 s), so CI takes longer than its 30-minute aim, as the results section states.
 
-## 5 Files
+## 6 Files
 
 The tree is laid out as follows.
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and the stage |
-| benches/ | the sign-off decks, the next-stage load, and short block benches in blocks/ |
+| layout/ | the Magic script of the core, its drawing procedures, and the layout plot |
+| benches/ | the sign-off decks, the next-stage load, short block benches in blocks/, and the crossing corners in crossings/ |
 | rtl/ | the calibration logic and its d_cosim wrapper |
-| reufold/ | the residue and gain measurement |
+| reufold/ | the residue and gain measurement, and the own layout rules (substrate-tie reach, wide-line spacing) |
 | tests/ | tests, cases written by the project (cases/), planted faults (faults/) |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design review table and a note for each design failure (failures/) |
+| signoff/ | the configurations, the locked limits and the pending list |
+| doc/ | the design review table, the crossing runs, the core layout plot and a note for each design failure (failures/) |
