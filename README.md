@@ -26,25 +26,40 @@ The signal path and the calibration loop are shown below.
 
 ## 2 Results
 
-The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and ten mismatch samples at tt where a row has them. Every figure comes from the transistor schematic with estimated wire loads, simulated by `signoff run signoff/reufold.toml` (the run that `make check` makes) in `.ci/run` on a clean clone of commit 5f0819b. No block is drawn yet, so rows that the specification states on the extracted core are judged on the schematic. Noise figures are kT/C plus `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and ten mismatch samples at tt where a row has them. Every figure comes from `signoff run` (the run that `make check` makes) in `.ci/run` on a clean clone of commit b6c210f with an empty HOME. The core (bias, OTA and CMFB) is simulated as extracted from its drawn layout wherever a deck instantiates it, and every other block as its schematic with estimated wire loads. Noise figures are kT/C plus `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The last three rows are the project's own.
 
-| Row | Limit | Worst | At | Status |
+| Row | Limit | Worst | At | Core | Status |
+|---|---|---|---|---|---|
+| Residue error of the ramp, typical (function_tt) | at most 8 mV | 0.147 mV | tt | extracted | met |
+| Residue error of the ramp (function) | at most 8 mV | 0.960 mV | ff_hot | extracted | met |
+| Gain error after calibration (gain_after_cal) | within 0.2% | -0.123% | ff_hot | extracted | met |
+| Gain error after calibration, mismatch (gain_after_cal_mismatch) | within 0.2% | -0.036% | tt sample 2 | extracted | met |
+| Settling error at 42 ns (settling) | at most 0.4 mV | 0.142 mV | ss_cold | extracted | met |
+| OTA DC gain over +-0.4 V (dc_gain) | at least 66 dB | 77.0 dB | ss_hot | extracted | met |
+| Amplify-loop phase margin (pm_amplify) | at least 60 deg | 83.8 deg | ff_cold | extracted | met |
+| CMFB-loop phase margin, worse of ph1 and ph2 loads (pm_cmfb) | at least 50 deg | 57.9 deg | ff_cold | extracted | met |
+| Output common mode over the 0.33 to 0.77 V window (output_cm) | at most 15 mV | 10.4 mV | ff_hot | extracted | met |
+| Noise of one comparison (noise), estimate | at most 350 uV | 319 uV | ff_hot | extracted | met |
+| Stage power at 10 MS/s (power) | at most 1.1 mW | 0.583 mW | tt | extracted | met |
+| Wake to output common mode within 15 mV (startup) | at most 1000 ns | 216 ns | ss_cold | extracted | met |
+| Gain error before calibration, stretch (gain_before_cal) | within 1% | -0.042% | tt | extracted | met |
+| NMOS boost loop phase margin at both ends of the swing (pm_nboost) | at least 60 deg | 79.1 deg | ff_hot | schematic | met |
+| PMOS boost loop phase margin at both ends of the swing (pm_pboost) | at least 60 deg | 66.0 deg | ff_cold | schematic | met |
+| Bootstrap switch, worst voltage between two terminals above vdd (bootstrap_stress) | at most 0 mV | 18.1 mV | ss_cold | none | missed |
+
+Gain after calibration was -0.047% at tt, -0.046% at ss_cold, -0.028% at ss_hot, -0.013% at ff_cold and -0.123% at ff_hot, and the ten mismatch samples at tt gave -0.036% to +0.008%. The boost loop bench builds the OTA from its schematic subcircuits, because it opens a loop inside the OTA. The same run of `signoff/core.toml` passed DRC and LVS of the drawn core (74,255 um2 in its bounding box), its extraction, the OTA's DC gain on the extracted core at every corner (worst 77.0 dB at ss_hot) and the planted layout fault, and ended SIGNOFF PASS. The stage's configuration ended SIGNOFF OPEN, with every failed item on the pending list.
+
+The mismatch of the blocks is shown by `benches/blocks/offset.sp`, run by `signoff sim signoff/reufold.toml offset --corner tt --samples 10` on commit 13e5288 with the extracted core, over the same ten seeds as the sign-off. The table below gives its figures.
+
+| Figure | Design | Mean | Sigma over 10 samples | Range |
 |---|---|---|---|---|
-| Residue error of the ramp, typical (function_tt) | at most 8 mV | 1.38 mV | tt | met |
-| Residue error of the ramp (function) | at most 8 mV | 4.46 mV | ff_hot | met |
-| Gain error after calibration (gain_after_cal) | within 0.2% | -0.202% | ff_hot | missed |
-| Gain error after calibration, mismatch (gain_after_cal_mismatch) | within 0.2% | +0.221% | tt sample 1 | missed |
-| Settling error at 42 ns (settling) | at most 0.4 mV | 0.696 mV | ff_cold | missed |
-| OTA DC gain over +-0.4 V (dc_gain) | at least 66 dB | 66.3 dB | ff_hot | met |
-| Amplify-loop phase margin (pm_amplify) | at least 60 deg | 76.9 deg | ff_hot | no figure at ff_cold |
-| CMFB-loop phase margin (pm_cmfb) | at least 50 deg | 56.9 deg | ff_hot | no figure at ff_cold |
-| Output common mode over full swing (output_cm) | at most 15 mV | 36.1 mV | ss_cold | missed |
-| Noise of one comparison (noise), estimate | at most 350 uV | 512 uV | ff_hot | missed |
-| Stage power at 10 MS/s (power) | at most 1.1 mW | 0.556 mW | tt | met |
-| Wake to output common mode within 15 mV (startup) | at most 1000 ns | never settles | ss_cold, ff_hot | missed |
-| Gain error before calibration, stretch (gain_before_cal) | within 1% | +0.064% | tt | met |
+| OTA input offset, extracted core | 1 mV sigma for the input pair alone | +1.13 mV | 1.37 mV | -1.43 to +3.32 mV |
+| Preamp input offset | 1.1 mV sigma for its pair | +0.12 mV | 0.71 mV | -0.89 to +1.78 mV |
+| Two Cs-sized cap_cmim, ratio error | | -0.014% | 0.088% | -0.18 to +0.11% |
 
-The model rows, the logic rows and the stretch SNDR row have no bench yet. Every missed row and every part not built is listed, with its figures and reason, in `signoff/pending`, which CI prints.
+The OTA's sigma includes its sources, sinks, boost amplifiers and the CMFB, and its mean shows a systematic offset of about 1 mV in the extracted core, which the two-polarity search cancels. The figures are from ten samples only, so each sigma is known to about 25%.
+
+The model rows, the logic rows and the stretch SNDR row have no bench yet. Every missed row and every part not built is listed, with its figures and reason, in `signoff/pending`, which CI prints. The crossing runs and the one case that they left open are in doc/crossings.rst.
 
 ## 3 Use
 
@@ -88,7 +103,7 @@ Design review finding R6 caps the calibration and ramp decks at 3 CPU-minutes ea
 | ota | 11 | 60 |
 | common_mode | 8 | 60 |
 
-The calibration, noise, settling and startup decks are over their caps. The larger OTA (four folded boost amplifiers) and the extracted core make each stage transient slower than on the first cut (calibration 168 s), so CI takes longer than its 30-minute aim, as the results section states.
+The calibration, noise, settling and startup decks are over their caps. The larger OTA (four folded boost amplifiers) and the extracted core make each stage transient slower than on the first cut (calibration 168 s). In the run of `.ci/run` named in the results section, `signoff run` took 1299 s for the rows and 328 s for the planted faults on 8 cores, and the whole script 1666 s (28 minutes), within its 30-minute aim. A 2-core machine would need over an hour.
 
 ## 6 Files
 
