@@ -15,15 +15,16 @@ iref   vdd   iref  20u
 xcore  vdd 0 iref en vcm inp inn outp outn vcmi vbn cmfb cmfb core
 
 * ---- inverting unity-gain feedback -------------------------------------------------
-* 1 Gohm keeps the resistive load far above the output resistance. The source
-* common mode is 2 vcmi - vcm, so the inputs sit at vcmi with the output at vcm.
+* Each input is the mean of its source and the opposite output, as it would
+* be through two equal resistors, but taken by a controlled source, so that
+* nothing loads the outputs at DC. With 1 Gohm resistors, the sweep at ss,
+* 1.32 V, -40 C once accepted a point 3.4 mV off the feedback line, which
+* read as 36.8 dB (design failure note on the OTA gain sweep). The source
+* common mode is 2 vcmi - vcm, so the inputs sit at vcmi with the output
+* at vcm.
 vdiff  dif   0     0
-esrcp  srcp  0     vol='2*v(vcmi) - v(vcm) + 0.5*v(dif)'
-esrcn  srcn  0     vol='2*v(vcmi) - v(vcm) - 0.5*v(dif)'
-rinp   srcp  inp   1g
-rinn   srcn  inn   1g
-rfbp   outn  inp   1g
-rfbn   outp  inn   1g
+einp   inp   0     vol='(2*v(vcmi) - v(vcm) + 0.5*v(dif) + v(outn))/2'
+einn   inn   0     vol='(2*v(vcmi) - v(vcm) - 0.5*v(dif) + v(outp))/2'
 cload1 outp  0     0.95p
 cload2 outn  0     0.95p
 

@@ -29,7 +29,7 @@ The table below lists the rows that these benches carry.
      - ss, 105 C, bcs passives
      - ff, -40 C, wcs passives
    * - dc_gain (dB, at least 66)
-     - 36.8 (see below)
+     - 91.1 (see below)
      - 73.5
      - 75.4
      - 91.7
@@ -64,14 +64,20 @@ The table below lists the rows that these benches carry.
      - 0.126
      - 0.019
 
-2 Open case
-===========
+2 A case settled
+================
 
-At slow transistors, 1.32 V and -40 C the ota bench reports 36.8 dB. Its DC
-sweep starts at -0.44 V, where gmin stepping fails, and it follows a second
-solution until -0.376 V, where the output jumps and the derivative gives
-the low figure. The same deck swept downward from +0.44 V gives 90.8 dB
-over the whole range, and the stage's full-scale settling at the same
-crossing is 0.106 mV, because each amplify phase starts from shorted
-outputs. Whether the OTA has a second operating point at that end of its
-swing has not been settled, so the case is listed in the pending list.
+At slow transistors, 1.32 V and -40 C the ota bench first reported 36.8 dB.
+All but one point of its DC sweep lay on the feedback line; at -0.375 V
+every convergence aid of ngspice failed in turn and a last gmin stepping
+returned a point 3.4 mV off it, which the derivative read as the low gain.
+The stage's full-scale settling at the same crossing was 0.106 mV. The
+bench's 1 Gohm feedback resistors were replaced by controlled sources with
+the same equations and no load (design failure note OTA gain sweep off its
+feedback line at one point), and the crossing then gave 91.1 dB
+(``signoff sim signoff/reufold.toml ota --corner ss_cold --at vdd=1.32``,
+working tree of this change on commit e702162). The case is kept as the
+project row dc_gain_ss_1v32 of the stage's configuration, so CI runs it.
+The other benches were not run again at the crossings after this change,
+nor after the third bootstrap attempt, which changes the sampling switch
+in the settling bench.

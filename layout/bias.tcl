@@ -13,43 +13,32 @@ set edge -1.5
 
 # NMOS row, centre line at 0
 # The two reference sinks (mn1 a, mn2 b) are interdigitated with dummies.
-set x 0
-set dev(mn) [matched mn nmos 2 1 {x a b x} $x 0]
-set x [expr {[lindex [dict get $dev(mn) bbox] 2] + 0.4}]
-foreach {name w l nf} {
-    mtail 10 1    4
-    mrep  4  0.75 2
-    mnc1  4  1    2
-    mnc2  4  1    2
-    meni  1  0.13 1
-    moffi 2  0.13 1
-    moffn 1  0.13 1
-    moffc 1  0.13 1
-} {
-    set dev($name) [mos $name nmos $w $l $nf $x 0]
-    set x [expr {[lindex [dict get $dev($name) bbox] 2] + 0.4}]
-}
-set right $x
+set right [row nmos 0 0 {
+    {matched mn    2  1    {x a b x}}
+    {mos     mtail 10 1    4}
+    {mos     mrep  4  0.75 2}
+    {mos     mnc1  4  1    2}
+    {mos     mnc2  4  1    2}
+    {mos     meni  1  0.13 1}
+    {mos     moffi 2  0.13 1}
+    {mos     moffn 1  0.13 1}
+    {mos     moffc 1  0.13 1}
+}]
 
 # PMOS row, centre line at 19
 # Neighbouring wells are 0.7 um apart, over the 0.62 um rule. The two
 # sources (mp1 a twice, mp3 b) share a common centroid.
-set x 0
-set dev(mp) [matched mp pmos 8 1 {x a b a x} $x 19]
-set x [expr {[lindex [dict get $dev(mp) bbox] 2] + 0.7}]
 # The enable switches sit beyond the NMOS row, so that their drops into the
 # channel never share a column with the NMOS drops.
-foreach {name w l nf} {
-    mpc1  8 1    4
-    mpc3  8 1    2
-    menip 2 0.13 1
-    moffp 2 0.13 1
-    moffq 2 0.13 1
-} {
-    if {$name eq "menip"} {set x [max $x $right]}
-    set dev($name) [mos $name pmos $w $l $nf $x 19]
-    set x [expr {[lindex [dict get $dev($name) bbox] 2] + 0.7}]
-}
+set x [row pmos 19 0 [list \
+    {matched mp    8 1    {x a b a x}} \
+    {mos     mpc1  8 1    4} \
+    {mos     mpc3  8 1    2} \
+    [list past $right] \
+    {mos     menip 2 0.13 1} \
+    {mos     moffp 2 0.13 1} \
+    {mos     moffq 2 0.13 1} \
+]]
 
 # ------------------------------------------------------------------------------
 # Resistors and decoupling

@@ -13,51 +13,37 @@ set edge -1.5
 
 # Tails, centre line at 0. The four pair tails are placed a1 b1 b2 a2, so
 # each pair's two tails share a centre.
-set x 0
-foreach {name w l nf} {
-    mta1 5 4 3
-    mtb1 5 4 3
-    mtb2 5 4 3
-    mta2 5 4 3
-    mnt  5 4 8
-} {
-    set dev($name) [mos $name nmos $w $l $nf $x 0]
-    set x [expr {[lindex [dict get $dev($name) bbox] 2] + 0.4}]
-}
-set right $x
+set right [row nmos 0 0 {
+    {mos mta1 5 4 3}
+    {mos mtb1 5 4 3}
+    {mos mtb2 5 4 3}
+    {mos mta2 5 4 3}
+    {mos mnt  5 4 8}
+}]
 
 # Pairs, centre line at 10.75, in the same order, and the mirror (mns a,
 # mnm b) interdigitated with dummies, beyond the tails so that its drops to
 # the vss trunk between the rows meet none of theirs
-set x 0
-foreach {name w l nf} {
-    ma1 5 1 8
-    mb1 5 1 8
-    mb2 5 1 8
-    ma2 5 1 8
-} {
-    set dev($name) [mos $name nmos $w $l $nf $x 10.75]
-    set x [expr {[lindex [dict get $dev($name) bbox] 2] + 0.4}]
-}
-set dev(mm) [matched mm nmos 2.25 2 {x a b x} [max $x $right] 10.75]
-set right [max $right [expr {[lindex [dict get $dev(mm) bbox] 2] + 0.4}]]
+set right [max $right [row nmos 10.75 0 [list \
+    {mos     ma1 5    1 8} \
+    {mos     mb1 5    1 8} \
+    {mos     mb2 5    1 8} \
+    {mos     ma2 5    1 8} \
+    [list past $right] \
+    {matched mm  2.25 2 {x a b x}} \
+]]]
 
 # Folding sources (mpf a, mpg b) with a common centroid, their cascodes, and
 # the tail bias beyond the rows below, where its drop to the tail trunk
 # meets no other drop
-set x 0
-set dev(mp) [matched mp pmos 5 1 {x a b x} $x 23.9]
-set x [expr {[lindex [dict get $dev(mp) bbox] 2] + 0.7}]
-foreach {name w l nf} {
-    mcf 5 1 2
-    mcg 5 1 2
-    mpt 4 1 1
-    mct 4 1 1
-} {
-    if {$name eq "mpt"} {set x [max $x $right]}
-    set dev($name) [mos $name pmos $w $l $nf $x 23.9]
-    set x [expr {[lindex [dict get $dev($name) bbox] 2] + 0.7}]
-}
+set x [row pmos 23.9 0 [list \
+    {matched mp  5 1 {x a b x}} \
+    {mos     mcf 5 1 2} \
+    {mos     mcg 5 1 2} \
+    [list past $right] \
+    {mos     mpt 4 1 1} \
+    {mos     mct 4 1 1} \
+]]
 set right [max $right $x]
 
 # ------------------------------------------------------------------------------

@@ -201,6 +201,31 @@ proc matched {name type w l pattern x y} {
     return [tie $bars]
 }
 
+# ---- rows of transistors --------------------------------------------------------
+# Places transistors left to right on the centre line y from x, each in its
+# own guard ring, and returns the x where the next one would go. Rings are
+# 0.4 um apart in an NMOS row and wells 0.7 um apart in a PMOS row (over the
+# 0.62 um well rule). Each item is one of
+#   mos NAME W L NF            a single transistor
+#   matched NAME W L PATTERN   a matched array (see matched)
+#   past X                     go on from X if the row has not reached it
+# and each placed device goes into the global dev array under its name.
+proc row {type y x items} {
+    upvar #0 dev dev
+    set gap [expr {$type eq "nmos" ? 0.4 : 0.7}]
+    foreach item $items {
+        lassign $item kind name w l last
+        switch -- $kind {
+            mos     {set dev($name) [mos $name $type $w $l $last $x $y]}
+            matched {set dev($name) [matched $name $type $w $l $last $x $y]}
+            past    {set x [max $x $name]; continue}
+            default {error "row: unknown item $item"}
+        }
+        set x [expr {[lindex [dict get $dev($name) bbox] 2] + $gap}]
+    }
+    return $x
+}
+
 # ---- guard ring tap -------------------------------------------------------------
 # A via stack on the guard ring's lower-left corner, up to a metal3 pad
 # (bar tie). The generator draws the ring's metal1 0.38 um inside the cell.

@@ -86,25 +86,18 @@ set edge -1.5
 
 # NMOS below, PMOS above; the NMOS row is shifted so that no drop into the
 # channel between the rows shares a column with one from above.
-set x 0.9
-foreach {name w l nf} {
-    msa 3.2 1 1
-    msb 3.2 1 1
-    mca 2.4 1 1
-    mcb 2.4 1 1
-} {
-    set dev($name) [mos $name nmos $w $l $nf $x 0]
-    set x [expr {[lindex [dict get $dev($name) bbox] 2] + 0.4}]
+row nmos 0 0.9 {
+    {mos msa 3.2 1 1}
+    {mos msb 3.2 1 1}
+    {mos mca 2.4 1 1}
+    {mos mcb 2.4 1 1}
 }
-set x 0
-set dev(mt) [mos mt pmos 8 1 4 $x 13.75]
-set x [expr {[lindex [dict get $dev(mt) bbox] 2] + 0.7}]
-set dev(pair) [matched pair pmos 5 0.5 {x a b x} $x 13.75]
-set x [expr {[lindex [dict get $dev(pair) bbox] 2] + 0.7}]
-foreach name {mm mo} {
-    set dev($name) [mos $name pmos 2 0.5 1 $x 13.75]
-    set x [expr {[lindex [dict get $dev($name) bbox] 2] + 0.7}]
-}
+set x [row pmos 13.75 0 {
+    {mos     mt   8 1   4}
+    {matched pair 5 0.5 {x a b x}}
+    {mos     mm   2 0.5 1}
+    {mos     mo   2 0.5 1}
+}]
 lassign [compensation 11 [expr {$x + 1.0}] -4.0] xt yt
 hints
 
@@ -130,27 +123,17 @@ finish
 load pboost -silent
 set edge -1.5
 
-set x 0
-foreach {name w l nf} {
-    mt 5.2 1 1
-} {
-    set dev($name) [mos $name nmos $w $l $nf $x 0]
-    set x [expr {[lindex [dict get $dev($name) bbox] 2] + 0.4}]
-}
-set dev(pair) [matched pair nmos 6 0.5 {x a b x} $x 0]
-set x [expr {[lindex [dict get $dev(pair) bbox] 2] + 0.4}]
-foreach name {mm mo} {
-    set dev($name) [mos $name nmos 1 0.5 1 $x 0]
-    set x [expr {[lindex [dict get $dev($name) bbox] 2] + 0.4}]
-}
-set right $x
-set x 0.9
-set dev(ms) [matched ms pmos 7 0.5 {x a b b a x} $x 14.95]
-set x [expr {[lindex [dict get $dev(ms) bbox] 2] + 0.7}]
-foreach name {mca mcb} {
-    set dev($name) [mos $name pmos 8 0.5 1 $x 14.95]
-    set x [expr {[lindex [dict get $dev($name) bbox] 2] + 0.7}]
-}
+set right [row nmos 0 0 {
+    {mos     mt   5.2 1   1}
+    {matched pair 6   0.5 {x a b x}}
+    {mos     mm   1   0.5 1}
+    {mos     mo   1   0.5 1}
+}]
+set x [row pmos 14.95 0.9 {
+    {matched ms  7 0.5 {x a b b a x}}
+    {mos     mca 8 0.5 1}
+    {mos     mcb 8 0.5 1}
+}]
 lassign [compensation 14 [expr {max($x, $right) + 1.0}] -5.3] xt yt
 hints
 
@@ -179,29 +162,20 @@ finish
 load otaref -silent
 set edge -1.5
 
-set x 0
-foreach {name w l nf} {
-    mnd  3   0.3 1
-    mnc  3   0.3 1
-    mns  4.8 0.5 1
-    mpt1 1   1   1
-    mpt2 1   1   1
-} {
-    set dev($name) [mos $name nmos $w $l $nf $x 0]
-    set x [expr {[lindex [dict get $dev($name) bbox] 2] + 0.4}]
-}
-set right $x
-set x 0
-foreach {name w l nf} {
-    mnt1 8   1   1
-    mnt2 8   1   1
-    mpd  4.4 0.3 1
-    mpc  4.4 0.3 1
-    mps  8   1   1
-} {
-    set dev($name) [mos $name pmos $w $l $nf $x 14.95]
-    set x [expr {[lindex [dict get $dev($name) bbox] 2] + 0.7}]
-}
+set right [row nmos 0 0 {
+    {mos mnd  3   0.3 1}
+    {mos mnc  3   0.3 1}
+    {mos mns  4.8 0.5 1}
+    {mos mpt1 1   1   1}
+    {mos mpt2 1   1   1}
+}]
+set x [row pmos 14.95 0 {
+    {mos mnt1 8   1   1}
+    {mos mnt2 8   1   1}
+    {mos mpd  4.4 0.3 1}
+    {mos mpc  4.4 0.3 1}
+    {mos mps  8   1   1}
+}]
 
 # each 70 um rppd as two segments of 35 um, both ends at the top
 set dev(rn) [res_chain rn 0.5 70 2 [expr {max($x, $right) + 1.0}] 7.0]
