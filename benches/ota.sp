@@ -41,4 +41,9 @@ let dc_gain_db = gmin
 echo "dc_gain_db = $&dc_gain_db"
 echo "vod_max = $&vodmax"
 echo "vod_min = $&vodmin"
+
+* sweep for the stage model
+set wr_singlescale
+set wr_vecnames
+wrdata ota_sweep.dat vod vid
 .endc

@@ -1,0 +1,470 @@
+# ------------------------------------------------------------------------------
+# model.py   stage model: parameters per corner, wakes and spectrum
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from reufold import decks, residue
+
+ROOT    = decks.ROOT
+SOURCES = [ROOT / "rtl/calibration.sv", ROOT / "model/stage.sv", ROOT / "benches/model/stage_bench.sv"]
+
+WAKES       = 200
+COUNT       = 64
+FIRST_SEED  = 1001
+SAMPLES     = 4096
+CYCLES      = 419     # prime, so every code is visited: 1.023 MHz at 10 MS/s
+AMPLITUDE   = 0.356   # V differential, -1 dBFS of 0.8 V peak-to-peak
+FIT_POINTS  = 8
+
+
+class ModelError(RuntimeError):
+    """A model run that could not be made or read."""
+
+
+# ------------------------------------------------------------------------------
+# Geometry read from the netlists
+# ------------------------------------------------------------------------------
+INSTANCE = re.compile(r"^(x\w+)\s+(.*?)\s+(cap_cmim|cparasitic|tgate)\s*(.*)$", re.IGNORECASE)
+SIZE     = re.compile(r"(\w+)\s*=\s*([0-9.]+)([fpnu]?)", re.IGNORECASE)
+SCALE    = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+
+def instances(text, subckt):
+    """Capacitor, wire-load and switch instances of one subcircuit."""
+    found = {}
+    inside = False
+    lines = text.replace("\n+", " ").splitlines()
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == subckt
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        match = INSTANCE.match(line.split("$")[0].strip())
+        if inside and match:
+            sizes = {key.lower(): float(value) * SCALE[unit.lower()]
+                     for key, value, unit in SIZE.findall(match.group(4))}
+            found[match.group(1).lower()] = (match.group(3).lower(), sizes)
+    if not found:
+        raise ModelError(f"no subcircuit {subckt} with capacitors in the netlist")
+    return found
+
+
+def geometry(netlist):
+    """The stage's capacitors and switches, and the trim array's."""
+    stage = instances((ROOT / "spice/stage.spice").read_text(), "stage")
+    text = Path(netlist).read_text()
+    if ".subckt trim_array" not in text.lower():
+        raise ModelError(f"{netlist}: no trim_array")
+    trim = instances(text, "trim_array")
+    wanted = {"stage": ["xcsp", "xcfp", "xwsp", "xwop", "xcop", "xrsp", "xshort", "xfbp", "xdzp"],
+              "trim": ["xcb", "xwire", "xrst"] + [f"xc{bit}" for bit in range(8)]}
+    for name in wanted["stage"]:
+        if name not in stage:
+            raise ModelError(f"spice/stage.spice: no {name}")
+    for name in wanted["trim"]:
+        if name not in trim:
+            raise ModelError(f"{netlist}: trim_array has no {name}")
+    return stage, trim
+
+
+def cap(entry):
+    kind, sizes = entry
+    if kind == "cap_cmim":
+        return f"cap_cmim w={sizes['w'] * 1e6:.4f}u l={sizes['l'] * 1e6:.4f}u"
+    if kind == "cparasitic":
+        return f"cparasitic c={sizes['c'] * 1e15:.4f}f"
+    raise ModelError(f"{kind} is not a capacitor")
+
+
+def switch(entry):
+    kind, sizes = entry
+    if kind != "tgate":
+        raise ModelError(f"{kind} is not a switch")
+    return f"tgate wn={sizes.get('wn', 2e-6) * 1e6:.3f}u wp={sizes.get('wp', 4e-6) * 1e6:.3f}u"
+
+
+# ------------------------------------------------------------------------------
+# Parameter decks
+# ------------------------------------------------------------------------------
+SUPPLIES = """\
+vdd     vdd   0  {vdd}
+vvcm    vcm   0  0.55
+iref    vdd   iref 20u
+ven     en    0  {vdd}
+von     on    0  {vdd}
+voff    off   0  0
+"""
+
+
+def caps_deck(stage, trim):
+    """Each capacitor alone, and what hangs on the summing and bridge nodes."""
+    lone = ["xcsp", "xcfp", "xcop"]
+    bits = [f"xc{bit}" for bit in range(8)]
+    lines = [SUPPLIES, "* lone capacitors from 1 V at 1 MHz"]
+    for name in lone:
+        lines.append(f"x{name} n{name} 0 {cap(stage[name])}")
+        lines.append(f"v{name} n{name} 0 dc 0 ac 1")
+    for name in ["xcb"] + bits:
+        lines.append(f"x{name} n{name} 0 {cap(trim[name])}")
+        lines.append(f"v{name} n{name} 0 dc 0 ac 1")
+    lines.append("""
+* summing nodes in amplify: OTA inputs, open reset switches and wiring
+* The outputs are shorted so that the OTA holds its operating point.
+xcore   vdd 0 iref en vcm kp kn kon kop kcmi kbn kcmfb kcmfb core""")
+    lines.append(f"xrskp   vdd 0 kp kcmi off on {switch(stage['xrsp'])}")
+    lines.append(f"xrskn   vdd 0 kn kcmi off on {switch(stage['xrsp'])}")
+    lines.append(f"xshk    vdd 0 kop kon on off {switch(stage['xshort'])}")
+    lines.append(f"xwkp    kp 0 {cap(stage['xwsp'])}")
+    lines.append(f"xwkn    kn 0 {cap(stage['xwsp'])}")
+    lines.append("""rdckp   kp kcmi 1g noisy=0
+rdckn   kn kcmi 1g noisy=0
+ikp     0 kp dc 0 ac 1
+ikn     0 kn dc 0 ac -1
+
+* bridge node: wiring and its open reset switch""")
+    lines.append(f"xrbr    vdd 0 kb vcm off on {switch(trim['xrst'])}")
+    lines.append(f"xwbr    kb 0 {cap(trim['xwire'])}")
+    lines.append("""rdckb   kb vcm 1g noisy=0
+ikb     0 kb dc 0 ac 1
+
+.control
+ac lin 1 1meg 1meg
+let omega = 2 * pi * 1e6""")
+    names = {"xcsp": "c_s", "xcfp": "c_f", "xcop": "c_couple", "xcb": "c_bridge"}
+    names.update({f"xc{bit}": f"c_unit{bit}" for bit in range(8)})
+    for name, figure in names.items():
+        lines.append(f"let {figure} = abs(i(v{name})) / omega")
+        lines.append(f'echo "{figure} = $&{figure}"')
+    lines.append("""let c_sum = 2 / (omega * abs(v(kp) - v(kn)))
+let c_node = 1 / (omega * abs(v(kb)))
+echo "c_sum = $&c_sum"
+echo "c_node = $&c_node"
+.endc
+""")
+    return "\n".join(lines)
+
+
+def amplify_side(stage, trim, side, sum_node, out, bottom, feedback, dac):
+    """One side of the stage in amplify, as spice/stage.spice wires it."""
+    return "\n".join([
+        f"xcs{side}  {sum_node} {bottom} {cap(stage['xcsp'])}",
+        f"xcf{side}  {sum_node} {feedback} {cap(stage['xcfp'])}",
+        f"xtrim{side} vdd 0 {sum_node} {bottom} vcm off on on off off off off off off off trim_array",
+        f"xfb{side}  vdd 0 {feedback} {out} on off {switch(stage['xfbp'])}",
+        f"xdac{side} vdd 0 {bottom} {dac} on off {switch(stage['xdzp'])}",
+        f"xws{side}  {sum_node} 0 {cap(stage['xwsp'])}",
+        f"xwo{side}  {out} 0 {cap(stage['xwop'])}",
+        f"xco{side}  {out} {sum_node} {cap(stage['xcop'])}",
+    ])
+
+
+def loop_deck(stage, trim):
+    """Amplify loop gain (AC, opened at the OTA inputs) and a full step (tran)."""
+    return f"""{SUPPLIES}
+* ---- loop opened at the OTA inputs ----------------------------------------------
+* Inductors carry the DC path and open the loop for AC, as in the stability bench.
+* The preamp is off, as it is in amplify outside calibration, where the gain
+* is fitted; a calibration residue is small enough to settle either way.
+xcore1  vdd 0 iref en vcm ia ib on1 op1 vcmi1 vbn1 cmfb1 cmfb1 core
+{amplify_side(stage, trim, "p1", "sa", "op1", "bsp1", "bfp1", "vcm")}
+{amplify_side(stage, trim, "n1", "sb", "on1", "bsn1", "bfn1", "vcm")}
+xload1  vdd 0 op1 on1 vcm off on on off next_stage
+xpre1   vdd 0 op1 on1 prp1 prn1 vbn1 off preamp
+xzero1  vdd 0 prp1 prn1 vcm vcm 0 zq1 zqb1 strongarm
+lbra    sa ia 1g
+lbrb    sb ib 1g
+cinja   ia inja 1
+cinjb   ib injb 1
+vinja   inja 0 dc 0 ac 0.5
+vinjb   injb 0 dc 0 ac -0.5
+ldca    vcmi1 sa 1g
+ldcb    vcmi1 sb 1g
+lbr1p   xtrimp1.bridge vcm 1g
+lbr1n   xtrimn1.bridge vcm 1g
+
+* ---- closed loop, full-scale DAC step -----------------------------------------
+* The DAC level of both Cs bottoms steps by -+Vref/2 at 5 ns, which moves the
+* residue by about Vref. 1 Gohm resistors give the floating nodes their
+* operating point and are open over the 100 ns of the run.
+iref2   vdd   iref2 20u
+xcore2  vdd 0 iref2 en vcm s2p s2n on2 op2 vcmi2 vbn2 cmfb2 cmfb2 core
+{amplify_side(stage, trim, "p2", "s2p", "op2", "bsp2", "bfp2", "dacp")}
+{amplify_side(stage, trim, "n2", "s2n", "on2", "bsn2", "bfn2", "dacn")}
+xload2  vdd 0 op2 on2 vcm off on on off next_stage
+xpre2   vdd 0 op2 on2 prp2 prn2 vbn2 off preamp
+xzero2  vdd 0 prp2 prn2 vcm vcm 0 zq2 zqb2 strongarm
+rdc2p   s2p vcmi2 1g
+rdc2n   s2n vcmi2 1g
+rfb2p   op2 s2p 1g
+rfb2n   on2 s2n 1g
+rbr2p   xtrimp2.bridge vcm 1g
+rbr2n   xtrimn2.bridge vcm 1g
+vdacp   dacps 0 pwl(0 0.55 5n 0.55 5.2n 0.75)
+vdacn   dacns 0 pwl(0 0.55 5n 0.55 5.2n 0.35)
+rdacp   dacps dacp 50
+rdacn   dacns dacn 50
+
+.nodeset v(op1)=0.55 v(on1)=0.55 v(op2)=0.55 v(on2)=0.55
+.save v(sa) v(sb) v(ia) v(ib) v(op2) v(on2)
+
+.control
+ac dec 40 1e3 3e9
+let loop = -(v(sa) - v(sb)) / (v(ia) - v(ib))
+let magnitude = db(loop)
+let phase = cph(loop) * 180 / pi
+let margin = 180 + phase - 360 * ceil(phase / 360)
+meas ac unity when magnitude=0
+meas ac pm find margin when magnitude=0
+meas ac loop_dc find magnitude at=1e3
+let tau_ns = 1e9 / (2 * pi * unity)
+echo "tau_ns = $&tau_ns"
+echo "pm_deg = $&pm"
+echo "loop_dc_db = $&loop_dc"
+
+tran 20p 105n
+let out = v(op2) - v(on2)
+let slope = abs(deriv(out)) / 1e9
+meas tran slew max slope from=5n to=25n
+meas tran start find out at=4.9n
+meas tran final find out at=104n
+meas tran late find out at=47n
+let step_v = final - start
+let error_42_mv = (late - final) * 1e3
+echo "slew = $&slew"
+echo "step_v = $&step_v"
+echo "error_42_mv = $&error_42_mv"
+.endc
+"""
+
+
+def ota_table(folder):
+    """Output against input of the OTA sweep that the ota bench writes."""
+    path = Path(folder) / "ota_sweep.dat"
+    if not path.is_file():
+        raise ModelError(f"{path}: the ota bench wrote no sweep")
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[0] < 10:
+        raise ModelError(f"{path}: too few points")
+    out, needed = data[:, 1], data[:, 2]
+    order = np.argsort(out)
+    out, needed = out[order], needed[order]
+    keep = np.concatenate([[True], np.diff(out) > 1e-6])
+    return out[keep], needed[keep]
+
+
+def parameters(folder, header, netlist, noise=True):
+    """Every parameter of the model at this corner, from block simulations."""
+    folder = Path(folder)
+    stage, trim = geometry(netlist)
+    next_stage = decks.body(ROOT / "benches/next_stage.spice")
+    values = {}
+
+    text = decks.compose("model capacitances", header, netlist, caps_deck(stage, trim))
+    found = decks.run(text, folder / "caps", "caps")
+    names = ["c_s", "c_f", "c_couple", "c_bridge", "c_sum", "c_node"] + [f"c_unit{bit}" for bit in range(8)]
+    values.update(zip(names, decks.need(found, names, "caps")))
+
+    text = decks.compose("model amplify loop", header, netlist, next_stage + loop_deck(stage, trim))
+    found = decks.run(text, folder / "loop", "loop")
+    tau, slew = decks.need(found, ["tau_ns", "slew"], "loop")
+    values.update(tau_ns=tau, slew=slew)
+    loop = {name: found.get(name) for name in ("pm_deg", "loop_dc_db", "step_v", "error_42_mv")}
+
+    text = decks.compose("model OTA", header, netlist, decks.body(ROOT / "benches/ota.sp"))
+    found = decks.run(text, folder / "ota", "ota")
+    decks.need(found, ["dc_gain_db"], "ota")
+    out, needed = ota_table(folder / "ota")
+    values["ota_gain"] = 10 ** (found["dc_gain_db"] / 20)
+
+    if noise:
+        text = decks.compose("model noise", header, netlist, decks.body(ROOT / "benches/noise.sp"))
+        found = decks.run(text, folder / "noise", "noise")
+        ktc, amplify, preamp, latch = decks.need(found, ["ktc_uv", "amplify_uv", "preamp_uv", "latch_uv"], "noise")
+        values["noise_sample"] = ktc * 1e-6
+        values["noise_amplify"] = amplify * 1e-6
+        values["noise_latch"] = math.hypot(preamp, latch) * 1e-6
+    return values, (out, needed), loop
+
+
+def write_parameters(path, values, table):
+    out, needed = table
+    lines = [f"{name} {value:.12g}" for name, value in values.items()]
+    lines += [f"ota_point {x:.9g} {y:.9g}" for x, y in zip(out, needed)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Model runs
+# ------------------------------------------------------------------------------
+def simulate(folder, params, arguments):
+    """Compiles the model with Icarus and runs it; returns its output lines."""
+    folder = Path(folder)
+    image = folder / "stage_bench.vvp"
+    if not image.exists():
+        compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(source) for source in SOURCES],
+                                  capture_output=True, text=True)
+        if compiled.returncode != 0:
+            raise ModelError(f"iverilog failed: {compiled.stderr.strip()}")
+    result = subprocess.run(["vvp", "-n", str(image), f"+params={params}"] + arguments,
+                            cwd=folder, capture_output=True, text=True)
+    (folder / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout or "end" not in result.stdout.split():
+        raise ModelError(f"model run failed, see {folder / 'model.log'}")
+    return result.stdout.splitlines()
+
+
+def wake_results(lines, wakes):
+    """Code and fitted gain error (%) of each wake."""
+    codes, fits = {}, {}
+    for line in lines:
+        words = line.split()
+        if words[:1] == ["wake"] and len(words) >= 4:
+            codes[int(words[1])] = int(words[3])
+        elif words[:1] == ["fit"] and len(words) == 5:
+            fits.setdefault(int(words[1]), []).append((float(words[2]), float(words[3]), int(words[4])))
+    errors = []
+    for number in range(wakes):
+        points = fits.get(number, [])
+        if number not in codes or len(points) != FIT_POINTS:
+            raise ModelError(f"wake {number}: {len(points)} fit points, {FIT_POINTS} expected")
+        vin, vres, decision = (np.array(column) for column in zip(*points))
+        gain, _, _ = residue.gain_fit(vin, vres, decision)
+        errors.append(100 * (gain / 2 - 1))
+    return [codes[number] for number in range(wakes)], np.array(errors)
+
+
+def three_sigma(errors):
+    """abs(mean) + 3 sigma, so that errors of either sign count."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise ModelError("the statistic needs at least two finite errors")
+    return abs(errors.mean()) + 3 * errors.std(ddof=1)
+
+
+def sndr(samples, cycles):
+    """SNDR (dB) of a coherently sampled sine: its bin against all others but DC."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.size < 16 or not np.all(np.isfinite(samples)):
+        raise ModelError("the spectrum needs at least 16 finite samples")
+    if not 0 < cycles < samples.size // 2:
+        raise ModelError(f"{cycles} cycles do not fit {samples.size} samples")
+    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
+    signal = power[cycles]
+    rest = power[1:].sum() - signal
+    if rest <= 0:
+        raise ModelError("no noise or distortion at all in the spectrum")
+    return 10 * math.log10(signal / rest)
+
+
+def sine_samples(lines):
+    values = {}
+    for line in lines:
+        words = line.split()
+        if words[:1] == ["sample"] and len(words) == 3:
+            values[int(words[1])] = float(words[2])
+    return np.array([values[key] for key in sorted(values)])
+
+
+# ------------------------------------------------------------------------------
+# Commands
+# ------------------------------------------------------------------------------
+def bench(arguments):
+    """The model bench: 200 wakes with noise, and the converter's SNDR."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
+    header, netlist = decks.corner_files()
+    values, table, loop = parameters(folder, header, netlist, noise=True)
+    params = folder / "stage.params"
+    write_parameters(params, values, table)
+
+    lines = simulate(folder, params, ["+mode=wakes", f"+wakes={arguments.wakes}", f"+count={COUNT}",
+                                      f"+seed={FIRST_SEED}", "+noise=1"])
+    codes, errors = wake_results(lines, arguments.wakes)
+    lines = simulate(folder, params, ["+mode=sine", f"+count={COUNT}", f"+seed={FIRST_SEED}", "+noise=1",
+                                      f"+samples={SAMPLES}", f"+cycles={CYCLES}", f"+amplitude={AMPLITUDE}"])
+    converted = sine_samples(lines)
+    if converted.size != SAMPLES:
+        raise ModelError(f"{converted.size} converted samples, {SAMPLES} expected")
+
+    print(f"gain_error_mean_pct = {errors.mean():.6g}")
+    print(f"gain_error_sigma_pct = {errors.std(ddof=1):.6g}")
+    print(f"gain_error_3sigma_pct = {three_sigma(errors):.6g}")
+    print(f"code_min = {min(codes)}")
+    print(f"code_max = {max(codes)}")
+    print(f"sndr_db = {sndr(converted, CYCLES):.6g}")
+    report(values, loop)
+    return 0
+
+
+def gap(arguments):
+    """The calibration bench's transistor gain error against the noiseless model."""
+    try:
+        measured = residue.measure(arguments.file, after_done=True, start=arguments.start_ns * 1e-9,
+                                   points=arguments.points)
+    except residue.ResidueError as error:
+        raise ModelError(str(error)) from None
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")) / "model"
+    header, netlist = decks.corner_files()
+    values, table, loop = parameters(folder, header, netlist, noise=False)
+    params = folder / "stage.params"
+    write_parameters(params, values, table)
+    lines = simulate(folder, params, ["+mode=wakes", "+wakes=1", "+count=1", f"+seed={FIRST_SEED}", "+noise=0"])
+    codes, errors = wake_results(lines, 1)
+
+    print(f"residue_error_mv = {measured.residue_error_mv:.6g}")
+    print(f"gain_error_pct = {measured.gain_error_pct:.6g}")
+    print(f"points = {measured.points}")
+    print(f"model_gain_error_pct = {errors[0]:.6g}")
+    print(f"model_code = {codes[0]}")
+    print(f"model_gap_pct = {abs(errors[0] - measured.gain_error_pct):.6g}")
+    report(values, loop)
+    return 0
+
+
+def report(values, loop):
+    """The parameters that the model took, for the datasheet."""
+    for name in ("c_s", "c_f", "c_sum", "c_bridge", "c_node", "c_couple"):
+        print(f"param_{name}_ff = {values[name] * 1e15:.6g}")
+    print(f"param_ota_gain_db = {20 * math.log10(values['ota_gain']):.6g}")
+    print(f"param_tau_ns = {values['tau_ns']:.6g}")
+    print(f"param_slew_v_per_ns = {values['slew']:.6g}")
+    for name in ("noise_sample", "noise_amplify", "noise_latch"):
+        if name in values:
+            print(f"param_{name}_uv = {values[name] * 1e6:.6g}")
+    for name, value in loop.items():
+        if value is not None:
+            print(f"loop_{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m reufold.model", description="Stage model runs.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run_bench = commands.add_parser("bench", help="200 wakes with noise and the SNDR, at the corner of the run")
+    run_bench.add_argument("--wakes", type=int, default=WAKES)
+    run_gap = commands.add_parser("gap", help="calibration residues against the noiseless model")
+    run_gap.add_argument("file")
+    run_gap.add_argument("--start-ns", type=float, required=True)
+    run_gap.add_argument("--points", type=int, required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        return bench(arguments) if arguments.command == "bench" else gap(arguments)
+    except (ModelError, decks.DeckError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
