@@ -42,6 +42,7 @@ module stage_model (
     // amplify settling
     real tau_ns  = 2.0;   // closed-loop time constant
     real slew    = 0.5;   // differential slew rate, V/ns
+    real tail    = 0.0;   // part of a step still to settle at t_amp, beyond the single pole
     real t_amp   = 42.0;  // residue taken this long after ph2 rises, ns
 
     // offsets, V, referred to where they act
@@ -61,10 +62,12 @@ module stage_model (
 
     // One "name value" a line; "ota_point OUT IN" adds a point of the OTA
     // table. An unknown name stops the run.
-    task automatic load(input string path);
-        integer file, status, bit_index;
-        string  name;
-        real    value, other;
+    // Icarus reads names into vectors, not strings, so names are vectors of
+    // up to 32 characters throughout.
+    task automatic load(input [8*256:1] path);
+        integer       file, status;
+        reg [8*32:1]  name;
+        real          value, other;
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "stage_model: cannot open %s", path);
         ota_points = 0;
@@ -87,7 +90,7 @@ module stage_model (
         $fclose(file);
     endtask
 
-    task automatic set(input string name, input real value);
+    task automatic set(input [8*32:1] name, input real value);
         case (name)
             "vref":          vref          = value;
             "c_s":           c_s           = value;
@@ -107,6 +110,7 @@ module stage_model (
             "ota_gain":      ota_gain      = value;
             "tau_ns":        tau_ns        = value;
             "slew":          slew          = value;
+            "tail":          tail          = value;
             "t_amp":         t_amp         = value;
             "offset_high":   offset_high   = value;
             "offset_low":    offset_low    = value;
@@ -119,7 +123,7 @@ module stage_model (
     endtask
 
     initial begin
-        string path;
+        reg [8*256:1] path;
         for (int k = 0; k < 8; k++) c_unit[k] = 2.13e-15 * (1 << k);
         if ($value$plusargs("params=%s", path)) load(path);
         if ($value$plusargs("seed=%d", seed)) ;
@@ -193,16 +197,18 @@ module stage_model (
     endfunction
 
     // Slewing at the rate slew until the step left is slew tau, then a
-    // single-pole tail. The outputs start shorted, at zero.
+    // single pole. The outputs start shorted, at zero. What the transistors
+    // still owe at t_amp beyond the pole (the boost loops' doublets) is the
+    // fraction tail of the step, taken from a full-scale step at the corner.
     function automatic real settle_at(input real final_value, input real t);
         real step = (final_value < 0.0) ? -final_value : final_value;
         real sign = (final_value < 0.0) ? -1.0 : 1.0;
         real linear = slew * tau_ns;
         real t_slew;
-        if (step <= linear) return final_value * (1.0 - $exp(-t / tau_ns));
+        if (step <= linear) return final_value * (1.0 + tail - $exp(-t / tau_ns));
         t_slew = (step - linear) / slew;
         if (t < t_slew) return sign * slew * t;
-        return final_value - sign * linear * $exp(-(t - t_slew) / tau_ns);
+        return final_value * (1.0 + tail) - sign * linear * $exp(-(t - t_slew) / tau_ns);
     endfunction
 
     // -------------------------------------------------------------------------

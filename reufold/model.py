@@ -173,70 +173,78 @@ def amplify_side(stage, trim, side, sum_node, out, bottom, feedback, dac):
 
 
 def loop_deck(stage, trim):
-    """Amplify loop gain (AC, opened at the OTA inputs) and a full step (tran)."""
+    """Amplify loop gain, opened at the OTA inputs."""
     return f"""{SUPPLIES}
-* ---- loop opened at the OTA inputs ----------------------------------------------
-* Inductors carry the DC path and open the loop for AC, as in the stability bench.
-* The preamp is off, as it is in amplify outside calibration, where the gain
-* is fitted; a calibration residue is small enough to settle either way.
-xcore1  vdd 0 iref en vcm ia ib on1 op1 vcmi1 vbn1 cmfb1 cmfb1 core
-{amplify_side(stage, trim, "p1", "sa", "op1", "bsp1", "bfp1", "vcm")}
-{amplify_side(stage, trim, "n1", "sb", "on1", "bsn1", "bfn1", "vcm")}
-xload1  vdd 0 op1 on1 vcm off on on off next_stage
-xpre1   vdd 0 op1 on1 prp1 prn1 vbn1 off preamp
-xzero1  vdd 0 prp1 prn1 vcm vcm 0 zq1 zqb1 strongarm
+* The inductors close the loop at DC and open it for AC. 1 Gohm resistors
+* from each output and from vcmi set the summing nodes' DC level, so that
+* the OTA's own offset cannot rail it. They are far above the capacitors'
+* impedance above 10 kHz. The preamp is off, as it is in amplify outside
+* calibration.
+xcore   vdd 0 iref en vcm ia ib outn outp vcmi vbn cmfb cmfb core
+{amplify_side(stage, trim, "p", "sa", "outp", "bsp", "bfp", "vcm")}
+{amplify_side(stage, trim, "n", "sb", "outn", "bsn", "bfn", "vcm")}
+xload   vdd 0 outp outn vcm off on on off next_stage
+xpre    vdd 0 outp outn prp prn vbn off preamp
+xzero   vdd 0 prp prn vcm vcm 0 zq zqb strongarm
 lbra    sa ia 1g
 lbrb    sb ib 1g
 cinja   ia inja 1
 cinjb   ib injb 1
 vinja   inja 0 dc 0 ac 0.5
 vinjb   injb 0 dc 0 ac -0.5
-ldca    vcmi1 sa 1g
-ldcb    vcmi1 sb 1g
-lbr1p   xtrimp1.bridge vcm 1g
-lbr1n   xtrimn1.bridge vcm 1g
-
-* ---- closed loop, full-scale DAC step -----------------------------------------
-* The DAC level of both Cs bottoms steps by -+Vref/2 at 5 ns, which moves the
-* residue by about Vref. 1 Gohm resistors give the floating nodes their
-* operating point and are open over the 100 ns of the run.
-iref2   vdd   iref2 20u
-xcore2  vdd 0 iref2 en vcm s2p s2n on2 op2 vcmi2 vbn2 cmfb2 cmfb2 core
-{amplify_side(stage, trim, "p2", "s2p", "op2", "bsp2", "bfp2", "dacp")}
-{amplify_side(stage, trim, "n2", "s2n", "on2", "bsn2", "bfn2", "dacn")}
-xload2  vdd 0 op2 on2 vcm off on on off next_stage
-xpre2   vdd 0 op2 on2 prp2 prn2 vbn2 off preamp
-xzero2  vdd 0 prp2 prn2 vcm vcm 0 zq2 zqb2 strongarm
-rdc2p   s2p vcmi2 1g
-rdc2n   s2n vcmi2 1g
-rfb2p   op2 s2p 1g
-rfb2n   on2 s2n 1g
-rbr2p   xtrimp2.bridge vcm 1g
-rbr2n   xtrimn2.bridge vcm 1g
-vdacp   dacps 0 pwl(0 0.55 5n 0.55 5.2n 0.75)
-vdacn   dacns 0 pwl(0 0.55 5n 0.55 5.2n 0.35)
-rdacp   dacps dacp 50
-rdacn   dacns dacn 50
-
-.nodeset v(op1)=0.55 v(on1)=0.55 v(op2)=0.55 v(on2)=0.55
-.save v(sa) v(sb) v(ia) v(ib) v(op2) v(on2)
+rdca    vcmi sa 1g
+rdcb    vcmi sb 1g
+rfba    outp sa 1g
+rfbb    outn sb 1g
+rbrp    xtrimp.bridge vcm 1g
+rbrn    xtrimn.bridge vcm 1g
+.nodeset v(outp)=0.55 v(outn)=0.55 v(sa)=0.54 v(sb)=0.54 v(ia)=0.54 v(ib)=0.54
 
 .control
-ac dec 40 1e3 3e9
+ac dec 40 1e4 3e9
 let loop = -(v(sa) - v(sb)) / (v(ia) - v(ib))
 let magnitude = db(loop)
 let phase = cph(loop) * 180 / pi
 let margin = 180 + phase - 360 * ceil(phase / 360)
 meas ac unity when magnitude=0
 meas ac pm find margin when magnitude=0
-meas ac loop_dc find magnitude at=1e3
+meas ac loop_dc find magnitude at=1e4
 let tau_ns = 1e9 / (2 * pi * unity)
 echo "tau_ns = $&tau_ns"
 echo "pm_deg = $&pm"
 echo "loop_dc_db = $&loop_dc"
+.endc
+"""
 
-tran 20p 105n
-let out = v(op2) - v(on2)
+
+def step_deck(stage, trim):
+    """A full-scale step of the closed amplify loop."""
+    return f"""{SUPPLIES}
+* The DAC level of both Cs bottoms steps by -+Vref/2 at 5 ns, which moves the
+* residue by about Vref. 1 Gohm resistors give the floating nodes their
+* operating point and are open over the 100 ns of the run.
+xcore   vdd 0 iref en vcm sp sn outn outp vcmi vbn cmfb cmfb core
+{amplify_side(stage, trim, "p", "sp", "outp", "bsp", "bfp", "dacp")}
+{amplify_side(stage, trim, "n", "sn", "outn", "bsn", "bfn", "dacn")}
+xload   vdd 0 outp outn vcm off on on off next_stage
+xpre    vdd 0 outp outn prp prn vbn off preamp
+xzero   vdd 0 prp prn vcm vcm 0 zq zqb strongarm
+rdcp    sp vcmi 1g
+rdcn    sn vcmi 1g
+rfbp    outp sp 1g
+rfbn    outn sn 1g
+rbrp    xtrimp.bridge vcm 1g
+rbrn    xtrimn.bridge vcm 1g
+vdacp   dacps 0 pwl(0 0.55 5n 0.55 5.2n 0.75)
+vdacn   dacns 0 pwl(0 0.55 5n 0.55 5.2n 0.35)
+rdacp   dacps dacp 50
+rdacn   dacns dacn 50
+.nodeset v(outp)=0.55 v(outn)=0.55
+.save v(outp) v(outn)
+
+.control
+tran 50p 105n
+let out = v(outp) - v(outn)
 let slope = abs(deriv(out)) / 1e9
 meas tran slew max slope from=5n to=25n
 meas tran start find out at=4.9n
@@ -244,9 +252,11 @@ meas tran final find out at=104n
 meas tran late find out at=47n
 let step_v = final - start
 let error_42_mv = (late - final) * 1e3
+let tail = (late - final) / step_v
 echo "slew = $&slew"
 echo "step_v = $&step_v"
 echo "error_42_mv = $&error_42_mv"
+echo "tail = $&tail"
 .endc
 """
 
@@ -280,9 +290,13 @@ def parameters(folder, header, netlist, noise=True):
 
     text = decks.compose("model amplify loop", header, netlist, next_stage + loop_deck(stage, trim))
     found = decks.run(text, folder / "loop", "loop")
-    tau, slew = decks.need(found, ["tau_ns", "slew"], "loop")
-    values.update(tau_ns=tau, slew=slew)
-    loop = {name: found.get(name) for name in ("pm_deg", "loop_dc_db", "step_v", "error_42_mv")}
+    values["tau_ns"], = decks.need(found, ["tau_ns"], "loop")
+    loop = {name: found.get(name) for name in ("pm_deg", "loop_dc_db")}
+
+    text = decks.compose("model step", header, netlist, next_stage + step_deck(stage, trim))
+    found = decks.run(text, folder / "step", "step")
+    values["slew"], values["tail"] = decks.need(found, ["slew", "tail"], "step")
+    loop.update({name: found.get(name) for name in ("step_v", "error_42_mv")})
 
     text = decks.compose("model OTA", header, netlist, decks.body(ROOT / "benches/ota.sp"))
     found = decks.run(text, folder / "ota", "ota")
@@ -365,6 +379,8 @@ def sndr(samples, cycles):
     power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
     signal = power[cycles]
     rest = power[1:].sum() - signal
+    if signal <= 1e-12 * power.sum():
+        raise ModelError(f"no signal in bin {cycles}")
     if rest <= 0:
         raise ModelError("no noise or distortion at all in the spectrum")
     return 10 * math.log10(signal / rest)

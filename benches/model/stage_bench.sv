@@ -141,7 +141,7 @@ module stage_bench;
     // -------------------------------------------------------------------------
 
     initial begin
-        string  mode;
+        reg [8*16:1] mode;
         integer wakes, seed, noise, samples, cycles, count_value;
         real    amplitude;
 

@@ -1,0 +1,182 @@
+# ------------------------------------------------------------------------------
+# test_model.py   stage model, its statistic and its spectrum
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from reufold import model
+
+# ------------------------------------------------------------------------------
+# Statistic of the wakes
+# ------------------------------------------------------------------------------
+
+def test_three_sigma_known_answer():
+    errors = [0.10, -0.30, 0.05, -0.02]
+    mean = sum(errors) / 4
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in errors) / 3)
+    assert model.three_sigma(errors) == pytest.approx(abs(mean) + 3 * sigma, rel=1e-12)
+
+
+def test_three_sigma_counts_either_sign():
+    low = [-0.25, -0.251, -0.249, -0.25]
+    high = [0.25, 0.251, 0.249, 0.25]
+    assert model.three_sigma(low) == pytest.approx(model.three_sigma(high))
+    assert model.three_sigma(low) > 0.2
+
+
+def test_three_sigma_order_free():
+    errors = [0.02, -0.11, 0.07, 0.31, -0.05]
+    assert model.three_sigma(errors) == pytest.approx(model.three_sigma(errors[::-1]))
+
+
+def test_three_sigma_needs_values():
+    with pytest.raises(model.ModelError):
+        model.three_sigma([0.1])
+    with pytest.raises(model.ModelError):
+        model.three_sigma([0.1, float("nan")])
+
+
+# ------------------------------------------------------------------------------
+# Spectrum
+# ------------------------------------------------------------------------------
+
+def sine(samples=4096, cycles=419, amplitude=0.4):
+    n = np.arange(samples)
+    return amplitude * np.sin(2 * np.pi * cycles * n / samples)
+
+
+def test_sndr_of_ideal_ten_bits():
+    lsb = 0.8 / 1024
+    quantized = (np.floor(sine(amplitude=0.4 - lsb) / lsb) + 0.5) * lsb
+    assert model.sndr(quantized, 419) == pytest.approx(6.02 * 10 + 1.76, abs=0.3)
+
+
+def test_sndr_of_known_noise():
+    rng = np.random.default_rng(7)
+    noise = 1e-3 * rng.standard_normal(4096)
+    expected = 10 * math.log10(0.4 ** 2 / 2 / 1e-6)
+    assert model.sndr(sine() + noise, 419) == pytest.approx(expected, abs=0.3)
+    assert model.sndr(sine() + 2 * noise, 419) == pytest.approx(expected - 6.02, abs=0.3)
+
+
+def test_sndr_wrong_bin():
+    quantized = np.round(sine() / 1e-3) * 1e-3
+    with pytest.raises(model.ModelError):
+        model.sndr(quantized, 418)
+
+
+def test_sndr_rejects_bad_input():
+    with pytest.raises(model.ModelError):
+        model.sndr(sine()[:8], 1)
+    with pytest.raises(model.ModelError):
+        model.sndr(np.append(sine(), np.inf), 419)
+    with pytest.raises(model.ModelError):
+        model.sndr(sine(), 3000)
+
+
+# ------------------------------------------------------------------------------
+# Wake output
+# ------------------------------------------------------------------------------
+
+def fit_lines(number, gain, offset=0.0):
+    lines = [f"wake {number} code 128 cycles 1027"]
+    for level in range(8):
+        vin = -0.35 + 0.1 * level
+        decision = 1 if vin > 0.1 else (0 if vin > -0.1 else -1)
+        lines.append(f"fit {number} {vin:.9f} {gain * vin - decision * 0.4 + offset:.9f} {decision}")
+    return lines
+
+
+def test_wake_results_known_gains():
+    lines = fit_lines(0, 1.998) + fit_lines(1, 2.002, 1e-3) + ["end"]
+    codes, errors = model.wake_results(lines, 2)
+    assert codes == [128, 128]
+    assert errors == pytest.approx([-0.1, 0.1], abs=1e-6)
+
+
+def test_wake_results_missing_points():
+    lines = fit_lines(0, 2.0)[:-1] + ["end"]
+    with pytest.raises(model.ModelError):
+        model.wake_results(lines, 1)
+    with pytest.raises(model.ModelError):
+        model.wake_results(fit_lines(0, 2.0), 2)
+
+
+# ------------------------------------------------------------------------------
+# Netlist geometry
+# ------------------------------------------------------------------------------
+
+def test_geometry_of_the_stage():
+    stage, trim = model.geometry(model.ROOT / "spice/trim_array.spice")
+    assert stage["xcfp"] == ("cap_cmim", pytest.approx({"w": 18.205e-6, "l": 18.205e-6}))
+    assert stage["xcop"][1]["c"] == pytest.approx(0.15e-15)
+    assert trim["xc7"][1]["w"] == pytest.approx(13.435e-6)
+    assert model.switch(trim["xrst"]) == "tgate wn=1.000u wp=2.000u"
+
+
+def test_geometry_needs_the_trim_array(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no trim array\n.subckt tgate a b\n.ends tgate\n")
+    with pytest.raises(model.ModelError):
+        model.geometry(netlist)
+
+
+# ------------------------------------------------------------------------------
+# The model against its own equations
+# ------------------------------------------------------------------------------
+
+def ideal_parameters(path, crossing, gain=1e9, c_sum=0.0, tail=0.0):
+    """A binary trim array and a Cs that puts the null at code crossing."""
+    c_f, c_bridge, c_node, unit = 500e-15, 100e-15, 10e-15, 2e-15
+    units = [unit * 2 ** bit for bit in range(8)]
+    weight = c_bridge * unit / (c_bridge + sum(units) + c_node)
+    values = {
+        "c_s": c_f - crossing * weight, "c_f": c_f, "c_bridge": c_bridge, "c_node": c_node,
+        "c_sum": c_sum, "c_couple": 0.0, "ota_gain": gain, "tau_ns": 1.0, "slew": 10.0, "tail": tail,
+    }
+    values.update({f"c_unit{bit}": units[bit] for bit in range(8)})
+    path.write_text("".join(f"{name} {value:.15g}\n" for name, value in values.items()))
+    return values, weight
+
+
+def run_wake(tmp_path, values_path, count=1):
+    lines = model.simulate(tmp_path, values_path, ["+mode=wakes", "+wakes=1", f"+count={count}", "+noise=0"])
+    codes, errors = model.wake_results(lines, 1)
+    return codes[0], errors[0]
+
+
+@pytest.mark.parametrize("crossing, code", [(100.3, 100), (100.99, 100), (57.2, 57), (200.6, 200)])
+def test_model_finds_the_crossing(tmp_path, crossing, code):
+    params = tmp_path / "ideal.params"
+    values, weight = ideal_parameters(params, crossing)
+    found, error = run_wake(tmp_path, params)
+    assert found == code
+    c_s = values["c_s"] + code * weight
+    expected = 100 * ((1 + c_s / values["c_f"]) / 2 - 1)
+    assert error == pytest.approx(expected, abs=2e-4)
+
+
+def test_model_finite_gain(tmp_path):
+    params = tmp_path / "gain.params"
+    values, weight = ideal_parameters(params, 128.4, gain=1000.0, c_sum=200e-15)
+    code, error = run_wake(tmp_path, params)
+    assert code == 128
+    c_s = values["c_s"] + code * weight
+    units = sum(values[f"c_unit{bit}"] for bit in range(8)) + values["c_node"]
+    bridge = values["c_bridge"] * units / (values["c_bridge"] + units)
+    c_total = c_s - code * weight + values["c_f"] + values["c_sum"] + bridge
+    expected = 100 * ((c_s + values["c_f"]) / (values["c_f"] + c_total / 1000.0) / 2 - 1)
+    assert error == pytest.approx(expected, abs=2e-4)
+    assert error < -0.2
+
+
+def test_model_settling_tail(tmp_path):
+    params = tmp_path / "tail.params"
+    ideal_parameters(params, 128.0)
+    _, without = run_wake(tmp_path, params)
+    ideal_parameters(params, 128.0, tail=1e-3)
+    _, with_tail = run_wake(tmp_path, params)
+    assert with_tail - without == pytest.approx(0.1, abs=1e-3)
