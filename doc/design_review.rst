@@ -31,7 +31,10 @@ list, which the CI log prints.
        latch. The first comparison after a change of cal or pol is
        discarded.
      - calibration bench at every corner; the logic smoke deck, whose model
-       comparator changes only after the latch edge
+       comparator changes only after the latch edge; the logic bench, whose
+       comparator changes 0.5 ns after clk rises or 1 ns before it falls,
+       and which shows a comparison read 1 ns after the fall going wrong
+       at count 1
    * - R2
      - Noise of one comparison reached 352 to 374 uV at ff_hot once the
        input pair gate and the smallest MIM capacitance were counted.
@@ -74,7 +77,9 @@ list, which the CI log prints.
      - minor
      - Trim resolution is budgeted as one step (0.04%), and the final code
        is (c0 + c1 + 1) >> 1.
-     - logic smoke deck with a crossing at a fractional code
+     - logic smoke deck with a crossing at a fractional code; the logic
+       bench, with fractional and integer crossings and offsets of both
+       signs against its own reference
    * - R8
      - The model row had only a maximum, so a signed figure of -0.25% would
        pass.
