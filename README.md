@@ -2,7 +2,7 @@
 
 reufold is a self-calibrating, fully differential 1.5-bit MDAC on IHP SG13G2, built from sg13_lv devices only. It is the first stage of a 10-bit, 10 MS/s pipeline ADC. The stage samples on Cs and Cf (0.5 pF each per side) with bootstrapped bottom-plate switches and amplifies by flip-around with a gain-boosted folded-cascode OTA and a differential-difference CMFB. Two StrongARM comparators at plus and minus Vref/4 form the sub-ADC. An 8-bit binary trim array behind a series bridge capacitor adds to Cs, and at every wake a successive-approximation search, run twice with opposite polarity through a preamplifier and a third StrongARM, finds the trim code that makes the residue gain two. The search is synthesisable SystemVerilog, run inside ngspice through d_cosim and Verilator.
 
-Every block is a hand-written SPICE subcircuit in `spice/`, on the kit's devices, resistors (rppd, rhigh), MIM capacitors (cap_cmim) and standard cells. The analog core (bias, OTA and CMFB) is drawn by a short Magic script in `layout/` from the kit's generators, and it is simulated in the stage as extracted (capacitance only), while the other blocks are simulated as schematics with estimated wire loads. The OTA is a folded cascode with a folded boost amplifier on each cascode, and the CMFB is a degenerated differential-difference amplifier folded onto an NMOS mirror at the OTA's sink gates. The real-number model, the rest of the logic with its flow and the datasheet are still open, and every open item is listed in `signoff/pending`.
+Every block is a hand-written SPICE subcircuit in `spice/`, on the kit's devices, resistors (rppd, rhigh), MIM capacitors (cap_cmim) and standard cells. The analog core (bias, OTA and CMFB) is drawn by a short Magic script in `layout/` from the kit's generators, and it is simulated in the stage as extracted (capacitance only), while the other blocks are simulated as schematics with estimated wire loads. The OTA is a folded cascode with a folded boost amplifier on each cascode, and the CMFB is a degenerated differential-difference amplifier folded onto an NMOS mirror at the OTA's sink gates. The real-number model, the flow of the logic and the datasheet are still open, and every open item is listed in `signoff/pending`.
 
 ## 1 Block diagram
 
@@ -59,11 +59,11 @@ The mismatch of the blocks is shown by `benches/blocks/offset.sp`, run by `signo
 
 The OTA's sigma includes its sources, sinks, boost amplifiers and the CMFB, and its mean shows a systematic offset of about 1 mV in the extracted core, which the two-polarity search cancels. The figures are from ten samples only, so each sigma is known to about 25%.
 
-The model rows, the logic rows and the stretch SNDR row have no bench yet. Every missed row and every part not built is listed, with its figures and reason, in `signoff/pending`, which CI prints. The crossing runs and the one case that they left open are in doc/crossings.rst.
+The model rows, the flow rows of the logic and the stretch SNDR row have no bench yet. The two rows of the logic bench are given in section 4, from their own run. Every missed row and every part not built is listed, with its figures and reason, in `signoff/pending`, which CI prints. The crossing runs and the one case that they left open are in doc/crossings.rst.
 
 ## 3 Use
 
-The project needs these tools: `signoff` (the sign-off command, installed on the machine), ngspice 45 with d_cosim, Verilator, Magic, the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make, and Python 3.11 with numpy, pytest and the klayout module. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` means that the design is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs these tools: `signoff` (the sign-off command, installed on the machine), ngspice 45 with d_cosim, Verilator, Icarus Verilog 13, Magic, the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make, and Python 3.11 with numpy, pytest and the klayout module. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` means that the design is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 The stage's main job, the 41-point ramp at the typical corner with the trim at mid-code from pins:
 
@@ -83,13 +83,48 @@ Each block's shortest bench at the four corners that the ranges allow beyond the
 
     make crossings
 
-## 4 Layout
+## 4 Calibration logic
+
+The trim search in `rtl/calibration.sv` has its own testbench, `benches/logic/logic_bench.sv`, in which the logic is driven either by the real-number stage model (`model/stage.sv`) or by a comparator written in the testbench. The testbench holds its own reference. Each pass ends at the floor of its crossing, clamped to 0 and 255, the offset moves the crossing of pass 0 up and that of pass 1 down, and the final code is (c0 + c1 + 1) >> 1. At an exact integer crossing the residue there is zero, which is not positive, so pass 0 ends one code lower. From the two pass codes and count the reference also gives trim, cal, pol and done after every falling edge of clk, and every wake is compared with that sequence edge by edge, from start to three edges past done. The testbench comparator gives the wrong answer for the first trial after a change of cal or pol, so a logic that kept that comparison would be caught. The cases are listed in the table below, with crossings and offsets in trim steps.
+
+| Cases | cmp from | Checked |
+|---|---|---|
+| Crossings at 0.4, 1.7, 37.25, 100.3, 100.5, 100.99, 127.5, 128.6, 200.75 and 254.6 (count 1), and at 100.3 and 200.75 (count 64) | model | sequence, code equal to the reference and within one step |
+| Integer crossings at 0, 100 and 255 | testbench | sequence, code equal to the reference and within one step |
+| Offsets of +-0.5 and +-12.35 at a crossing of 100.3, and +-127.2 at 127.6 | model | sequence, code equal to the reference and within one step |
+| Offsets of +80.3 at 60.4 and -80.3 at 190.6, with one pass beyond the range | model | sequence, code equal to the reference |
+| Crossings at -60.7, -5.3, 262.4 and 310.2 | model | code 0 or 255 without wrapping |
+| 32 ones out of 64 comparisons in pass 0, in pass 1 and in both, and 33 ones in each pass | testbench | a tie counts as 0 in both polarities, 33 is a majority |
+| count 0, 1 and 3 | model, testbench | count 0 acts as 1 |
+| Decision 0.5 ns after clk rises and 1 ns before it falls (count 1), and 1 ns after it falls (count 1 and 64) | testbench | convergence, and the late read |
+| Latch noise of 0.2 steps rms, count 64 | model | code |
+| start falling and rising again in both passes, held for ten edges past done, and a second start after done | testbench | no restart, and a new search |
+| rst_n falling when idle, in the discard and compare cycles of each pass, and after done | testbench | every output at its reset value at once and through two edges, and the next wake |
+
+Zero-delay logic has no setup time, so a decision that arrives 1 ns before the falling edge still gives the right code, and that margin is left to the timing of the flow. A decision that arrives 1 ns after the falling edge is read one trial late, which is the failure of design review finding R1. At count 1 the search then ended at code 128 against a right code of 100, and at count 64 the stale comparison was outvoted and the code was right. The bench checks both outcomes.
+
+The reset test, `benches/logic/reset_test.sv`, runs in Icarus and counts the output bits that are x or z at 28 points. They are taken as rst_n falls from x with every input x, on clock edges in reset with the other inputs x and then z, after release with cmp and count x (neither is read while idle), and as rst_n falls with every input x during a search whose registers an unknown cmp has filled with x. The test also counts the unknown outputs before each reset, and a run in which it saw none is void.
+
+Both are run by
+
+    signoff sim signoff/reufold.toml logic --corner tt
+
+which runs `python3 -m reufold.logic`. It compiles each testbench with `iverilog -g2012`, runs it with vvp and prints the figures. It exits non-zero when a tool is missing, a run fails or reports an error, or the output stops short. The table below gives the figures of that command on commit 2ec4c2b with Icarus 13.0, which took 2 s.
+
+| Figure | Row | Limit | Value |
+|---|---|---|---|
+| logic.failures | logic_bench | at most 0 | 0 of 144 checks |
+| logic.unknown_outputs | logic_reset | at most 0 | 0 at 28 points |
+
+The planted fault `tests/faults/logic_rounding_dropped.patch` leaves the + 1 out of the final rounding, so the code is (c0 + c1) >> 1. Applied by hand to a clone of commit 2ec4c2b, it made the same command print `failures = 44`, from every case whose two passes end at codes of odd sum. Its `[[fault]]` entry has not yet been run by `signoff run`.
+
+## 5 Layout
 
 The core is drawn by `layout/core.tcl` and the files it sources, one for each block. Every transistor comes from the kit's Magic generator with its own guard ring and substrate or well tie. Matched devices that share a source are drawn as one diffusion of two-finger units with dummies at both ends: the input pair, the NMOS sinks and the PMOS sources of the OTA in common-centroid order, and the mirrors of the bias and CMFB interdigitated. Each side's cascodes are placed symmetrically about the main rows. The blocks are stacked with their ports at the left edge, and all wiring between them runs in one channel, where the summing-node inputs run between vss shields on the far side from the outputs. The figure below is made by `layout/plot.py` from `build/layout/core.gds`.
 
 ![core layout](doc/core_layout.png)
 
-## 5 CPU time of the benches
+## 6 CPU time of the benches
 
 Design review finding R6 caps the calibration and ramp decks at 3 CPU-minutes each at tt and every other deck at 1. The table below gives the CPU time of `signoff sim signoff/reufold.toml BENCH --corner tt --samples 0` for each deck, with the extracted core, measured by `/usr/bin/time` on commit 2b9d3cd while a `.ci/run` shared the cores.
 
@@ -105,7 +140,7 @@ Design review finding R6 caps the calibration and ramp decks at 3 CPU-minutes ea
 
 The calibration, noise, settling and startup decks are over their caps. The larger OTA (four folded boost amplifiers) and the extracted core make each stage transient slower than on the first cut (calibration 168 s). In the run of `.ci/run` named in the results section, `signoff run` took 1299 s for the rows and 328 s for the planted faults on 8 cores, and the whole script 1666 s (28 minutes), within its 30-minute aim. A 2-core machine would need over an hour.
 
-## 6 Files
+## 7 Files
 
 The tree is laid out as follows.
 
@@ -113,9 +148,9 @@ The tree is laid out as follows.
 |---|---|
 | spice/ | one subcircuit a block, and the stage |
 | layout/ | the Magic script of the core, its drawing procedures, and the layout plot |
-| benches/ | the sign-off decks, the next-stage load, short block benches in blocks/, and the crossing corners in crossings/ |
+| benches/ | the sign-off decks, the next-stage load, short block benches in blocks/, the crossing corners in crossings/, and the logic testbench and reset test in logic/ |
 | rtl/ | the calibration logic and its d_cosim wrapper |
-| reufold/ | the residue and gain measurement, and the own layout rules (substrate-tie reach, wide-line spacing) |
+| reufold/ | the residue and gain measurement, the own layout rules (substrate-tie reach, wide-line spacing), and the runner of the logic testbench |
 | tests/ | tests, cases written by the project (cases/), planted faults (faults/) |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | the design review table, the crossing runs, the core layout plot and a note for each design failure (failures/) |
