@@ -221,10 +221,10 @@ module logic_bench;
     endfunction
 
     task automatic stage_defaults();
-        stage.vref     = VREF;
-        stage.c_f      = C_F;
-        stage.c_bridge = C_BRIDGE;
         for (int k = 0; k < 8; k++) stage.c_unit[k] = C_UNIT * (1 << k);
+        stage.vref        = VREF;
+        stage.c_f         = C_F;
+        stage.c_bridge    = C_BRIDGE;
         stage.c_node      = C_NODE;
         stage.c_sum       = C_SUM;
         stage.c_couple    = C_COUPLE;
