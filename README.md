@@ -109,14 +109,14 @@ Both are run by
 
     signoff sim signoff/reufold.toml logic --corner tt
 
-which runs `python3 -m reufold.logic`. It compiles each testbench with `iverilog -g2012`, runs it with vvp and prints the figures. It exits non-zero when a tool is missing, a run fails or reports an error, or the output stops short. The table below gives the figures of that command on commit 2ec4c2b with Icarus 13.0, which took 2 s.
+which runs `python3 -m reufold.logic`. It compiles each testbench with `iverilog -g2012`, runs it with vvp and prints the figures. It exits non-zero when a tool is missing, a run fails or reports an error, or the output stops short. The table below gives the figures of that command on commit f928c6c with Icarus 13.0, which took 2 s.
 
 | Figure | Row | Limit | Value |
 |---|---|---|---|
 | logic.failures | logic_bench | at most 0 | 0 of 144 checks |
 | logic.unknown_outputs | logic_reset | at most 0 | 0 at 28 points |
 
-The planted fault `tests/faults/logic_rounding_dropped.patch` leaves the + 1 out of the final rounding, so the code is (c0 + c1) >> 1. Applied by hand to a clone of commit 2ec4c2b, it made the same command print `failures = 44`, from every case whose two passes end at codes of odd sum. Its `[[fault]]` entry has not yet been run by `signoff run`.
+The planted fault `tests/faults/logic_rounding_dropped.patch` leaves the + 1 out of the final rounding, so the code is (c0 + c1) >> 1. Applied by hand to a clone of commit f928c6c, it made the same command print `failures = 44`, from every case whose two passes end at codes of odd sum. Its `[[fault]]` entry has not yet been run by `signoff run`.
 
 ## 5 Layout
 
