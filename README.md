@@ -116,7 +116,7 @@ which runs `python3 -m reufold.logic`. It compiles each testbench with `iverilog
 | logic.failures | logic_bench | at most 0 | 0 of 144 checks |
 | logic.unknown_outputs | logic_reset | at most 0 | 0 at 28 points |
 
-The planted fault `tests/faults/logic_rounding_dropped.patch` leaves the + 1 out of the final rounding, so the code is (c0 + c1) >> 1. Applied by hand to a clone of commit f928c6c, it made the same command print `failures = 44`, from every case whose two passes end at codes of odd sum. Its `[[fault]]` entry has not yet been run by `signoff run`.
+The planted fault `tests/faults/logic_rounding_dropped.patch` leaves the + 1 out of the final rounding, so the code is (c0 + c1) >> 1. Applied by hand to a clone of commit f928c6c, `python3 -m reufold.logic` printed `failures = 44` there, from every case whose two passes end at codes of odd sum. Its `[[fault]]` entry has not yet been run by `signoff run`.
 
 ## 5 Layout
 
