@@ -242,4 +242,9 @@ print amplify_uv preamp_uv latch_uv comparator_uv latch_input_uv
 
 let residue_uv = sqrt($ktc^2 + amplify_uv^2 + preamp_uv^2 + latch_uv^2)
 print residue_uv
+
+* densities at the residue for the datasheet, V^2/Hz
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat amplify_density preamp_density latch_density
 .endc

@@ -70,4 +70,10 @@ meas tran residue_42ns find vres at=$&sample
 meas tran residue_final find vres at=$&final
 let error_mv = abs(residue_42ns - residue_final) * 1e3
 print error_mv
+
+* waveform for the datasheet
+set wr_singlescale
+set wr_vecnames
+let since_ns = (time - amplify_start) * 1e9
+wrdata settling.dat since_ns vres
 .endc

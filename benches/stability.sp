@@ -122,4 +122,9 @@ echo "pm_amplify_deg = $&pm_amplify_deg"
 echo "pm_cmfb_ph2_deg = $&pm_c2"
 echo "pm_cmfb_ph1_deg = $&pm_c3"
 echo "pm_cmfb_deg = $&pm_cmfb_deg"
+
+* loop gains for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata stability.dat mamp pamp mcm2 pcm2 mcm3 pcm3
 .endc

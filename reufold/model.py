@@ -324,7 +324,7 @@ def write_parameters(path, values, table):
 # ------------------------------------------------------------------------------
 # Model runs
 # ------------------------------------------------------------------------------
-def simulate(folder, params, arguments):
+def simulate(folder, params, arguments, log="model.log"):
     """Compiles the model with Icarus and runs it; returns its output lines."""
     folder = Path(folder)
     image = folder / "stage_bench.vvp"
@@ -335,9 +335,10 @@ def simulate(folder, params, arguments):
             raise ModelError(f"iverilog failed: {compiled.stderr.strip()}")
     result = subprocess.run(["vvp", "-n", str(image), f"+params={params}"] + arguments,
                             cwd=folder, capture_output=True, text=True)
-    (folder / "model.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout or "end" not in result.stdout.split():
-        raise ModelError(f"model run failed, see {folder / 'model.log'}")
+    (folder / log).write_text(result.stdout + result.stderr)
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or "FATAL" in output or "ERROR" in output or "end" not in result.stdout.split():
+        raise ModelError(f"model run failed, see {folder / log}")
     return result.stdout.splitlines()
 
 
@@ -407,10 +408,11 @@ def bench(arguments):
     write_parameters(params, values, table)
 
     lines = simulate(folder, params, ["+mode=wakes", f"+wakes={arguments.wakes}", f"+count={COUNT}",
-                                      f"+seed={FIRST_SEED}", "+noise=1"])
+                                      f"+seed={FIRST_SEED}", "+noise=1"], "wakes.log")
     codes, errors = wake_results(lines, arguments.wakes)
     lines = simulate(folder, params, ["+mode=sine", f"+count={COUNT}", f"+seed={FIRST_SEED}", "+noise=1",
-                                      f"+samples={SAMPLES}", f"+cycles={CYCLES}", f"+amplitude={AMPLITUDE}"])
+                                      f"+samples={SAMPLES}", f"+cycles={CYCLES}", f"+amplitude={AMPLITUDE}"],
+                     "sine.log")
     converted = sine_samples(lines)
     if converted.size != SAMPLES:
         raise ModelError(f"{converted.size} converted samples, {SAMPLES} expected")
@@ -437,7 +439,8 @@ def gap(arguments):
     values, table, loop = parameters(folder, header, netlist, noise=False)
     params = folder / "stage.params"
     write_parameters(params, values, table)
-    lines = simulate(folder, params, ["+mode=wakes", "+wakes=1", "+count=1", f"+seed={FIRST_SEED}", "+noise=0"])
+    lines = simulate(folder, params, ["+mode=wakes", "+wakes=1", "+count=1", f"+seed={FIRST_SEED}", "+noise=0"],
+                     "noiseless.log")
     codes, errors = wake_results(lines, 1)
 
     print(f"residue_error_mv = {measured.residue_error_mv:.6g}")
