@@ -17,7 +17,7 @@ LAYOUT  := $(BUILD)/layout/core.gds
 CROSSING_CORNERS := ss_1v32_cold ff_1v14_hot ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := ota common_mode stability startup noise settling offset
 
-.PHONY: build layout test ramp crossings signoff check clean
+.PHONY: build layout test ramp flow crossings signoff check clean
 
 build: $(COSIM) $(LAYOUT)
 
@@ -49,6 +49,10 @@ test: build
 # whole stage at typical, trim at mid-code from pins
 ramp: build
 	signoff sim signoff/reufold.toml ramp --corner tt
+
+# calibration logic through the OpenROAD flow, timed at slow and fast
+flow:
+	$(PYTHON) flow/run.py
 
 # each block's shortest bench once at the crossings of the ranges, outside CI
 crossings: build
