@@ -2,7 +2,7 @@
 
 reufold is a self-calibrating, fully differential 1.5-bit MDAC on IHP SG13G2, built from sg13_lv devices only. It is the first stage of a 10-bit, 10 MS/s pipeline ADC. The stage samples on Cs and Cf (0.5 pF each per side) with bootstrapped bottom-plate switches and amplifies by flip-around with a gain-boosted folded-cascode OTA and a differential-difference CMFB. Two StrongARM comparators at plus and minus Vref/4 form the sub-ADC. An 8-bit binary trim array behind a series bridge capacitor adds to Cs, and at every wake a successive-approximation search, run twice with opposite polarity through a preamplifier and a third StrongARM, finds the trim code that makes the residue gain two. The search is synthesisable SystemVerilog, run inside ngspice through d_cosim and Verilator.
 
-Every block is a hand-written SPICE subcircuit in `spice/`, on the kit's devices, resistors (rppd, rhigh), MIM capacitors (cap_cmim) and standard cells. The analog core (bias, OTA and CMFB) is drawn by a short Magic script in `layout/` from the kit's generators, and it is simulated in the stage as extracted (capacitance only), while the other blocks are simulated as schematics with estimated wire loads. The OTA is a folded cascode with a folded boost amplifier on each cascode, and the CMFB is a degenerated differential-difference amplifier folded onto an NMOS mirror at the OTA's sink gates. The real-number model, the rest of the logic with its flow and the datasheet are still open, and every open item is listed in `signoff/pending`.
+Every block is a hand-written SPICE subcircuit in `spice/`, on the kit's devices, resistors (rppd, rhigh), MIM capacitors (cap_cmim) and standard cells. The analog core (bias, OTA and CMFB) is drawn by a short Magic script in `layout/` from the kit's generators, and it is simulated in the stage as extracted (capacitance only), while the other blocks are simulated as schematics with estimated wire loads. The OTA is a folded cascode with a folded boost amplifier on each cascode, and the CMFB is a degenerated differential-difference amplifier folded onto an NMOS mirror at the OTA's sink gates. The search is also taken through the PDK's stock OpenROAD flow to a routed layout. The real-number model, the logic's own bench and reset test, and the datasheet are still open, and every open item is listed in `signoff/pending`.
 
 ## 1 Block diagram
 
@@ -59,11 +59,11 @@ The mismatch of the blocks is shown by `benches/blocks/offset.sp`, run by `signo
 
 The OTA's sigma includes its sources, sinks, boost amplifiers and the CMFB, and its mean shows a systematic offset of about 1 mV in the extracted core, which the two-polarity search cancels. The figures are from ten samples only, so each sigma is known to about 25%.
 
-The model rows, the logic rows and the stretch SNDR row have no bench yet. Every missed row and every part not built is listed, with its figures and reason, in `signoff/pending`, which CI prints. The crossing runs and the one case that they left open are in doc/crossings.rst.
+The model rows, the logic bench and reset rows and the stretch SNDR row have no bench yet. The logic's slack and routing rows are given in section 6. Every missed row and every part not built is listed, with its figures and reason, in `signoff/pending`, which CI prints. The crossing runs and the one case that they left open are in doc/crossings.rst.
 
 ## 3 Use
 
-The project needs these tools: `signoff` (the sign-off command, installed on the machine), ngspice 45 with d_cosim, Verilator, Magic, the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make, and Python 3.11 with numpy, pytest and the klayout module. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` means that the design is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs these tools: `signoff` (the sign-off command, installed on the machine), ngspice 45 with d_cosim, Verilator, Magic, the IHP SG13G2 PDK under `$PDK_ROOT`, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD, Yosys and KLayout, GNU make, and Python 3.11 with numpy, pytest and the klayout module. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` means that the design is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 The stage's main job, the 41-point ramp at the typical corner with the trim at mid-code from pins:
 
@@ -78,6 +78,10 @@ The tests and the sign-off, as CI runs them:
     make check
 
 `make check` builds the d_cosim library from `rtl/` and the core's layout from `layout/`, runs the tests in `tests/`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The configuration `signoff/reufold.toml` holds the stage's rows, with the core extracted from its layout. The configuration `signoff/core.toml` holds the core alone: DRC and LVS of the drawn core, its extraction, the OTA's DC gain on the extracted core at every corner, and the planted layout fault.
+
+The calibration logic through the OpenROAD flow, with its slack and routing figures:
+
+    make flow
 
 Each block's shortest bench at the four corners that the ranges allow beyond the sign-off corners, outside CI:
 
@@ -105,7 +109,36 @@ Design review finding R6 caps the calibration and ramp decks at 3 CPU-minutes ea
 
 The calibration, noise, settling and startup decks are over their caps. The larger OTA (four folded boost amplifiers) and the extracted core make each stage transient slower than on the first cut (calibration 168 s). In the run of `.ci/run` named in the results section, `signoff run` took 1299 s for the rows and 328 s for the planted faults on 8 cores, and the whole script 1666 s (28 minutes), within its 30-minute aim. A 2-core machine would need over an hour.
 
-## 6 Files
+## 6 Calibration logic flow
+
+The calibration logic in `rtl/calibration.sv` is taken through the PDK's stock OpenROAD flow (ORFS, platform ihp-sg13g2) by `flow/run.py`, from Yosys synthesis to the routed and filled database and its GDS, in `build/flow/`. The flow repairs timing at the slow and the fast corner together, with hold fixed to a margin of 0.1 ns. Its clock tree is built in clusters of 8 sinks, because the Liberty fanout limit of 8 binds the clock too. Routing uses tracks on the cells' own grid, and filler cells without decaps are placed before detailed routing. The script then times the routed design in OpenROAD's STA once for each corner, with only that corner's Liberty loaded, the parasitics that the flow extracted with its own RC rules, and a 5% derate (early 0.95, late 1.05) on cell and net delays. It prints the worst setup and hold slack over both corners and the violations left by detailed routing, and it fails when a step fails, a net lacks parasitics, a constraint check reports a problem, or a figure can't be read. The same script is the command bench `flow` of `signoff/reufold.toml`.
+
+Every register acts on the falling edge of the 10 MHz clk. The port budgets in `flow/constraint.sdc` are given in the table below.
+
+| Ports | Timed from | Outside, max | Outside, min | Reason |
+|---|---|---|---|---|
+| cmp | clk rising | 10 ns | 0 | the zero comparator latches as ph2 falls, just after clk rises, and resolves within 2 ns |
+| start, count, rst_n | clk falling | 40 ns | 0 | pins, launched by the falling edge outside |
+| trim, cal, pol, done | clk falling | 97 ns | 0 | trim, cal and pol must reach the switches within 2 ns of ph2 rising, about 1 ns after clk falls at the fast corner |
+
+The corners are the Liberty views of the platform, and each corner's worst slack is listed in the table below.
+
+| Corner | Liberty | Setup slack | Hold slack |
+|---|---|---|---|
+| slow | sg13g2_stdcell_slow_1p08V_125C | 1.848 ns | 0.312 ns |
+| fast | sg13g2_stdcell_fast_1p32V_m40C | 2.518 ns | 0.128 ns |
+
+The rows and their figures are given in the table below.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| Worst setup slack, slow and fast, 5% derate (logic_setup) | at least 0 ns | 1.848 ns | met |
+| Worst hold slack, slow and fast, 5% derate (logic_hold) | at least 0 ns | 0.128 ns | met |
+| Violations after detailed routing (logic_route) | at most 0 | 0 | met |
+
+All figures come from `signoff sim signoff/reufold.toml flow --corner tt` on commit c21b948, which took 1 min 59 s of wall time with the flow on 2 threads. The setup figure is the path from the pol register to its output, against the 3 ns output budget, and the hold figure is the path from start to its edge register, through a delay cell that the flow inserted. The synthesised logic has 445 cells, 46 of them registers, and the routed block adds 48 clock inverters, 9 clock buffers and 52 buffers for the ports and timing repair. It occupies 6,512 um2 of standard cells in a core of 134 by 132 um, within a die of 169 by 169 um that leaves room for the platform's power ring. Detailed routing ended with no violation after its fourth iteration.
+
+## 7 Files
 
 The tree is laid out as follows.
 
@@ -117,5 +150,6 @@ The tree is laid out as follows.
 | rtl/ | the calibration logic and its d_cosim wrapper |
 | reufold/ | the residue and gain measurement, and the own layout rules (substrate-tie reach, wide-line spacing) |
 | tests/ | tests, cases written by the project (cases/), planted faults (faults/) |
+| flow/ | the OpenROAD flow settings, the constraints of the calibration logic, the routed timing script and the script that runs both |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | the design review table, the crossing runs, the core layout plot and a note for each design failure (failures/) |
