@@ -58,14 +58,21 @@ def corner_files():
 # ------------------------------------------------------------------------------
 # Composition
 # ------------------------------------------------------------------------------
-def body(path):
+def subcircuits(text):
+    return set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE))
+
+
+def body(path, netlist=None):
     """A bench deck without its title and without its own copies of cells.
 
-    Blocks under spice/ come from the corner's netlist, which holds the drawn
-    core where it exists, so their includes are dropped. Other included
-    files (the next-stage load) are written in, with the same rule.
+    An included file whose subcircuits the corner's netlist already holds
+    (the blocks, with the drawn core where it exists) is dropped. Any other
+    included file (the stage, the next-stage load) is written in, with the
+    same rule for its own includes. Without a netlist every block file
+    under spice/ is dropped.
     """
     path = Path(path)
+    cells = {name.lower() for name in subcircuits(Path(netlist).read_text())} if netlist else None
     text = path.read_text().replace("$ROOT", str(ROOT))
     out = []
     for number, line in enumerate(text.splitlines()):
@@ -76,11 +83,14 @@ def body(path):
             target = Path(match.group(1))
             if not target.is_absolute():
                 target = path.parent / target
-            if target.parent == ROOT / "spice":
-                continue
             if not target.is_file():
                 raise DeckError(f"{path}: included file {target} is missing")
-            out.append(body(target))
+            defined = {name.lower() for name in subcircuits(target.read_text())}
+            if cells is None and target.parent == ROOT / "spice":
+                continue
+            if cells is not None and defined and defined <= cells:
+                continue
+            out.append(body(target, netlist))
             continue
         out.append(line)
     return "\n".join(out) + "\n"

@@ -218,11 +218,15 @@ echo "loop_dc_db = $&loop_dc"
 
 
 def step_deck(stage, trim):
-    """A full-scale step of the closed amplify loop."""
+    """The slope of a full-scale step of the closed amplify loop.
+
+    Where the step settles linearly, its steepest slope is below the slew
+    rate, and the model then never slews, as the transistors do not.
+    """
     return f"""{SUPPLIES}
 * The DAC level of both Cs bottoms steps by -+Vref/2 at 5 ns, which moves the
 * residue by about Vref. 1 Gohm resistors give the floating nodes their
-* operating point and are open over the 100 ns of the run.
+* operating point and are open over the 30 ns of the run.
 xcore   vdd 0 iref en vcm sp sn outn outp vcmi vbn cmfb cmfb core
 {amplify_side(stage, trim, "p", "sp", "outp", "bsp", "bfp", "dacp")}
 {amplify_side(stage, trim, "n", "sn", "outn", "bsn", "bfn", "dacn")}
@@ -243,20 +247,11 @@ rdacn   dacns dacn 50
 .save v(outp) v(outn)
 
 .control
-tran 50p 105n
+tran 50p 30n
 let out = v(outp) - v(outn)
 let slope = abs(deriv(out)) / 1e9
 meas tran slew max slope from=5n to=25n
-meas tran start find out at=4.9n
-meas tran final find out at=104n
-meas tran late find out at=47n
-let step_v = final - start
-let error_42_mv = (late - final) * 1e3
-let tail = (late - final) / step_v
 echo "slew = $&slew"
-echo "step_v = $&step_v"
-echo "error_42_mv = $&error_42_mv"
-echo "tail = $&tail"
 .endc
 """
 
@@ -280,7 +275,7 @@ def parameters(folder, header, netlist, noise=True):
     """Every parameter of the model at this corner, from block simulations."""
     folder = Path(folder)
     stage, trim = geometry(netlist)
-    next_stage = decks.body(ROOT / "benches/next_stage.spice")
+    next_stage = decks.body(ROOT / "benches/next_stage.spice", netlist)
     values = {}
 
     text = decks.compose("model capacitances", header, netlist, caps_deck(stage, trim))
@@ -295,17 +290,25 @@ def parameters(folder, header, netlist, noise=True):
 
     text = decks.compose("model step", header, netlist, next_stage + step_deck(stage, trim))
     found = decks.run(text, folder / "step", "step")
-    values["slew"], values["tail"] = decks.need(found, ["slew", "tail"], "step")
-    loop.update({name: found.get(name) for name in ("step_v", "error_42_mv")})
+    values["slew"], = decks.need(found, ["slew"], "step")
 
-    text = decks.compose("model OTA", header, netlist, decks.body(ROOT / "benches/ota.sp"))
+    # The residue that the stage still owes 42 ns into amplify, beyond what
+    # the closed-loop pole gives, comes from the stage's own full-scale step:
+    # the boost loops' doublets depend on where amplify starts from.
+    text = decks.compose("model settling", header, netlist, decks.body(ROOT / "benches/settling.sp", netlist))
+    found = decks.run(text, folder / "settling", "settling")
+    late, final = decks.need(found, ["residue_42ns", "residue_final"], "settling")
+    values["tail"] = (late - final) / final
+    loop.update(settling_final_v=final, settling_error_mv=1e3 * (late - final))
+
+    text = decks.compose("model OTA", header, netlist, decks.body(ROOT / "benches/ota.sp", netlist))
     found = decks.run(text, folder / "ota", "ota")
     decks.need(found, ["dc_gain_db"], "ota")
     out, needed = ota_table(folder / "ota")
     values["ota_gain"] = 10 ** (found["dc_gain_db"] / 20)
 
     if noise:
-        text = decks.compose("model noise", header, netlist, decks.body(ROOT / "benches/noise.sp"))
+        text = decks.compose("model noise", header, netlist, decks.body(ROOT / "benches/noise.sp", netlist))
         found = decks.run(text, folder / "noise", "noise")
         ktc, amplify, preamp, latch = decks.need(found, ["ktc_uv", "amplify_uv", "preamp_uv", "latch_uv"], "noise")
         values["noise_sample"] = ktc * 1e-6
@@ -460,6 +463,7 @@ def report(values, loop):
     print(f"param_ota_gain_db = {20 * math.log10(values['ota_gain']):.6g}")
     print(f"param_tau_ns = {values['tau_ns']:.6g}")
     print(f"param_slew_v_per_ns = {values['slew']:.6g}")
+    print(f"param_tail_ppm = {values['tail'] * 1e6:.6g}")
     for name in ("noise_sample", "noise_amplify", "noise_latch"):
         if name in values:
             print(f"param_{name}_uv = {values[name] * 1e6:.6g}")
