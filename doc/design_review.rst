@@ -70,7 +70,7 @@ list, which the CI log prints.
      - serious
      - Calibration and ramp runs are capped at 3 CPU-minutes at tt and the
        other benches at 1. The calibration run starts 300 ns after en.
-     - CPU times recorded for each bench at tt (README, section 4)
+     - CPU times recorded for each bench at tt (README, section 8)
    * - R7
      - Both searches return the floor of the crossing, so averaging does not
        give half a step, and a crossing at 100.99 ends 0.99 steps low.

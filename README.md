@@ -87,7 +87,25 @@ Each block's shortest bench at the four corners that the ranges allow beyond the
 
     make crossings
 
-## 4 Calibration logic
+## 4 Stage model
+
+`model/stage.sv` is a real-number SystemVerilog model of the stage, written as its equations. At the end of the sample phase it records what each bottom plate sampled (the input, or the reference and vcm in calibration) and the sub-ADC decisions. In amplify it balances the summing node's charge, with Cs, Cf, the bridged trim array (each bit weighs Cb Cu / (Cb + array + bridge node)), the summing-node capacitance, the bridge's load and the output-to-summing coupling. The OTA input it needs for each output comes from the OTA's own DC sweep, so finite gain follows the output swing and the OTA's offset is included. The output then slews and settles with the closed-loop time constant, and the residue that the stage still owes 42 ns into amplify is added as a fraction of the step. The sampled kT/C noise, the OTA noise in amplify and the preamp and latch noise are drawn from a seeded generator, and the zero comparison latches 0.5 ns after clk rises, as the stage's does. `benches/model/stage_bench.sv` runs `rtl/calibration.sv` unchanged around the model, cycle for cycle, with count pin-set, and then fits the gain from the eight known levels that the calibration bench uses.
+
+The model takes its parameters at the corner of each run from block simulations, run by `reufold/model.py` through the corner's header and netlist with the extracted core. The table below lists them.
+
+| Parameter | Simulation |
+|---|---|
+| Cs, Cf, the bridge and every trim capacitor, the output-to-summing coupling | AC current of each capacitor from the stage's and the trim array's netlists |
+| Summing-node and bridge-node capacitance | AC, the extracted core's input with its open reset switch and wiring, and the bridge node with its switch |
+| OTA input against output | the ota bench's DC sweep over +-0.44 V |
+| Closed-loop time constant | AC loop gain of the amplify loop with the stage's capacitors and loads, opened at the OTA inputs |
+| Slewing | steepest slope of a full-scale DAC step of that loop |
+| Residue left at 42 ns | the settling bench's full-scale step of the whole stage |
+| Noise | the noise bench (kT/C, OTA in amplify, preamp and latch, as kT/C plus `.noise` estimates) |
+
+Benches share no results and write no cache, so each bench that needs the model makes its own parameters. The model bench (`python3 -m reufold.model bench`) calibrates 200 times at count 64 with noise, each wake with its own fixed seed, and prints abs(mean) + 3 sigma of the calibrated gain error. It then converts a coherent sine of 1.023 MHz (419 cycles in 4096 samples) at -1 dBFS through the stage model and ideal later stages that resolve the residue to 9 bits, and prints the SNDR. The calibration bench's post script (`python3 -m reufold.model gap`) fits the transistor run's residues, takes the model's parameters at the same corner, runs the noiseless model's own search at count 1 and prints the difference of the two gain errors. Both model runs use Icarus Verilog.
+
+## 5 Calibration logic
 
 The trim search in `rtl/calibration.sv` has its own testbench, `benches/logic/logic_bench.sv`, in which the logic is driven either by the real-number stage model (`model/stage.sv`) or by a comparator written in the testbench. The testbench holds its own reference. Each pass ends at the floor of its crossing, clamped to 0 and 255, the offset moves the crossing of pass 0 up and that of pass 1 down, and the final code is (c0 + c1 + 1) >> 1. At an exact integer crossing the residue there is zero, which is not positive, so pass 0 ends one code lower. From the two pass codes and count the reference also gives trim, cal, pol and done after every falling edge of clk, and every wake is compared with that sequence edge by edge, from start to three edges past done. The testbench comparator gives the wrong answer for the first trial after a change of cal or pol, so a logic that kept that comparison would be caught. The cases are listed in the table below, with crossings and offsets in trim steps.
 
@@ -122,28 +140,6 @@ which runs `python3 -m reufold.logic`. It compiles each testbench with `iverilog
 
 The planted fault `tests/faults/logic_rounding_dropped.patch` leaves the + 1 out of the final rounding, so the code is (c0 + c1) >> 1. Applied by hand to a clone of commit f928c6c, `python3 -m reufold.logic` printed `failures = 44` there, from every case whose two passes end at codes of odd sum. Its `[[fault]]` entry has not yet been run by `signoff run`.
 
-## 5 Layout
-
-The core is drawn by `layout/core.tcl` and the files it sources, one for each block. Every transistor comes from the kit's Magic generator with its own guard ring and substrate or well tie. Matched devices that share a source are drawn as one diffusion of two-finger units with dummies at both ends: the input pair, the NMOS sinks and the PMOS sources of the OTA in common-centroid order, and the mirrors of the bias and CMFB interdigitated. Each side's cascodes are placed symmetrically about the main rows. The blocks are stacked with their ports at the left edge, and all wiring between them runs in one channel, where the summing-node inputs run between vss shields on the far side from the outputs. The figure below is made by `layout/plot.py` from `build/layout/core.gds`.
-
-![core layout](doc/core_layout.png)
-
-## 6 CPU time of the benches
-
-Design review finding R6 caps the calibration and ramp decks at 3 CPU-minutes each at tt and every other deck at 1. The table below gives the CPU time of `signoff sim signoff/reufold.toml BENCH --corner tt --samples 0` for each deck, with the extracted core, measured by `/usr/bin/time` on commit 2b9d3cd while a `.ci/run` shared the cores.
-
-| Deck | CPU seconds at tt | Cap |
-|---|---|---|
-| calibration | 524 | 180 |
-| noise | 124 | 60 |
-| settling | 88 | 60 |
-| startup | 81 | 60 |
-| stability | 41 | 60 |
-| ota | 11 | 60 |
-| common_mode | 8 | 60 |
-
-The calibration, noise, settling and startup decks are over their caps. The larger OTA (four folded boost amplifiers) and the extracted core make each stage transient slower than on the first cut (calibration 168 s). In the run of `.ci/run` named in the results section, `signoff run` took 1299 s for the rows and 328 s for the planted faults on 8 cores, and the whole script 1666 s (28 minutes), within its 30-minute aim. A 2-core machine would need over an hour.
-
 ## 6 Calibration logic flow
 
 The calibration logic in `rtl/calibration.sv` is taken through the PDK's stock OpenROAD flow (ORFS, platform ihp-sg13g2) by `flow/run.py`, from Yosys synthesis to the routed and filled database and its GDS, in `build/flow/`. The flow repairs timing at the slow and the fast corner together, with hold fixed to a margin of 0.1 ns. Its clock tree is built in clusters of 8 sinks, because the Liberty fanout limit of 8 binds the clock too. Routing uses tracks on the cells' own grid, and filler cells without decaps are placed before detailed routing. The script then times the routed design in OpenROAD's STA once for each corner, with only that corner's Liberty loaded, the parasitics that the flow extracted with its own RC rules, and a 5% derate (early 0.95, late 1.05) on cell and net delays. It prints the worst setup and hold slack over both corners and the violations left by detailed routing, and it fails when a step fails, a net lacks parasitics, a constraint check reports a problem, or a figure can't be read. The same script is the command bench `flow` of `signoff/reufold.toml`.
@@ -173,7 +169,29 @@ The rows and their figures are given in the table below.
 
 All figures come from `signoff sim signoff/reufold.toml flow --corner tt` on commit c21b948, which took 1 min 59 s of wall time with the flow on 2 threads. The setup figure is the path from the pol register to its output, against the 3 ns output budget, and the hold figure is the path from start to its edge register, through a delay cell that the flow inserted. The synthesised logic has 445 cells, 46 of them registers, and the routed block adds 48 clock inverters, 9 clock buffers and 52 buffers for the ports and timing repair. It occupies 6,512 um2 of standard cells in a core of 134 by 132 um, within a die of 169 by 169 um that leaves room for the platform's power ring. Detailed routing ended with no violation after its fourth iteration.
 
-## 7 Files
+## 7 Layout
+
+The core is drawn by `layout/core.tcl` and the files it sources, one for each block. Every transistor comes from the kit's Magic generator with its own guard ring and substrate or well tie. Matched devices that share a source are drawn as one diffusion of two-finger units with dummies at both ends: the input pair, the NMOS sinks and the PMOS sources of the OTA in common-centroid order, and the mirrors of the bias and CMFB interdigitated. Each side's cascodes are placed symmetrically about the main rows. The blocks are stacked with their ports at the left edge, and all wiring between them runs in one channel, where the summing-node inputs run between vss shields on the far side from the outputs. The figure below is made by `layout/plot.py` from `build/layout/core.gds`.
+
+![core layout](doc/core_layout.png)
+
+## 8 CPU time of the benches
+
+Design review finding R6 caps the calibration and ramp decks at 3 CPU-minutes each at tt and every other deck at 1. The table below gives the CPU time of `signoff sim signoff/reufold.toml BENCH --corner tt --samples 0` for each deck, with the extracted core, measured by `/usr/bin/time` on commit 2b9d3cd while a `.ci/run` shared the cores.
+
+| Deck | CPU seconds at tt | Cap |
+|---|---|---|
+| calibration | 524 | 180 |
+| noise | 124 | 60 |
+| settling | 88 | 60 |
+| startup | 81 | 60 |
+| stability | 41 | 60 |
+| ota | 11 | 60 |
+| common_mode | 8 | 60 |
+
+The calibration, noise, settling and startup decks are over their caps. The larger OTA (four folded boost amplifiers) and the extracted core make each stage transient slower than on the first cut (calibration 168 s). In the run of `.ci/run` named in the results section, `signoff run` took 1299 s for the rows and 328 s for the planted faults on 8 cores, and the whole script 1666 s (28 minutes), within its 30-minute aim. A 2-core machine would need over an hour.
+
+## 9 Files
 
 The tree is laid out as follows.
 
@@ -181,10 +199,11 @@ The tree is laid out as follows.
 |---|---|
 | spice/ | one subcircuit a block, and the stage |
 | layout/ | the Magic script of the core, its drawing procedures, and the layout plot |
-| benches/ | the sign-off decks, the next-stage load, short block benches in blocks/, the crossing corners in crossings/, and the logic testbench and reset test in logic/ |
+| benches/ | the sign-off decks, the next-stage load, short block benches in blocks/, the crossing corners in crossings/, the logic testbench and reset test in logic/, and the model's wake and sine testbench in model/ |
 | rtl/ | the calibration logic and its d_cosim wrapper |
-| reufold/ | the residue and gain measurement, the own layout rules (substrate-tie reach, wide-line spacing), and the runner of the logic testbench |
+| model/ | the real-number stage model |
+| reufold/ | the residue and gain measurement, the own layout rules (substrate-tie reach, wide-line spacing), the runner of the logic testbench, the model's parameter runs and statistics, and the composition of decks at a corner |
 | tests/ | tests, cases written by the project (cases/), planted faults (faults/) |
 | flow/ | the OpenROAD flow settings, the constraints of the calibration logic, the routed timing script and the script that runs both |
 | signoff/ | the configurations, the locked limits and the pending list |
-| doc/ | the design review table, the crossing runs, the core layout plot and a note for each design failure (failures/) |
+| doc/ | the datasheet and its plots (plots/, made by plots.py), the design review table, the crossing runs, the core layout plot and a note for each design failure (failures/) |
