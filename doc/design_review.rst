@@ -85,7 +85,10 @@ list, which the CI log prints.
        pass.
      - minor
      - The model figure is abs(mean) + 3 sigma, a magnitude.
-     - not built yet (the model), listed as pending
+     - the model bench at every corner (gain_after_cal_model), and the tests
+       of the statistic in tests/test_model.py, with errors of both signs,
+       unequal values in both orders and a figure of -0.25% that must read
+       above 0.2%
 
 2 Second review
 ===============
