@@ -42,7 +42,7 @@ module stage_model (
     // amplify settling
     real tau_ns  = 2.0;   // closed-loop time constant
     real slew    = 0.5;   // differential slew rate, V/ns
-    real tail    = 0.0;   // part of a step still to settle at t_amp, beyond the single pole
+    real remainder = 0.0; // V still owed at t_amp after a full DAC step, beyond the pole
     real t_amp   = 42.0;  // residue taken this long after ph2 rises, ns
 
     // offsets, V, referred to where they act
@@ -110,7 +110,7 @@ module stage_model (
             "ota_gain":      ota_gain      = value;
             "tau_ns":        tau_ns        = value;
             "slew":          slew          = value;
-            "tail":          tail          = value;
+            "remainder":     remainder     = value;
             "t_amp":         t_amp         = value;
             "offset_high":   offset_high   = value;
             "offset_low":    offset_low    = value;
@@ -197,18 +197,16 @@ module stage_model (
     endfunction
 
     // Slewing at the rate slew until the step left is slew tau, then a
-    // single pole. The outputs start shorted, at zero. What the transistors
-    // still owe at t_amp beyond the pole (the boost loops' doublets) is the
-    // fraction tail of the step, taken from a full-scale step at the corner.
+    // single pole. The outputs start shorted, at zero.
     function automatic real settle_at(input real final_value, input real t);
         real step = (final_value < 0.0) ? -final_value : final_value;
         real sign = (final_value < 0.0) ? -1.0 : 1.0;
         real linear = slew * tau_ns;
         real t_slew;
-        if (step <= linear) return final_value * (1.0 + tail - $exp(-t / tau_ns));
+        if (step <= linear) return final_value * (1.0 - $exp(-t / tau_ns));
         t_slew = (step - linear) / slew;
         if (t < t_slew) return sign * slew * t;
-        return final_value * (1.0 + tail) - sign * linear * $exp(-(t - t_slew) / tau_ns);
+        return final_value - sign * linear * $exp(-(t - t_slew) / tau_ns);
     endfunction
 
     // -------------------------------------------------------------------------
@@ -258,8 +256,10 @@ module stage_model (
         end
         c_total = c_s + c_f + c_sum + bridge_load() + c_couple;
 
+        // What the boost loops still owe at t_amp goes with the DAC step,
+        // not with the residue, so it moves the fit's DAC term, not its gain.
         final_value = settle_final(charge, c_total) + gauss(noise_sample);
-        residue = settle_at(final_value, t_amp);
+        residue = settle_at(final_value, t_amp) + remainder * dac / vref;
     endtask
 
     // The zero comparator latches as ph2 falls, just after clk rises.

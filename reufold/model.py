@@ -292,14 +292,16 @@ def parameters(folder, header, netlist, noise=True):
     found = decks.run(text, folder / "step", "step")
     values["slew"], = decks.need(found, ["slew"], "step")
 
-    # The residue that the stage still owes 42 ns into amplify, beyond what
-    # the closed-loop pole gives, comes from the stage's own full-scale step:
-    # the boost loops' doublets depend on where amplify starts from.
+    # What the stage still owes 42 ns into amplify, beyond the closed-loop
+    # pole, comes from its own full-scale step (d = +1), because the boost
+    # loops' doublets depend on where amplify starts from. At ss_cold it was
+    # about the same for residues of 0.39 and -0.10 V with d = +1 and small
+    # with d = 0, so the model scales it with the DAC step.
     text = decks.compose("model settling", header, netlist, decks.body(ROOT / "benches/settling.sp", netlist))
     found = decks.run(text, folder / "settling", "settling")
     late, final = decks.need(found, ["residue_42ns", "residue_final"], "settling")
-    values["tail"] = (late - final) / final
-    loop.update(settling_final_v=final, settling_error_mv=1e3 * (late - final))
+    values["remainder"] = late - final
+    loop.update(settling_final_v=final)
 
     text = decks.compose("model OTA", header, netlist, decks.body(ROOT / "benches/ota.sp", netlist))
     found = decks.run(text, folder / "ota", "ota")
@@ -331,11 +333,10 @@ def simulate(folder, params, arguments, log="model.log"):
     """Compiles the model with Icarus and runs it; returns its output lines."""
     folder = Path(folder)
     image = folder / "stage_bench.vvp"
-    if not image.exists():
-        compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(source) for source in SOURCES],
-                                  capture_output=True, text=True)
-        if compiled.returncode != 0:
-            raise ModelError(f"iverilog failed: {compiled.stderr.strip()}")
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(source) for source in SOURCES],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise ModelError(f"iverilog failed: {compiled.stderr.strip()}")
     result = subprocess.run(["vvp", "-n", str(image), f"+params={params}"] + arguments,
                             cwd=folder, capture_output=True, text=True)
     (folder / log).write_text(result.stdout + result.stderr)
@@ -437,8 +438,19 @@ def gap(arguments):
                                    points=arguments.points)
     except residue.ResidueError as error:
         raise ModelError(str(error)) from None
-    folder = Path(os.environ.get("SIGNOFF_DIR", ".")) / "model"
+    print(f"residue_error_mv = {measured.residue_error_mv:.6g}")
+    print(f"gain_error_pct = {measured.gain_error_pct:.6g}")
+    print(f"points = {measured.points}")
+
+    # The model row is judged at the corners. A mismatch sample's model
+    # would need the sample's capacitors, which the netlist does not give,
+    # so the model is not run there, to save its two CPU-minutes.
     header, netlist = decks.corner_files()
+    if "_mismatch" in header:
+        print("model gap not run: mismatch sample, and model_agreement is judged at the corners only")
+        return 0
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")) / "model"
     values, table, loop = parameters(folder, header, netlist, noise=False)
     params = folder / "stage.params"
     write_parameters(params, values, table)
@@ -446,9 +458,6 @@ def gap(arguments):
                      "noiseless.log")
     codes, errors = wake_results(lines, 1)
 
-    print(f"residue_error_mv = {measured.residue_error_mv:.6g}")
-    print(f"gain_error_pct = {measured.gain_error_pct:.6g}")
-    print(f"points = {measured.points}")
     print(f"model_gain_error_pct = {errors[0]:.6g}")
     print(f"model_code = {codes[0]}")
     print(f"model_gap_pct = {abs(errors[0] - measured.gain_error_pct):.6g}")
@@ -463,7 +472,7 @@ def report(values, loop):
     print(f"param_ota_gain_db = {20 * math.log10(values['ota_gain']):.6g}")
     print(f"param_tau_ns = {values['tau_ns']:.6g}")
     print(f"param_slew_v_per_ns = {values['slew']:.6g}")
-    print(f"param_tail_ppm = {values['tail'] * 1e6:.6g}")
+    print(f"param_remainder_mv = {values['remainder'] * 1e3:.6g}")
     for name in ("noise_sample", "noise_amplify", "noise_latch"):
         if name in values:
             print(f"param_{name}_uv = {values[name] * 1e6:.6g}")

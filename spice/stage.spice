@@ -39,8 +39,14 @@ xcalnb  calnb caln              vdd vss sg13g2_inv_1
 * ------------------------------------------------------------------------------
 
 * thresholds come from the references through the quarter-width pair
-xhi     vdd vss vinp vinn vrefp vrefn ph1eb dhi dhib strongarm
-xlo     vdd vss vinp vinn vrefn vrefp ph1eb dlo dlob strongarm
+* The comparators latch two gates after the summing nodes open. Latched on
+* ph1e itself, their kickback through the source resistance reached the
+* bottom plates while the summing switches were still closing, and a
+* full-scale residue came out 0.8 mV low at ff_hot.
+xsubd1  ph1ed  ph1eb            vdd vss sg13g2_inv_1
+xsubd2  ph1ebd ph1ed            vdd vss sg13g2_inv_1
+xhi     vdd vss vinp vinn vrefp vrefn ph1ebd dhi dhib strongarm
+xlo     vdd vss vinp vinn vrefn vrefp ph1ebd dlo dlob strongarm
 xdecode vdd vss dhi dhib dlo dlob cal pol ph2 selp selpb selz selzb seln selnb decode
 
 * ------------------------------------------------------------------------------

@@ -128,14 +128,14 @@ def test_geometry_needs_the_trim_array(tmp_path):
 # The model against its own equations
 # ------------------------------------------------------------------------------
 
-def ideal_parameters(path, crossing, gain=1e9, c_sum=0.0, tail=0.0):
+def ideal_parameters(path, crossing, gain=1e9, c_sum=0.0, remainder=0.0):
     """A binary trim array and a Cs that puts the null at code crossing."""
     c_f, c_bridge, c_node, unit = 500e-15, 100e-15, 10e-15, 2e-15
     units = [unit * 2 ** bit for bit in range(8)]
     weight = c_bridge * unit / (c_bridge + sum(units) + c_node)
     values = {
         "c_s": c_f - crossing * weight, "c_f": c_f, "c_bridge": c_bridge, "c_node": c_node,
-        "c_sum": c_sum, "c_couple": 0.0, "ota_gain": gain, "tau_ns": 1.0, "slew": 10.0, "tail": tail,
+        "c_sum": c_sum, "c_couple": 0.0, "ota_gain": gain, "tau_ns": 1.0, "slew": 10.0, "remainder": remainder,
     }
     values.update({f"c_unit{bit}": units[bit] for bit in range(8)})
     path.write_text("".join(f"{name} {value:.15g}\n" for name, value in values.items()))
@@ -173,10 +173,24 @@ def test_model_finite_gain(tmp_path):
     assert error < -0.2
 
 
-def test_model_settling_tail(tmp_path):
-    params = tmp_path / "tail.params"
-    ideal_parameters(params, 128.0)
-    _, without = run_wake(tmp_path, params)
-    ideal_parameters(params, 128.0, tail=1e-3)
-    _, with_tail = run_wake(tmp_path, params)
-    assert with_tail - without == pytest.approx(0.1, abs=1e-3)
+def run_fit(tmp_path, values_path):
+    lines = model.simulate(tmp_path, values_path, ["+mode=wakes", "+wakes=1", "+count=1", "+noise=0"])
+    points = [line.split() for line in lines if line.startswith("fit ")]
+    vin, vres, decision = (np.array([float(point[index]) for point in points]) for index in (2, 3, 4))
+    return model.residue.gain_fit(vin, vres, decision)
+
+
+def test_model_remainder_moves_the_dac_term(tmp_path):
+    params = tmp_path / "remainder.params"
+    values, weight = ideal_parameters(params, 128.4, remainder=1e-3)
+    code, error = run_wake(tmp_path, params)
+
+    # In calibration d is forced, so the remainder moves both passes' null
+    # by remainder Cf / (Vref weight) codes, the same way.
+    shift = 1e-3 * values["c_f"] / (0.4 * weight)
+    assert code == int(128.4 + shift)
+    c_s = values["c_s"] + code * weight
+    assert error == pytest.approx(100 * ((1 + c_s / values["c_f"]) / 2 - 1), abs=2e-4)
+
+    _, dac, _ = run_fit(tmp_path, params)
+    assert dac == pytest.approx(-c_s / values["c_f"] * 0.4 + 1e-3, abs=1e-7)

@@ -89,7 +89,7 @@ Each block's shortest bench at the four corners that the ranges allow beyond the
 
 ## 4 Stage model
 
-`model/stage.sv` is a real-number SystemVerilog model of the stage, written as its equations. At the end of the sample phase it records what each bottom plate sampled (the input, or the reference and vcm in calibration) and the sub-ADC decisions. In amplify it balances the summing node's charge, with Cs, Cf, the bridged trim array (each bit weighs Cb Cu / (Cb + array + bridge node)), the summing-node capacitance, the bridge's load and the output-to-summing coupling. The OTA input it needs for each output comes from the OTA's own DC sweep, so finite gain follows the output swing and the OTA's offset is included. The output then slews and settles with the closed-loop time constant, and the residue that the stage still owes 42 ns into amplify is added as a fraction of the step. The sampled kT/C noise, the OTA noise in amplify and the preamp and latch noise are drawn from a seeded generator, and the zero comparison latches 0.5 ns after clk rises, as the stage's does. `benches/model/stage_bench.sv` runs `rtl/calibration.sv` unchanged around the model, cycle for cycle, with count pin-set, and then fits the gain from the eight known levels that the calibration bench uses.
+`model/stage.sv` is a real-number SystemVerilog model of the stage, written as its equations. At the end of the sample phase it records what each bottom plate sampled (the input, or the reference and vcm in calibration) and the sub-ADC decisions. In amplify it balances the summing node's charge, with Cs, Cf, the bridged trim array (each bit weighs Cb Cu / (Cb + array + bridge node)), the summing-node capacitance, the bridge's load and the output-to-summing coupling. The OTA input it needs for each output comes from the OTA's own DC sweep, so finite gain follows the output swing and the OTA's offset is included. The output then slews and settles with the closed-loop time constant, and what the stage still owes 42 ns into amplify is added in proportion to the DAC step, because it follows the DAC step rather than the residue. The sampled kT/C noise, the OTA noise in amplify and the preamp and latch noise are drawn from a seeded generator, and the zero comparison latches 0.5 ns after clk rises, as the stage's does. `benches/model/stage_bench.sv` runs `rtl/calibration.sv` unchanged around the model, cycle for cycle, with count pin-set, and then fits the gain from the eight known levels that the calibration bench uses.
 
 The model takes its parameters at the corner of each run from block simulations, run by `reufold/model.py` through the corner's header and netlist with the extracted core. The table below lists them.
 
@@ -100,7 +100,7 @@ The model takes its parameters at the corner of each run from block simulations,
 | OTA input against output | the ota bench's DC sweep over +-0.44 V |
 | Closed-loop time constant | AC loop gain of the amplify loop with the stage's capacitors and loads, opened at the OTA inputs |
 | Slewing | steepest slope of a full-scale DAC step of that loop |
-| Residue left at 42 ns | the settling bench's full-scale step of the whole stage |
+| Remainder at 42 ns | the settling bench's full-scale step of the whole stage (d = +1) |
 | Noise | the noise bench (kT/C, OTA in amplify, preamp and latch, as kT/C plus `.noise` estimates) |
 
 Benches share no results and write no cache, so each bench that needs the model makes its own parameters. The model bench (`python3 -m reufold.model bench`) calibrates 200 times at count 64 with noise, each wake with its own fixed seed, and prints abs(mean) + 3 sigma of the calibrated gain error. It then converts a coherent sine of 1.023 MHz (419 cycles in 4096 samples) at -1 dBFS through the stage model and ideal later stages that resolve the residue to 9 bits, and prints the SNDR. The calibration bench's post script (`python3 -m reufold.model gap`) fits the transistor run's residues, takes the model's parameters at the same corner, runs the noiseless model's own search at count 1 and prints the difference of the two gain errors. Both model runs use Icarus Verilog.
