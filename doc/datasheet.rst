@@ -160,3 +160,441 @@ search takes 2 (8 x 64 + 1) = 1026 cycles, 103 us.
 The search nulls the capacitor ratio. Finite OTA gain, the settling left at
 the end of amplify, the output-to-summing coupling and the trim resolution
 remain, and they set the gain error after calibration.
+
+5 Performance
+=============
+
+The table below gives the worst figure of each row of the specification
+over the five corners, from ``signoff run`` in ``.ci/run`` on a clean clone of
+commit a4defb8 with an empty HOME (36 minutes on 8 cores).
+"Extracted core" means that the drawn core (bias, OTA and CMFB) was
+extracted and every other block simulated as its schematic with estimated
+wire loads. Noise figures are kT/C plus ``.noise`` estimates, because
+ngspice has no periodic noise analysis and its devices are silent in
+transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 12 12 14 8
+
+   * - Row
+     - Limit
+     - Worst
+     - At
+     - Netlist
+     - Status
+   * - Residue error of the ramp, typical (function_tt)
+     - at most 8 mV
+     - 0.144 mV
+     - tt
+     - extracted core
+     - met
+   * - Residue error of the ramp (function)
+     - at most 8 mV
+     - 0.266 mV
+     - ff_hot
+     - extracted core
+     - met
+   * - Gain error after calibration, transistors at count 1 (gain_after_cal)
+     - within 0.2%
+     - -0.047%
+     - ss_cold
+     - extracted core
+     - met
+   * - Gain error after calibration, 10 mismatch samples at tt (gain_after_cal_mismatch)
+     - within 0.2%
+     - -0.046%
+     - tt sample 2
+     - extracted core
+     - met
+   * - Gain error after calibration, model with noise, abs(mean) + 3 sigma over 200 wakes (gain_after_cal_model)
+     - at most 0.2%
+     - 0.083%
+     - ff_hot
+     - model
+     - met
+   * - Noiseless model against transistors, calibrated gain error (model_agreement)
+     - at most 0.05%
+     - 0.040%
+     - ff_hot
+     - model and extracted core
+     - met
+   * - Settling error at 42 ns (settling)
+     - at most 0.4 mV
+     - 0.142 mV
+     - ss_cold
+     - extracted core
+     - met
+   * - OTA DC gain over +-0.4 V (dc_gain)
+     - at least 66 dB
+     - 77.1 dB
+     - ff_hot
+     - extracted core
+     - met
+   * - Amplify-loop phase margin (pm_amplify)
+     - at least 60 deg
+     - 83.8 deg
+     - ff_cold
+     - extracted core
+     - met
+   * - CMFB-loop phase margin, worse of ph1 and ph2 loads (pm_cmfb)
+     - at least 50 deg
+     - 57.9 deg
+     - ff_cold
+     - extracted core
+     - met
+   * - Output common mode over the 0.33 to 0.77 V window (output_cm)
+     - at most 15 mV
+     - 10.4 mV
+     - ff_hot
+     - extracted core
+     - met
+   * - Noise of one comparison, kT/C plus .noise estimate (noise)
+     - at most 350 uV
+     - 318.8 uV
+     - ff_hot
+     - extracted core
+     - met
+   * - Stage power at 10 MS/s (power)
+     - at most 1.1 mW
+     - 0.586 mW
+     - tt
+     - extracted core
+     - met
+   * - Wake to output common mode within 15 mV (startup)
+     - at most 1000 ns
+     - 216.4 ns
+     - ss_cold
+     - extracted core
+     - met
+   * - Failed checks of the logic testbench (logic_bench)
+     - at most 0
+     - 0
+     - tt
+     - RTL
+     - met
+   * - Unknown outputs after reset, Icarus (logic_reset)
+     - at most 0
+     - 0
+     - tt
+     - RTL
+     - met
+   * - Worst setup slack, slow and fast, 5% derate (logic_setup)
+     - at least 0 ns
+     - 1.848 ns
+     - tt
+     - routed logic
+     - met
+   * - Worst hold slack, slow and fast, 5% derate (logic_hold)
+     - at least 0 ns
+     - 0.128 ns
+     - tt
+     - routed logic
+     - met
+   * - Violations after detailed routing (logic_route)
+     - at most 0
+     - 0
+     - tt
+     - routed logic
+     - met
+   * - Gain error before calibration at mid-code, stretch (gain_before_cal)
+     - within 1%
+     - -0.041%
+     - tt
+     - extracted core
+     - met
+   * - SNDR at 1.023 MHz, 10-bit pipeline with the model in front, stretch (sndr)
+     - at least 58 dB
+     - 59.7 dB
+     - ff_hot
+     - model
+     - met
+   * - OTA DC gain at ss, 1.32 V, -40 C (project row) (dc_gain_ss_1v32)
+     - at least 66 dB
+     - 91.1 dB
+     - ss_cold vdd=1.32
+     - extracted core
+     - met
+   * - NMOS boost loop phase margin, both ends of the swing (project row) (pm_nboost)
+     - at least 60 deg
+     - 79.1 deg
+     - ff_hot
+     - schematic OTA
+     - met
+   * - PMOS boost loop phase margin, both ends of the swing (project row) (pm_pboost)
+     - at least 60 deg
+     - 66.0 deg
+     - ff_cold
+     - schematic OTA
+     - met
+   * - Bootstrap switch, worst voltage between two terminals above vdd (project row) (bootstrap_stress)
+     - at most 0 mV
+     - 3.721 mV
+     - ss_hot
+     - schematic
+     - missed
+
+6 Gain after calibration
+========================
+
+The calibration is judged three ways at each corner: the transistors with
+the search acting at count 1, the noiseless model running the same search
+at count 1, and the model with noise over 200 wakes at count 64. The table
+below gives each, from the same run as section 5. Codes are the final trim
+codes, and the model gap is the difference of the two noiseless figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistor code
+     - Transistors (%)
+     - Model code
+     - Noiseless model (%)
+     - Model gap (%)
+     - Model with noise, mean (%)
+     - Sigma (%)
+     - abs(mean) + 3 sigma (%)
+     - SNDR (dB)
+   * - tt
+     - 128
+     - -0.045
+     - 128
+     - -0.046
+     - 0.001
+     - -0.046
+     - 0.0000
+     - 0.046
+     - 60.1
+   * - ss_cold
+     - 128
+     - -0.047
+     - 128
+     - -0.045
+     - 0.002
+     - -0.045
+     - 0.0000
+     - 0.045
+     - 60.3
+   * - ss_hot
+     - 129
+     - -0.028
+     - 128
+     - -0.064
+     - 0.035
+     - -0.064
+     - 0.0000
+     - 0.064
+     - 59.9
+   * - ff_cold
+     - 128
+     - -0.032
+     - 128
+     - -0.039
+     - 0.007
+     - -0.039
+     - 0.0000
+     - 0.039
+     - 60.2
+   * - ff_hot
+     - 129
+     - -0.027
+     - 128
+     - -0.067
+     - 0.040
+     - -0.068
+     - 0.0049
+     - 0.083
+     - 59.7
+
+At ss_hot and ff_hot the transistors' search ended one code above the
+model's, and one code is 0.04% of gain, so that is most of the gap there.
+The model's null lies between codes 128 and 129 at every corner, and the
+transistors' lies at or above 129 at those two corners. The cause of the
+shift was not isolated. The comparison's own settling in calibration,
+which the model carries only through the remainder of the full-scale step,
+is the likely one. With noise, every one of the 200 wakes ended at the same
+code at four corners, because the null lies far enough from a code edge
+for a majority of 64 comparisons to decide alike, and at ff_hot some wakes
+ended one code lower.
+
+7 Curves
+========
+
+Each plot below is made by ``python3 doc/plots.py SPEC`` from the run
+folder of section 5 (``build/signoff/reufold/spec``), and shows the five
+corners.
+
+.. image:: plots/residue.png
+
+.. image:: plots/gain_error.png
+
+.. image:: plots/settling.png
+
+.. image:: plots/ota_gain.png
+
+.. image:: plots/loop_gain.png
+
+.. image:: plots/noise.png
+
+.. image:: plots/spectrum.png
+
+The core's layout is shown below, drawn by ``layout/plot.py`` from
+``build/layout/core.gds``.
+
+.. image:: core_layout.png
+
+8 Model parameters
+==================
+
+The model takes its parameters at each corner from block simulations run
+by the model bench through the corner's netlist, with the extracted core.
+The table below gives them, from the run of section 5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Cs without trim (fF)
+     - 448.8
+     - 493.3
+     - 493.6
+     - 404.1
+     - 404.4
+   * - Cf (fF)
+     - 500
+     - 549.6
+     - 549.9
+     - 450.2
+     - 450.5
+   * - Summing node to ground (fF)
+     - 226.4
+     - 236.7
+     - 231.6
+     - 230.7
+     - 230.5
+   * - Bridge capacitor (fF)
+     - 128.3
+     - 140.9
+     - 141
+     - 115.6
+     - 115.6
+   * - Bridge node to ground (fF)
+     - 12.37
+     - 13.42
+     - 13.47
+     - 11.27
+     - 11.31
+   * - Output to summing node (fF)
+     - 0.15
+     - 0.165
+     - 0.165
+     - 0.135
+     - 0.135
+   * - OTA DC gain, least over the swing (dB)
+     - 85.43
+     - 86.74
+     - 77.12
+     - 92.43
+     - 77.06
+   * - Closed-loop time constant (ns)
+     - 2.864
+     - 1.55
+     - 3.981
+     - 2.058
+     - 3.36
+   * - Steepest slope of a full-scale step (V/ns)
+     - 0.2218
+     - 0.1025
+     - 0.1626
+     - 0.2546
+     - 0.2572
+   * - Remainder at 42 ns of the full-scale step (mV)
+     - 0.0485
+     - 0.1424
+     - 0.0744
+     - 0.0392
+     - 0.0266
+   * - Sampled kT/C at the residue (uV)
+     - 205.9
+     - 172.4
+     - 219
+     - 193.5
+     - 246.3
+   * - OTA in amplify at the residue (uV)
+     - 143
+     - 116.3
+     - 178.1
+     - 115.9
+     - 192.5
+   * - Preamp and latch at the residue (uV)
+     - 44.82
+     - 31.71
+     - 62.41
+     - 34.05
+     - 62.64
+   * - Amplify loop phase margin, model loop (deg)
+     - 86.36
+     - 93.36
+     - 88.79
+     - 83.85
+     - 83.08
+
+9 Calibration logic
+===================
+
+The logic's own testbench and reset test and its routed flow run as
+command benches of the same configuration. The table below gives their
+figures from the run of section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Figure
+     - Limit
+     - Value
+   * - Failed checks of the logic testbench (logic.failures)
+     - at most 0
+     - 0 of 144 checks
+   * - Unknown outputs after reset, Icarus (logic.unknown_outputs)
+     - at most 0
+     - 0 at 28 points
+   * - Worst setup slack, slow and fast Liberty, 5% derate
+     - at least 0 ns
+     - 1.848 ns
+   * - Worst hold slack, slow and fast Liberty, 5% derate
+     - at least 0 ns
+     - 0.128 ns
+   * - Violations after detailed routing
+     - at most 0
+     - 0
+
+The flow is the PDK's stock OpenROAD flow, run by ``flow/run.py`` with the
+clock at 10 MHz and every register on the falling edge.
+
+10 Open items
+=============
+
+The items below are open, and each is listed in ``signoff/pending``.
+
+* The bootstrap switch's project row asks that no device sees more than vdd
+  between two terminals. About 3 mV remain above vdd for some 50 ps at
+  every corner (3.7 mV at ss_hot), on nodes that rest at a rail and are
+  kicked past it by clock edges, after three recorded attempts.
+* The planted slip of the NMOS boost tail at a quarter of its width is not
+  caught. The OTA keeps 68 dB at ff_hot under it, and the model's row
+  reads 0.158%, inside 0.2%. The same tail's length slip is caught.
+* The sign-off takes 36 minutes on 8 cores against an aim of 30, because
+  each calibration run and each model run take several minutes.
+
+The crossings of the specification's ranges (slow transistors at 1.32 V,
+fast at 1.14 V and 105 C, and passives against transistors) were run
+before the stage's last two changes, and are recorded in
+doc/crossings.rst. The OTA's DC gain at slow transistors, 1.32 V and
+-40 C is kept as a row of the sign-off.

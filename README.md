@@ -2,7 +2,7 @@
 
 reufold is a self-calibrating, fully differential 1.5-bit MDAC on IHP SG13G2, built from sg13_lv devices only. It is the first stage of a 10-bit, 10 MS/s pipeline ADC. The stage samples on Cs and Cf (0.5 pF each per side) with bootstrapped bottom-plate switches and amplifies by flip-around with a gain-boosted folded-cascode OTA and a differential-difference CMFB. Two StrongARM comparators at plus and minus Vref/4 form the sub-ADC. An 8-bit binary trim array behind a series bridge capacitor adds to Cs, and at every wake a successive-approximation search, run twice with opposite polarity through a preamplifier and a third StrongARM, finds the trim code that makes the residue gain two. The search is synthesisable SystemVerilog, run inside ngspice through d_cosim and Verilator.
 
-Every block is a hand-written SPICE subcircuit in `spice/`, on the kit's devices, resistors (rppd, rhigh), MIM capacitors (cap_cmim) and standard cells. The analog core (bias, OTA and CMFB) is drawn by a short Magic script in `layout/` from the kit's generators, and it is simulated in the stage as extracted (capacitance only), while the other blocks are simulated as schematics with estimated wire loads. The OTA is a folded cascode with a folded boost amplifier on each cascode, and the CMFB is a degenerated differential-difference amplifier folded onto an NMOS mirror at the OTA's sink gates. The search is also taken through the PDK's stock OpenROAD flow to a routed layout. The search also has its own testbench around the real-number stage model, and is taken through the PDK's stock OpenROAD flow to a routed layout, and every open item is listed in `signoff/pending`.
+Every block is a hand-written SPICE subcircuit in `spice/`, on the kit's devices, resistors (rppd, rhigh), MIM capacitors (cap_cmim) and standard cells. The analog core (bias, OTA and CMFB) is drawn by a short Magic script in `layout/` from the kit's generators, and it is simulated in the stage as extracted (capacitance only), while the other blocks are simulated as schematics with estimated wire loads. The OTA is a folded cascode with a folded boost amplifier on each cascode, and the CMFB is a degenerated differential-difference amplifier folded onto an NMOS mirror at the OTA's sink gates. A real-number SystemVerilog model of the stage takes its parameters from block simulations at each corner and carries the 200-wake statistic with noise and the converter's spectrum, which are too long for transistors. The search has its own testbench around that model and is taken through the PDK's stock OpenROAD flow to a routed layout. The datasheet is doc/datasheet.rst, and every open item is listed in `signoff/pending`.
 
 ## 1 Block diagram
 
@@ -26,28 +26,47 @@ The signal path and the calibration loop are shown below.
 
 ## 2 Results
 
-The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and ten mismatch samples at tt where a row has them. Every figure comes from `signoff run` (the run that `make check` makes) in `.ci/run` on a clean clone of commit b6c210f with an empty HOME. The core (bias, OTA and CMFB) is simulated as extracted from its drawn layout wherever a deck instantiates it, and every other block as its schematic with estimated wire loads. Noise figures are kT/C plus `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The last three rows are the project's own.
+The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and ten mismatch samples at tt where a row has them. Every figure comes from `signoff run` (the run that `make check` makes) in `.ci/run` on a clean clone of commit a4defb8 with an empty HOME, which was green in 36 minutes on 8 cores. "Extracted core" means that the drawn core (bias, OTA and CMFB) was extracted and every other block simulated as its schematic with estimated wire loads, and "model" that the figure is the real-number model's, with its parameters from block simulations on the extracted core at the same corner. Noise figures are kT/C plus `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The rows marked as the project's are its own, not the specification's.
 
-| Row | Limit | Worst | At | Core | Status |
+| Row | Limit | Worst | At | Netlist | Status |
 |---|---|---|---|---|---|
-| Residue error of the ramp, typical (function_tt) | at most 8 mV | 0.147 mV | tt | extracted | met |
-| Residue error of the ramp (function) | at most 8 mV | 0.960 mV | ff_hot | extracted | met |
-| Gain error after calibration (gain_after_cal) | within 0.2% | -0.123% | ff_hot | extracted | met |
-| Gain error after calibration, mismatch (gain_after_cal_mismatch) | within 0.2% | -0.036% | tt sample 2 | extracted | met |
-| Settling error at 42 ns (settling) | at most 0.4 mV | 0.142 mV | ss_cold | extracted | met |
-| OTA DC gain over +-0.4 V (dc_gain) | at least 66 dB | 77.0 dB | ss_hot | extracted | met |
-| Amplify-loop phase margin (pm_amplify) | at least 60 deg | 83.8 deg | ff_cold | extracted | met |
-| CMFB-loop phase margin, worse of ph1 and ph2 loads (pm_cmfb) | at least 50 deg | 57.9 deg | ff_cold | extracted | met |
-| Output common mode over the 0.33 to 0.77 V window (output_cm) | at most 15 mV | 10.4 mV | ff_hot | extracted | met |
-| Noise of one comparison (noise), estimate | at most 350 uV | 319 uV | ff_hot | extracted | met |
-| Stage power at 10 MS/s (power) | at most 1.1 mW | 0.583 mW | tt | extracted | met |
-| Wake to output common mode within 15 mV (startup) | at most 1000 ns | 216 ns | ss_cold | extracted | met |
-| Gain error before calibration, stretch (gain_before_cal) | within 1% | -0.042% | tt | extracted | met |
-| NMOS boost loop phase margin at both ends of the swing (pm_nboost) | at least 60 deg | 79.1 deg | ff_hot | schematic | met |
-| PMOS boost loop phase margin at both ends of the swing (pm_pboost) | at least 60 deg | 66.0 deg | ff_cold | schematic | met |
-| Bootstrap switch, worst voltage between two terminals above vdd (bootstrap_stress) | at most 0 mV | 18.1 mV | ss_cold | none | missed |
+| Residue error of the ramp, typical (function_tt) | at most 8 mV | 0.144 mV | tt | extracted core | met |
+| Residue error of the ramp (function) | at most 8 mV | 0.266 mV | ff_hot | extracted core | met |
+| Gain error after calibration, transistors at count 1 (gain_after_cal) | within 0.2% | -0.047% | ss_cold | extracted core | met |
+| Gain error after calibration, 10 mismatch samples at tt (gain_after_cal_mismatch) | within 0.2% | -0.046% | tt sample 2 | extracted core | met |
+| Gain error after calibration, model with noise, abs(mean) + 3 sigma over 200 wakes (gain_after_cal_model) | at most 0.2% | 0.083% | ff_hot | model | met |
+| Noiseless model against transistors, calibrated gain error (model_agreement) | at most 0.05% | 0.040% | ff_hot | model and extracted core | met |
+| Settling error at 42 ns (settling) | at most 0.4 mV | 0.142 mV | ss_cold | extracted core | met |
+| OTA DC gain over +-0.4 V (dc_gain) | at least 66 dB | 77.1 dB | ff_hot | extracted core | met |
+| Amplify-loop phase margin (pm_amplify) | at least 60 deg | 83.8 deg | ff_cold | extracted core | met |
+| CMFB-loop phase margin, worse of ph1 and ph2 loads (pm_cmfb) | at least 50 deg | 57.9 deg | ff_cold | extracted core | met |
+| Output common mode over the 0.33 to 0.77 V window (output_cm) | at most 15 mV | 10.4 mV | ff_hot | extracted core | met |
+| Noise of one comparison, kT/C plus .noise estimate (noise) | at most 350 uV | 318.8 uV | ff_hot | extracted core | met |
+| Stage power at 10 MS/s (power) | at most 1.1 mW | 0.586 mW | tt | extracted core | met |
+| Wake to output common mode within 15 mV (startup) | at most 1000 ns | 216.4 ns | ss_cold | extracted core | met |
+| Failed checks of the logic testbench (logic_bench) | at most 0 | 0 | tt | RTL | met |
+| Unknown outputs after reset, Icarus (logic_reset) | at most 0 | 0 | tt | RTL | met |
+| Worst setup slack, slow and fast, 5% derate (logic_setup) | at least 0 ns | 1.848 ns | tt | routed logic | met |
+| Worst hold slack, slow and fast, 5% derate (logic_hold) | at least 0 ns | 0.128 ns | tt | routed logic | met |
+| Violations after detailed routing (logic_route) | at most 0 | 0 | tt | routed logic | met |
+| Gain error before calibration at mid-code, stretch (gain_before_cal) | within 1% | -0.041% | tt | extracted core | met |
+| SNDR at 1.023 MHz, 10-bit pipeline with the model in front, stretch (sndr) | at least 58 dB | 59.7 dB | ff_hot | model | met |
+| OTA DC gain at ss, 1.32 V, -40 C (project row) (dc_gain_ss_1v32) | at least 66 dB | 91.1 dB | ss_cold vdd=1.32 | extracted core | met |
+| NMOS boost loop phase margin, both ends of the swing (project row) (pm_nboost) | at least 60 deg | 79.1 deg | ff_hot | schematic OTA | met |
+| PMOS boost loop phase margin, both ends of the swing (project row) (pm_pboost) | at least 60 deg | 66.0 deg | ff_cold | schematic OTA | met |
+| Bootstrap switch, worst voltage between two terminals above vdd (project row) (bootstrap_stress) | at most 0 mV | 3.721 mV | ss_hot | schematic | missed |
 
-Gain after calibration was -0.047% at tt, -0.046% at ss_cold, -0.028% at ss_hot, -0.013% at ff_cold and -0.123% at ff_hot, and the ten mismatch samples at tt gave -0.036% to +0.008%. The boost loop bench builds the OTA from its schematic subcircuits, because it opens a loop inside the OTA. The same run of `signoff/core.toml` passed DRC and LVS of the drawn core (74,255 um2 in its bounding box), its extraction, the OTA's DC gain on the extracted core at every corner (worst 77.0 dB at ss_hot) and the planted layout fault, and ended SIGNOFF PASS. The stage's configuration ended SIGNOFF OPEN, with every failed item on the pending list.
+The calibration is given at each corner in the table below, from the same run. The model gap is the difference of the transistors' and the noiseless model's gain errors, both fitted from the same eight known levels.
+
+| Corner | Transistor code | Transistor gain error | Model code | Noiseless model | Model gap | Model with noise, mean | sigma | abs(mean) + 3 sigma | SNDR |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 128 | -0.045% | 128 | -0.046% | 0.001% | -0.046% | 0.0000% | 0.046% | 60.1 dB |
+| ss_cold | 128 | -0.047% | 128 | -0.045% | 0.002% | -0.045% | 0.0000% | 0.045% | 60.3 dB |
+| ss_hot | 129 | -0.028% | 128 | -0.064% | 0.035% | -0.064% | 0.0000% | 0.064% | 59.9 dB |
+| ff_cold | 128 | -0.032% | 128 | -0.039% | 0.007% | -0.039% | 0.0000% | 0.039% | 60.2 dB |
+| ff_hot | 129 | -0.027% | 128 | -0.067% | 0.040% | -0.068% | 0.0049% | 0.083% | 59.7 dB |
+
+At ss_hot and ff_hot the transistors' search ended one code above the model's, which is most of the gap there, because one code is 0.04% of gain. With noise, every one of the 200 wakes ended at the same code at four corners, because the null lies far enough from a code edge for a majority of 64 comparisons to decide alike, and at ff_hot some wakes ended one code lower. The ten mismatch samples at tt gave -0.046% to -0.014% after calibration. The same run of `signoff/core.toml` passed DRC and LVS of the drawn core (74,255 um2 in its bounding box), its extraction, the OTA's DC gain on the extracted core at every corner and the planted layout fault, and ended SIGNOFF PASS. The stage's configuration ended SIGNOFF OPEN. Its planted faults (the CMFB pair, the boost tail's length and the dropped rounding of the logic) were caught, and the quarter-width boost tail was not, as listed in `signoff/pending`.
 
 The mismatch of the blocks is shown by `benches/blocks/offset.sp`, run by `signoff sim signoff/reufold.toml offset --corner tt --samples 10` on commit 13e5288 with the extracted core, over the same ten seeds as the sign-off. The table below gives its figures.
 
@@ -59,7 +78,7 @@ The mismatch of the blocks is shown by `benches/blocks/offset.sp`, run by `signo
 
 The OTA's sigma includes its sources, sinks, boost amplifiers and the CMFB, and its mean shows a systematic offset of about 1 mV in the extracted core, which the two-polarity search cancels. The figures are from ten samples only, so each sigma is known to about 25%.
 
-The two rows of the logic bench are given in section 4, and the logic's slack and routing rows in section 6, each from its own run. Every missed row and every part not built is listed, with its figures and reason, in `signoff/pending`, which CI prints. The crossing runs and the one case that they left open are in doc/crossings.rst.
+Every missed row and uncaught fault is listed, with its figures and reason, in `signoff/pending`, which CI prints. The crossing runs and the case that they found are in doc/crossings.rst, and the datasheet is doc/datasheet.rst.
 
 ## 3 Use
 
@@ -138,7 +157,9 @@ which runs `python3 -m reufold.logic`. It compiles each testbench with `iverilog
 | logic.failures | logic_bench | at most 0 | 0 of 144 checks |
 | logic.unknown_outputs | logic_reset | at most 0 | 0 at 28 points |
 
-The planted fault `tests/faults/logic_rounding_dropped.patch` leaves the + 1 out of the final rounding, so the code is (c0 + c1) >> 1. Applied by hand to a clone of commit f928c6c, `python3 -m reufold.logic` printed `failures = 44` there, from every case whose two passes end at codes of odd sum. Its `[[fault]]` entry has not yet been run by `signoff run`.
+The sign-off run of section 2 gave the same two figures.
+
+The planted fault `tests/faults/logic_rounding_dropped.patch` leaves the + 1 out of the final rounding, so the code is (c0 + c1) >> 1. Applied by hand to a clone of commit f928c6c, `python3 -m reufold.logic` printed `failures = 44` there, from every case whose two passes end at codes of odd sum. The sign-off run of section 2 caught it.
 
 ## 6 Calibration logic flow
 
@@ -167,7 +188,7 @@ The rows and their figures are given in the table below.
 | Worst hold slack, slow and fast, 5% derate (logic_hold) | at least 0 ns | 0.128 ns | met |
 | Violations after detailed routing (logic_route) | at most 0 | 0 | met |
 
-All figures come from `signoff sim signoff/reufold.toml flow --corner tt` on commit c21b948, which took 1 min 59 s of wall time with the flow on 2 threads. The setup figure is the path from the pol register to its output, against the 3 ns output budget, and the hold figure is the path from start to its edge register, through a delay cell that the flow inserted. The synthesised logic has 445 cells, 46 of them registers, and the routed block adds 48 clock inverters, 9 clock buffers and 52 buffers for the ports and timing repair. It occupies 6,512 um2 of standard cells in a core of 134 by 132 um, within a die of 169 by 169 um that leaves room for the platform's power ring. Detailed routing ended with no violation after its fourth iteration.
+All figures come from `signoff sim signoff/reufold.toml flow --corner tt` on commit c21b948, which took 1 min 59 s of wall time with the flow on 2 threads. The setup figure is the path from the pol register to its output, against the 3 ns output budget, and the hold figure is the path from start to its edge register, through a delay cell that the flow inserted. The synthesised logic has 445 cells, 46 of them registers, and the routed block adds 48 clock inverters, 9 clock buffers and 52 buffers for the ports and timing repair. It occupies 6,512 um2 of standard cells in a core of 134 by 132 um, within a die of 169 by 169 um that leaves room for the platform's power ring. Detailed routing ended with no violation after its fourth iteration. The sign-off run of section 2 gave the same three figures.
 
 ## 7 Layout
 
@@ -189,7 +210,7 @@ Design review finding R6 caps the calibration and ramp decks at 3 CPU-minutes ea
 | ota | 11 | 60 |
 | common_mode | 8 | 60 |
 
-The calibration, noise, settling and startup decks are over their caps. The larger OTA (four folded boost amplifiers) and the extracted core make each stage transient slower than on the first cut (calibration 168 s). In the run of `.ci/run` named in the results section, `signoff run` took 1299 s for the rows and 328 s for the planted faults on 8 cores, and the whole script 1666 s (28 minutes), within its 30-minute aim. A 2-core machine would need over an hour.
+The calibration, noise, settling and startup decks are over their caps. The larger OTA (four folded boost amplifiers) and the extracted core make each stage transient slower than on the first cut (calibration 168 s). The command benches were timed by `signoff sim` at tt on the working tree of commit 14ebe9a: the model bench took 210 s, because it runs the noise and settling benches for its parameters, and the calibration bench's model gap about 70 s more. The flow takes about 2 minutes and the logic bench 2 s. In the run of `.ci/run` named in the results section, `signoff run` took 1520 s for the rows and 605 s for the planted faults on 8 cores, and the whole script 36 minutes, over its 30-minute aim, with 233 CPU-minutes against the plan's 150. A 2-core machine would need about two hours. This is listed in `signoff/pending`.
 
 ## 9 Files
 
