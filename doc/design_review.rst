@@ -209,3 +209,40 @@ The table lists each finding with its fix and the bench that covers it.
        hold the main devices at their best drain level over the swing.
      - ota bench on the schematic and on the extracted core, and the
        calibration bench, at every corner
+
+4 Findings of the model's agreement
+===================================
+
+The model's comparison with the transistors found one fault in the stage
+and one in the model, each shown by a copy of a sign-off run at one corner.
+The table lists them with their fix and the bench that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R15
+     - The sub-ADC comparators latched on ph1e, the edge that opens the
+       summing nodes, and at ff_hot their kickback through the 50 ohm
+       source reached the bottom plates first. A full-scale residue came
+       out 0.8 mV low, and the gain after calibration -0.122% against
+       -0.027% with an ideal source.
+     - serious
+     - The comparators latch two inverters after ph1e, once the summing
+       nodes are open. Their time to resolve before ph2 is that much
+       shorter.
+     - calibration and ramp benches at every corner, and model_agreement
+   * - R16
+     - The model took the remainder at 42 ns as a fraction of the residue,
+       but at ss_cold it was 0.11 and 0.14 mV for residues of -0.10 and
+       0.39 V with d = +1 and 0.02 mV with d = 0, so it added 365 ppm to
+       the model's gain and a gap of 0.038%.
+     - minor
+     - The remainder of the full-scale step is added in proportion to the
+       DAC step.
+     - model tests of the remainder, and model_agreement at every corner

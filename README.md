@@ -122,7 +122,7 @@ The model takes its parameters at the corner of each run from block simulations,
 | Remainder at 42 ns | the settling bench's full-scale step of the whole stage (d = +1) |
 | Noise | the noise bench (kT/C, OTA in amplify, preamp and latch, as kT/C plus `.noise` estimates) |
 
-Benches share no results and write no cache, so each bench that needs the model makes its own parameters. The model bench (`python3 -m reufold.model bench`) calibrates 200 times at count 64 with noise, each wake with its own fixed seed, and prints abs(mean) + 3 sigma of the calibrated gain error. It then converts a coherent sine of 1.023 MHz (419 cycles in 4096 samples) at -1 dBFS through the stage model and ideal later stages that resolve the residue to 9 bits, and prints the SNDR. The calibration bench's post script (`python3 -m reufold.model gap`) fits the transistor run's residues, takes the model's parameters at the same corner, runs the noiseless model's own search at count 1 and prints the difference of the two gain errors. Both model runs use Icarus Verilog.
+Benches share no results and write no cache, so each bench that needs the model makes its own parameters. The model bench (`python3 -m reufold.model bench`) calibrates 200 times at count 64 with noise, each wake with its own fixed seed, and prints abs(mean) + 3 sigma of the calibrated gain error. It then converts a coherent sine of 1.023 MHz (419 cycles in 4096 samples) at -1 dBFS through the stage model and ideal later stages that resolve the residue to 9 bits, and prints the SNDR. The calibration bench's post script (`python3 -m reufold.model gap`) fits the transistor run's residues, takes the model's parameters at the same corner, runs the noiseless model's own search at count 1 and prints the difference of the two gain errors. On a mismatch sample it fits the transistors only and says so, because the agreement row is judged at the corners and the netlist does not give the sample's capacitors. Both model runs use Icarus Verilog.
 
 ## 5 Calibration logic
 
