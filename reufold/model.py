@@ -172,32 +172,39 @@ def amplify_side(stage, trim, side, sum_node, out, bottom, feedback, dac):
     ])
 
 
-def loop_deck(stage, trim):
-    """Amplify loop gain, opened at the OTA inputs."""
-    return f"""{SUPPLIES}
-* The inductors close the loop at DC and open it for AC. 1 Gohm resistors
-* from each output and from vcmi set the summing nodes' DC level, so that
-* the OTA's own offset cannot rail it. They are far above the capacitors'
-* impedance above 10 kHz. The preamp is off, as it is in amplify outside
-* calibration.
-xcore   vdd 0 iref en vcm ia ib outn outp vcmi vbn cmfb cmfb core
-{amplify_side(stage, trim, "p", "sa", "outp", "bsp", "bfp", "vcm")}
-{amplify_side(stage, trim, "n", "sb", "outn", "bsn", "bfn", "vcm")}
+def amplify_loop(stage, trim, inputs, sums, dacs):
+    """The core in amplify with the stage's capacitors, loads and DC levels.
+
+    1 Gohm resistors from each output and from vcmi set the summing nodes'
+    DC level, so that the OTA's own offset cannot rail it. The preamp is
+    off, as it is in amplify outside calibration.
+    """
+    return f"""xcore   vdd 0 iref en vcm {inputs[0]} {inputs[1]} outn outp vcmi vbn cmfb cmfb core
+{amplify_side(stage, trim, "p", sums[0], "outp", "bsp", "bfp", dacs[0])}
+{amplify_side(stage, trim, "n", sums[1], "outn", "bsn", "bfn", dacs[1])}
 xload   vdd 0 outp outn vcm off on on off next_stage
 xpre    vdd 0 outp outn prp prn vbn off preamp
 xzero   vdd 0 prp prn vcm vcm 0 zq zqb strongarm
+rdcp    {sums[0]} vcmi 1g
+rdcn    {sums[1]} vcmi 1g
+rfbp    outp {sums[0]} 1g
+rfbn    outn {sums[1]} 1g
+rbrp    xtrimp.bridge vcm 1g
+rbrn    xtrimn.bridge vcm 1g"""
+
+
+def loop_deck(stage, trim):
+    """Amplify loop gain, opened at the OTA inputs."""
+    return f"""{SUPPLIES}
+* The inductors close the loop at DC and open it for AC, and the 1 Gohm
+* resistors are far above the capacitors' impedance above 10 kHz.
+{amplify_loop(stage, trim, ("ia", "ib"), ("sa", "sb"), ("vcm", "vcm"))}
 lbra    sa ia 1g
 lbrb    sb ib 1g
 cinja   ia inja 1
 cinjb   ib injb 1
 vinja   inja 0 dc 0 ac 0.5
 vinjb   injb 0 dc 0 ac -0.5
-rdca    vcmi sa 1g
-rdcb    vcmi sb 1g
-rfba    outp sa 1g
-rfbb    outn sb 1g
-rbrp    xtrimp.bridge vcm 1g
-rbrn    xtrimn.bridge vcm 1g
 .nodeset v(outp)=0.55 v(outn)=0.55 v(sa)=0.54 v(sb)=0.54 v(ia)=0.54 v(ib)=0.54
 
 .control
@@ -225,20 +232,9 @@ def step_deck(stage, trim):
     """
     return f"""{SUPPLIES}
 * The DAC level of both Cs bottoms steps by -+Vref/2 at 5 ns, which moves the
-* residue by about Vref. 1 Gohm resistors give the floating nodes their
-* operating point and are open over the 30 ns of the run.
-xcore   vdd 0 iref en vcm sp sn outn outp vcmi vbn cmfb cmfb core
-{amplify_side(stage, trim, "p", "sp", "outp", "bsp", "bfp", "dacp")}
-{amplify_side(stage, trim, "n", "sn", "outn", "bsn", "bfn", "dacn")}
-xload   vdd 0 outp outn vcm off on on off next_stage
-xpre    vdd 0 outp outn prp prn vbn off preamp
-xzero   vdd 0 prp prn vcm vcm 0 zq zqb strongarm
-rdcp    sp vcmi 1g
-rdcn    sn vcmi 1g
-rfbp    outp sp 1g
-rfbn    outn sn 1g
-rbrp    xtrimp.bridge vcm 1g
-rbrn    xtrimn.bridge vcm 1g
+* residue by about Vref. The 1 Gohm resistors are open over the 30 ns of the
+* run.
+{amplify_loop(stage, trim, ("sp", "sn"), ("sp", "sn"), ("dacp", "dacn"))}
 vdacp   dacps 0 pwl(0 0.55 5n 0.55 5.2n 0.75)
 vdacn   dacns 0 pwl(0 0.55 5n 0.55 5.2n 0.35)
 rdacp   dacps dacp 50
