@@ -43,7 +43,9 @@ xrstb  vdd vss sb vcmi ph2 ph2b tgate wn=8u wp=16u
 xshort vdd vss oa ob ph2 ph2b tgate wn=8u wp=16u
 
 .control
-tran 0.1n 1.5u
+* 1 ns step limit: run at tt against 0.1 ns, the wake time moved by 0.02 ns
+* of 165 ns, and the deck took 7 s for 55 s.
+tran 1n 1.5u
 let cmerr = abs(0.5*(v(oa) + v(ob)) - v(vcm)) * 1000
 meas tran tlast when cmerr=15 cross=last
 meas tran errend find cmerr at=1.5u
