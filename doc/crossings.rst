@@ -13,10 +13,10 @@ calls ``signoff sim benches/crossings/crossings.toml BENCH --corner C`` for
 the ota, common_mode, stability, startup, noise, settling and offset
 benches. The corners are defined in benches/crossings/crossings.toml. The
 core was the extracted drawn core, and every other block its schematic.
-The run was made on the working tree from commit 13e5288 on. The
-bootstrap dummies of commit c912b5d entered the tree while it ran, near
-the second corner, so the settling figures were not all made with the same
-sampling switch. Only the stage benches (settling) contain that switch.
+The run was made on the working tree of commit 6e3275d, after the third
+bootstrap attempt, the later sub-ADC clock and the OTA bench's controlled
+feedback sources, and its log was read for the table. Every bench ran at
+every crossing.
 
 The table below lists the rows that these benches carry.
 
@@ -31,8 +31,8 @@ The table below lists the rows that these benches carry.
    * - dc_gain (dB, at least 66)
      - 91.1 (see below)
      - 73.5
-     - 75.4
-     - 91.7
+     - 75.5
+     - 92.0
    * - output_cm (mV, at most 15)
      - 9.5
      - 9.9
@@ -55,13 +55,13 @@ The table below lists the rows that these benches carry.
      - 169
    * - noise (uV, at most 350)
      - 203
-     - 326
+     - 327
      - 331
      - 203
    * - settling (mV, at most 0.4)
      - 0.106
-     - 0.022
-     - 0.126
+     - 0.023
+     - 0.128
      - 0.019
 
 2 A case settled
@@ -78,6 +78,5 @@ feedback line at one point), and the crossing then gave 91.1 dB
 (``signoff sim signoff/reufold.toml ota --corner ss_cold --at vdd=1.32``,
 working tree of this change on commit e702162). The case is kept as the
 project row dc_gain_ss_1v32 of the stage's configuration, so CI runs it.
-The other benches were not run again at the crossings after this change,
-nor after the third bootstrap attempt, which changes the sampling switch
-in the settling bench.
+The table above comes from the later run of every bench named in
+section 1.

@@ -235,8 +235,15 @@ The table lists them with their fix and the bench that covers each.
      - serious
      - The comparators latch two inverters after ph1e, once the summing
        nodes are open. Their time to resolve before ph2 is that much
-       shorter.
-     - calibration and ramp benches at every corner, and model_agreement
+       shorter. At ss_cold their clock rises 1.42 ns before ph2 (a 400 ns
+       run of the settling deck with the clock phases saved), and the
+       StrongARM block bench decides 1 mV in 1.09 ns, 0.1 mV in 1.26 ns and
+       10 uV in 1.43 ns (runs at ss_cold on the working tree of commit
+       6e3275d). Only an input within about 10 uV of a threshold is decided
+       after ph2 rises, and each further decade closer takes 0.17 ns more
+       from the 42 ns amplify phase; the DAC switches stay open until then.
+     - calibration and ramp benches at every corner, and model_agreement;
+       the decision time was run once, at ss_cold, and is not a bench
    * - R16
      - The model took the remainder at 42 ns as a fraction of the residue,
        but at ss_cold it was 0.11 and 0.14 mV for residues of -0.10 and
