@@ -58,13 +58,8 @@ xload   vdd 0 voutp voutn vcm xdut.ph1 xdut.ph1b xdut.ph2 xdut.ph2b next_stage
 
 * A long transient of the whole stage, so Newton tolerance is relaxed to the
 * default. In the ramp deck at tt the residues moved by less than 10 uV
-* against reltol=1e-4. The charge floor of the truncation-error test is 0.1 fC
-* for ngspice's 0.01 fC, against the 200 fC that Cf holds at full scale: in
-* runs of the calibration, ramp and settling decks at tt with either floor,
-* the calibrated gain moved by less than 0.00001%, the ramp's residue error by
-* 4 uV and the settling error by 0.3 uV, and the calibration deck took 170 s
-* for 330 s.
-.option reltol=1e-3 chgtol=1e-13
+* against reltol=1e-4.
+.option reltol=1e-3
 .tran 1n 5.15u
 .save v(vinps) v(vinns) v(voutp) v(voutn) v(xdut.ph2) v(dhi) v(dlo)
 

@@ -17,8 +17,11 @@ iref    vdd   iref 20u
 * Clock, enable and pins
 * ------------------------------------------------------------------------------
 
-* Eleven cycles, then the clock stays low so the last ph2 runs on to its final value
-vclk    clks  0  pulse(0 {vdd} 0 200p 200p 49.8n 100n 11)
+* Eight cycles, then the clock stays low so the last ph2 runs on to its final
+* value. Run at ss_cold, the slowest wake, against eleven cycles, the error
+* moved by 0.1 uV and the final value by 0.2 uV; six cycles moved the final
+* value by 30 uV, the wake still drifting.
+vclk    clks  0  pulse(0 {vdd} 0 200p 200p 49.8n 100n 8)
 rclk    clks  clk 50
 ven     ens   0  pwl(0 0 100n 0 100.2n {vdd})
 ren     ens   en 50
@@ -54,14 +57,9 @@ xload   vdd 0 voutp voutn vcm xdut.ph1 xdut.ph1b xdut.ph2 xdut.ph2b next_stage
 
 * A long transient of the whole stage, so Newton tolerance is relaxed to the
 * default. In the ramp deck at tt the residues moved by less than 10 uV
-* against reltol=1e-4. The charge floor of the truncation-error test is 0.1 fC
-* for ngspice's 0.01 fC, against the 200 fC that Cf holds at full scale: in
-* runs of the calibration, ramp and settling decks at tt with either floor,
-* the calibrated gain moved by less than 0.00001%, the ramp's residue error by
-* 4 uV and the settling error by 0.3 uV, and the calibration deck took 170 s
-* for 330 s.
-.option reltol=1e-3 chgtol=1e-13
-.tran 1n 1.25u
+* against reltol=1e-4.
+.option reltol=1e-3
+.tran 1n 0.95u
 .save v(voutp) v(voutn) v(xdut.ph2) v(vdd)
 
 .control
