@@ -16,7 +16,10 @@ core was the extracted drawn core, and every other block its schematic.
 The run was made on the working tree of commit 6e3275d, after the third
 bootstrap attempt, the later sub-ADC clock and the OTA bench's controlled
 feedback sources, and its log was read for the table. Every bench ran at
-every crossing.
+every crossing. That tree's settling deck had a looser charge tolerance,
+later taken back (design failure note Sign-off over its 30-minute aim), so
+the settling row was run again at the four crossings with the deck of
+commit 2b25369, and the table gives those figures.
 
 The table below lists the rows that these benches carry.
 
@@ -60,8 +63,8 @@ The table below lists the rows that these benches carry.
      - 203
    * - settling (mV, at most 0.4)
      - 0.106
-     - 0.023
-     - 0.128
+     - 0.022
+     - 0.126
      - 0.019
 
 2 A case settled

@@ -166,12 +166,17 @@ remain, and they set the gain error after calibration.
 
 The table below gives the worst figure of each row of the specification
 over the five corners, from ``signoff run`` in ``.ci/run`` on a clean clone of
-commit a4defb8 with an empty HOME (36 minutes on 8 cores).
+commit 2b25369 with an empty HOME (25 minutes on 8 cores). The tables of
+sections 5, 6 and 8 and the mismatch range of section 6 are written between
+their marker comments by ``python3 doc/tables.py`` from that run's folder,
+build/signoff/reufold, and are not edited by hand.
 "Extracted core" means that the drawn core (bias, OTA and CMFB) was
 extracted and every other block simulated as its schematic with estimated
 wire loads. Noise figures are kT/C plus ``.noise`` estimates, because
 ngspice has no periodic noise analysis and its devices are silent in
 transient.
+
+.. begin tables.py performance
 
 .. list-table::
    :header-rows: 1
@@ -212,12 +217,6 @@ transient.
      - 0.083%
      - ff_hot
      - model
-     - met
-   * - Noiseless model against transistors, calibrated gain error (model_agreement)
-     - at most 0.05%
-     - 0.040%
-     - ff_hot
-     - model and extracted core
      - met
    * - Settling error at 42 ns (settling)
      - at most 0.4 mV
@@ -260,6 +259,12 @@ transient.
      - 0.586 mW
      - tt
      - extracted core
+     - met
+   * - Noiseless model against transistors, calibrated gain error (model_agreement)
+     - at most 0.05%
+     - 0.040%
+     - ff_hot
+     - model and extracted core
      - met
    * - Wake to output common mode within 15 mV (startup)
      - at most 1000 ns
@@ -309,12 +314,12 @@ transient.
      - ff_hot
      - model
      - met
-   * - OTA DC gain at ss, 1.32 V, -40 C (project row) (dc_gain_ss_1v32)
-     - at least 66 dB
-     - 91.1 dB
-     - ss_cold vdd=1.32
-     - extracted core
-     - met
+   * - Bootstrap switch, worst voltage between two terminals above vdd (project row) (bootstrap_stress)
+     - at most 0 mV
+     - 3.721 mV
+     - ss_hot
+     - schematic
+     - missed
    * - NMOS boost loop phase margin, both ends of the swing (project row) (pm_nboost)
      - at least 60 deg
      - 79.1 deg
@@ -327,12 +332,14 @@ transient.
      - ff_cold
      - schematic OTA
      - met
-   * - Bootstrap switch, worst voltage between two terminals above vdd (project row) (bootstrap_stress)
-     - at most 0 mV
-     - 3.721 mV
-     - ss_hot
-     - schematic
-     - missed
+   * - OTA DC gain at ss, 1.32 V, -40 C (project row) (dc_gain_ss_1v32)
+     - at least 66 dB
+     - 91.1 dB
+     - ss_cold vdd=1.32
+     - extracted core
+     - met
+
+.. end tables.py performance
 
 6 Gain after calibration
 ========================
@@ -342,6 +349,8 @@ the search acting at count 1, the noiseless model running the same search
 at count 1, and the model with noise over 200 wakes at count 64. The table
 below gives each, from the same run as section 5. Codes are the final trim
 codes, and the model gap is the difference of the two noiseless figures.
+
+.. begin tables.py calibration
 
 .. list-table::
    :header-rows: 1
@@ -407,13 +416,25 @@ codes, and the model gap is the difference of the two noiseless figures.
      - 0.083
      - 59.7
 
+.. end tables.py calibration
+
+.. begin tables.py mismatch
+
+The 10 mismatch samples at tt gave -0.046% to -0.014% after calibration.
+
+.. end tables.py mismatch
+
 At ss_hot and ff_hot the transistors' search ended one code above the
 model's, and one code is 0.04% of gain, so that is most of the gap there.
 The model's null lies between codes 128 and 129 at every corner, and the
 transistors' lies at or above 129 at those two corners. The cause of the
 shift was not isolated. The comparison's own settling in calibration,
 which the model carries only through the remainder of the full-scale step,
-is the likely one. With noise, every one of the 200 wakes ended at the same
+is one likely cause. The simulator's time steps are another: in a run with
+a looser charge tolerance, taken back (design failure note Sign-off over
+its 30-minute aim), the transistors ended at code 129 at ff_cold, where
+this run ends at 128, because their last decisions compare residues within
+a fraction of a step of zero. With noise, every one of the 200 wakes ended at the same
 code at four corners, because the null lies far enough from a code edge
 for a majority of 64 comparisons to decide alike, and at ff_hot some wakes
 ended one code lower.
@@ -450,6 +471,8 @@ The core's layout is shown below, drawn by ``layout/plot.py`` from
 The model takes its parameters at each corner from block simulations run
 by the model bench through the corner's netlist, with the extracted core.
 The table below gives them, from the run of section 5.
+
+.. begin tables.py parameters
 
 .. list-table::
    :header-rows: 1
@@ -515,11 +538,11 @@ The table below gives them, from the run of section 5.
      - 0.2546
      - 0.2572
    * - Remainder at 42 ns of the full-scale step (mV)
-     - 0.0485
-     - 0.1424
-     - 0.0744
+     - 0.0486
+     - 0.1423
+     - 0.0737
      - 0.0392
-     - 0.0266
+     - 0.0265
    * - Sampled kT/C at the residue (uV)
      - 205.9
      - 172.4
@@ -533,17 +556,19 @@ The table below gives them, from the run of section 5.
      - 115.9
      - 192.5
    * - Preamp and latch at the residue (uV)
-     - 44.82
+     - 44.83
      - 31.71
      - 62.41
-     - 34.05
-     - 62.64
+     - 34.08
+     - 62.67
    * - Amplify loop phase margin, model loop (deg)
      - 86.36
      - 93.36
      - 88.79
      - 83.85
      - 83.08
+
+.. end tables.py parameters
 
 9 Calibration logic
 ===================
@@ -590,11 +615,13 @@ The items below are open, and each is listed in ``signoff/pending``.
 * The planted slip of the NMOS boost tail at a quarter of its width is not
   caught. The OTA keeps 68 dB at ff_hot under it, and the model's row
   reads 0.158%, inside 0.2%. The same tail's length slip is caught.
-* The sign-off takes 36 minutes on 8 cores against an aim of 30, because
-  each calibration run and each model run take several minutes.
+* The sign-off takes 25 minutes on 8 cores, within the aim of 30, but 163
+  CPU-minutes against the plan's 150, because each calibration run takes
+  about 6 minutes.
 
 The crossings of the specification's ranges (slow transistors at 1.32 V,
-fast at 1.14 V and 105 C, and passives against transistors) were run
-before the stage's last two changes, and are recorded in
-doc/crossings.rst. The OTA's DC gain at slow transistors, 1.32 V and
+fast at 1.14 V and 105 C, and passives against transistors) were run again
+on the working tree of commit 6e3275d, after the stage's last changes, and
+are recorded in doc/crossings.rst, with the settling row run again on the
+deck of this run. The OTA's DC gain at slow transistors, 1.32 V and
 -40 C is kept as a row of the sign-off.

@@ -238,7 +238,7 @@ The table lists them with their fix and the bench that covers each.
        shorter. At ss_cold their clock rises 1.42 ns before ph2 (a 400 ns
        run of the settling deck with the clock phases saved), and the
        StrongARM block bench decides 1 mV in 1.09 ns, 0.1 mV in 1.26 ns and
-       10 uV in 1.43 ns (runs at ss_cold on the working tree of commit
+       10 uV in 1.43 ns (runs at ss_cold of the stage as it stands at commit
        6e3275d). Only an input within about 10 uV of a threshold is decided
        after ph2 rises, and each further decade closer takes 0.17 ns more
        from the 42 ns amplify phase; the DAC switches stay open until then.

@@ -26,7 +26,9 @@ The signal path and the calibration loop are shown below.
 
 ## 2 Results
 
-The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and ten mismatch samples at tt where a row has them. Every figure comes from `signoff run` (the run that `make check` makes) in `.ci/run` on a clean clone of commit a4defb8 with an empty HOME, which was green in 36 minutes on 8 cores. "Extracted core" means that the drawn core (bias, OTA and CMFB) was extracted and every other block simulated as its schematic with estimated wire loads, and "model" that the figure is the real-number model's, with its parameters from block simulations on the extracted core at the same corner. Noise figures are kT/C plus `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The rows marked as the project's are its own, not the specification's.
+The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and ten mismatch samples at tt where a row has them. Every figure comes from `signoff run` (the run that `make check` makes) in `.ci/run` on a clean clone of commit 2b25369 with an empty HOME, which was green in 25 minutes on 8 cores. This table and the next are written between their marker comments by `python3 doc/tables.py build/signoff/reufold` from that run's folder, and are not edited by hand. "Extracted core" means that the drawn core (bias, OTA and CMFB) was extracted and every other block simulated as its schematic with estimated wire loads, and "model" that the figure is the real-number model's, with its parameters from block simulations on the extracted core at the same corner. Noise figures are kT/C plus `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The rows marked as the project's are its own, not the specification's.
+
+<!-- begin tables.py performance -->
 
 | Row | Limit | Worst | At | Netlist | Status |
 |---|---|---|---|---|---|
@@ -35,7 +37,6 @@ The table below gives the worst figure of each row over the five corners (tt, ss
 | Gain error after calibration, transistors at count 1 (gain_after_cal) | within 0.2% | -0.047% | ss_cold | extracted core | met |
 | Gain error after calibration, 10 mismatch samples at tt (gain_after_cal_mismatch) | within 0.2% | -0.046% | tt sample 2 | extracted core | met |
 | Gain error after calibration, model with noise, abs(mean) + 3 sigma over 200 wakes (gain_after_cal_model) | at most 0.2% | 0.083% | ff_hot | model | met |
-| Noiseless model against transistors, calibrated gain error (model_agreement) | at most 0.05% | 0.040% | ff_hot | model and extracted core | met |
 | Settling error at 42 ns (settling) | at most 0.4 mV | 0.142 mV | ss_cold | extracted core | met |
 | OTA DC gain over +-0.4 V (dc_gain) | at least 66 dB | 77.1 dB | ff_hot | extracted core | met |
 | Amplify-loop phase margin (pm_amplify) | at least 60 deg | 83.8 deg | ff_cold | extracted core | met |
@@ -43,6 +44,7 @@ The table below gives the worst figure of each row over the five corners (tt, ss
 | Output common mode over the 0.33 to 0.77 V window (output_cm) | at most 15 mV | 10.4 mV | ff_hot | extracted core | met |
 | Noise of one comparison, kT/C plus .noise estimate (noise) | at most 350 uV | 318.8 uV | ff_hot | extracted core | met |
 | Stage power at 10 MS/s (power) | at most 1.1 mW | 0.586 mW | tt | extracted core | met |
+| Noiseless model against transistors, calibrated gain error (model_agreement) | at most 0.05% | 0.040% | ff_hot | model and extracted core | met |
 | Wake to output common mode within 15 mV (startup) | at most 1000 ns | 216.4 ns | ss_cold | extracted core | met |
 | Failed checks of the logic testbench (logic_bench) | at most 0 | 0 | tt | RTL | met |
 | Unknown outputs after reset, Icarus (logic_reset) | at most 0 | 0 | tt | RTL | met |
@@ -51,22 +53,28 @@ The table below gives the worst figure of each row over the five corners (tt, ss
 | Violations after detailed routing (logic_route) | at most 0 | 0 | tt | routed logic | met |
 | Gain error before calibration at mid-code, stretch (gain_before_cal) | within 1% | -0.041% | tt | extracted core | met |
 | SNDR at 1.023 MHz, 10-bit pipeline with the model in front, stretch (sndr) | at least 58 dB | 59.7 dB | ff_hot | model | met |
-| OTA DC gain at ss, 1.32 V, -40 C (project row) (dc_gain_ss_1v32) | at least 66 dB | 91.1 dB | ss_cold vdd=1.32 | extracted core | met |
+| Bootstrap switch, worst voltage between two terminals above vdd (project row) (bootstrap_stress) | at most 0 mV | 3.721 mV | ss_hot | schematic | missed |
 | NMOS boost loop phase margin, both ends of the swing (project row) (pm_nboost) | at least 60 deg | 79.1 deg | ff_hot | schematic OTA | met |
 | PMOS boost loop phase margin, both ends of the swing (project row) (pm_pboost) | at least 60 deg | 66.0 deg | ff_cold | schematic OTA | met |
-| Bootstrap switch, worst voltage between two terminals above vdd (project row) (bootstrap_stress) | at most 0 mV | 3.721 mV | ss_hot | schematic | missed |
+| OTA DC gain at ss, 1.32 V, -40 C (project row) (dc_gain_ss_1v32) | at least 66 dB | 91.1 dB | ss_cold vdd=1.32 | extracted core | met |
+
+<!-- end tables.py performance -->
 
 The calibration is given at each corner in the table below, from the same run. The model gap is the difference of the transistors' and the noiseless model's gain errors, both fitted from the same eight known levels.
 
-| Corner | Transistor code | Transistor gain error | Model code | Noiseless model | Model gap | Model with noise, mean | sigma | abs(mean) + 3 sigma | SNDR |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 128 | -0.045% | 128 | -0.046% | 0.001% | -0.046% | 0.0000% | 0.046% | 60.1 dB |
-| ss_cold | 128 | -0.047% | 128 | -0.045% | 0.002% | -0.045% | 0.0000% | 0.045% | 60.3 dB |
-| ss_hot | 129 | -0.028% | 128 | -0.064% | 0.035% | -0.064% | 0.0000% | 0.064% | 59.9 dB |
-| ff_cold | 128 | -0.032% | 128 | -0.039% | 0.007% | -0.039% | 0.0000% | 0.039% | 60.2 dB |
-| ff_hot | 129 | -0.027% | 128 | -0.067% | 0.040% | -0.068% | 0.0049% | 0.083% | 59.7 dB |
+<!-- begin tables.py calibration -->
 
-At ss_hot and ff_hot the transistors' search ended one code above the model's, which is most of the gap there, because one code is 0.04% of gain. With noise, every one of the 200 wakes ended at the same code at four corners, because the null lies far enough from a code edge for a majority of 64 comparisons to decide alike, and at ff_hot some wakes ended one code lower. The ten mismatch samples at tt gave -0.046% to -0.014% after calibration. The same run of `signoff/core.toml` passed DRC and LVS of the drawn core (74,255 um2 in its bounding box), its extraction, the OTA's DC gain on the extracted core at every corner and the planted layout fault, and ended SIGNOFF PASS. The stage's configuration ended SIGNOFF OPEN. Its planted faults (the CMFB pair, the boost tail's length and the dropped rounding of the logic) were caught, and the quarter-width boost tail was not, as listed in `signoff/pending`.
+| Corner | Transistor code | Transistors (%) | Model code | Noiseless model (%) | Model gap (%) | Model with noise, mean (%) | Sigma (%) | abs(mean) + 3 sigma (%) | SNDR (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 128 | -0.045 | 128 | -0.046 | 0.001 | -0.046 | 0.0000 | 0.046 | 60.1 |
+| ss_cold | 128 | -0.047 | 128 | -0.045 | 0.002 | -0.045 | 0.0000 | 0.045 | 60.3 |
+| ss_hot | 129 | -0.028 | 128 | -0.064 | 0.035 | -0.064 | 0.0000 | 0.064 | 59.9 |
+| ff_cold | 128 | -0.032 | 128 | -0.039 | 0.007 | -0.039 | 0.0000 | 0.039 | 60.2 |
+| ff_hot | 129 | -0.027 | 128 | -0.067 | 0.040 | -0.068 | 0.0049 | 0.083 | 59.7 |
+
+<!-- end tables.py calibration -->
+
+At ss_hot and ff_hot the transistors' search ended one code above the model's, which is most of the gap there, because one code is 0.04% of gain. With noise, every one of the 200 wakes ended at the same code at four corners, because the null lies far enough from a code edge for a majority of 64 comparisons to decide alike, and at ff_hot some wakes ended one code lower. The transistors' last decisions compare residues within a fraction of a step of zero, so the simulator's time steps can move them by a code: a run with a looser charge tolerance, taken back, ended one code higher at ff_cold (design failure note Sign-off over its 30-minute aim). The ten mismatch samples at tt gave -0.046% to -0.014% after calibration. The same run of `signoff/core.toml` passed DRC and LVS of the drawn core (74,255 um2 in its bounding box), its extraction, the OTA's DC gain on the extracted core at every corner and the planted layout fault, and ended SIGNOFF PASS. The stage's configuration ended SIGNOFF OPEN. Its planted faults (the CMFB pair, the boost tail's length and the dropped rounding of the logic) were caught, and the quarter-width boost tail was not, as listed in `signoff/pending`.
 
 The mismatch of the blocks is shown by `benches/blocks/offset.sp`, run by `signoff sim signoff/reufold.toml offset --corner tt --samples 10` on commit 13e5288 with the extracted core, over the same ten seeds as the sign-off. The table below gives its figures.
 
@@ -105,6 +113,11 @@ The calibration logic through the OpenROAD flow, with its slack and routing figu
 Each block's shortest bench at the four corners that the ranges allow beyond the sign-off corners, outside CI:
 
     make crossings
+
+The tables of the datasheet and of this README (written in place between their marker comments) and the datasheet's plots (doc/plots/, which also need matplotlib), from the folder that `signoff run` leaves:
+
+    python3 doc/tables.py build/signoff/reufold
+    python3 doc/plots.py build/signoff/reufold/spec
 
 ## 4 Stage model
 
@@ -198,19 +211,24 @@ The core is drawn by `layout/core.tcl` and the files it sources, one for each bl
 
 ## 8 CPU time of the benches
 
-Design review finding R6 caps the calibration and ramp decks at 3 CPU-minutes each at tt and every other deck at 1. The table below gives the CPU time of `signoff sim signoff/reufold.toml BENCH --corner tt --samples 0` for each deck, with the extracted core, measured by `/usr/bin/time` on commit 2b9d3cd while a `.ci/run` shared the cores.
+Design review finding R6 caps the calibration and ramp decks at 3 CPU-minutes each at tt and every other deck at 1. The table below gives the CPU time of `signoff sim signoff/reufold.toml BENCH --corner tt --samples 0` for each bench, with the extracted core, measured by `/usr/bin/time` on a machine with no other work: the calibration, ramp, settling and model benches on the working tree of commit 2b25369, the others on that of commit 6e3275d, whose decks for them are the same.
 
-| Deck | CPU seconds at tt | Cap |
+| Bench | CPU seconds at tt | Cap |
 |---|---|---|
-| calibration | 524 | 180 |
-| noise | 124 | 60 |
-| settling | 88 | 60 |
-| startup | 81 | 60 |
-| stability | 41 | 60 |
-| ota | 11 | 60 |
-| common_mode | 8 | 60 |
+| calibration, with its model gap | 402 | 180 |
+| ramp | 256 | 180 |
+| model | 128 | 60 |
+| power | 82 | 60 |
+| noise | 52 | 60 |
+| settling | 41 | 60 |
+| stability | 30 | 60 |
+| bootstrap | 23 | 60 |
+| ota | 12 | 60 |
+| startup | 12 | 60 |
+| common_mode | 6 | 60 |
+| boost | 4 | 60 |
 
-The calibration, noise, settling and startup decks are over their caps. The larger OTA (four folded boost amplifiers) and the extracted core make each stage transient slower than on the first cut (calibration 168 s). The command benches were timed by `signoff sim` at tt on the working tree of commit 14ebe9a: the model bench took 210 s, because it runs the noise and settling benches for its parameters, and the calibration bench's model gap about 70 s more. The flow takes about 2 minutes and the logic bench 2 s. In the run of `.ci/run` named in the results section, `signoff run` took 1520 s for the rows and 605 s for the planted faults on 8 cores, and the whole script 36 minutes, over its 30-minute aim, with 233 CPU-minutes against the plan's 150. A 2-core machine would need about two hours. This is listed in `signoff/pending`.
+The calibration, ramp, model and power benches are over their caps. In a run of the calibration deck alone at tt, 89% of its 330 s went to evaluating devices, the extracted core's 314 transistors among them, and three quarters of its time points fell in the 5 ns after each clock edge. The calibration bench's model gap adds about 65 s, and the model bench runs the noise and settling benches for its parameters. The flow takes about 2 minutes and the logic bench 2 s. In the run of `.ci/run` named in the results section, `signoff run` took 1076 s for the rows and 387 s for the planted faults on 8 cores, and the whole script 25 minutes, within its 30-minute aim, with about 163 CPU-minutes (read from the machine's counters) against the plan's 150. The figures that were run to bring it there from 36 minutes, and a faster setting that was taken back, are in the design failure note Sign-off over its 30-minute aim. The CPU-minutes over the plan are listed in `signoff/pending`.
 
 ## 9 Files
 
@@ -227,4 +245,4 @@ The tree is laid out as follows.
 | tests/ | tests, cases written by the project (cases/), planted faults (faults/) |
 | flow/ | the OpenROAD flow settings, the constraints of the calibration logic, the routed timing script and the script that runs both |
 | signoff/ | the configurations, the locked limits and the pending list |
-| doc/ | the datasheet and its plots (plots/, made by plots.py), the design review table, the crossing runs, the core layout plot and a note for each design failure (failures/) |
+| doc/ | the datasheet, the writer of its tables and the README's (tables.py), its plots (plots/, made by plots.py), the design review table, the crossing runs, the core layout plot and a note for each design failure (failures/) |
