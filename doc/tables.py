@@ -19,7 +19,10 @@ import sys
 import tomllib
 from pathlib import Path
 
-ROOT    = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from reufold import decks  # noqa: E402
+
+ROOT    = decks.ROOT
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 MARKERS = {"rst": (".. begin tables.py {name}", ".. end tables.py {name}"),
            "md":  ("<!-- begin tables.py {name} -->", "<!-- end tables.py {name} -->")}
@@ -97,15 +100,10 @@ def configuration(path):
 
 
 def printed(path):
-    """The 'name = value' lines of a log, as numbers."""
+    """The 'name = value' lines of a log, as numbers, read as the decks' own runner reads them."""
     if not path.is_file():
         raise TableError(f"{path}: missing")
-    values = {}
-    for line in path.read_text().splitlines():
-        match = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
+    return decks.figures(path.read_text())
 
 
 def needed(values, name, path):

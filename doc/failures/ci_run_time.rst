@@ -28,6 +28,12 @@ code 129, one code away from the earlier runs with ngspice's floor
 (model_agreement 0.046% for 0.007%). With ngspice's floor the ramp at
 ss_cold was right again (0.201 mV). The floor was put back in every deck.
 
+The runs of this note were made on copies of the decks that sign-off wrote
+in the clean-clone runs of commit 7f45c11 (the profile, the charge floor at
+tt, the noise and wake decks, the StrongARM bench) and commit 0f5ae07 (the
+ramp point at ss_cold, the settling cycles, the ramp start), with only the
+setting named changed. The stage is the same in both.
+
 What stays. Three decks held their step far below what their figures need,
 or ran longer than their figures need. Each change was run against the old
 deck at one corner:
