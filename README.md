@@ -228,7 +228,7 @@ Design review finding R6 caps the calibration and ramp decks at 3 CPU-minutes ea
 | common_mode | 6 | 60 |
 | boost | 4 | 60 |
 
-The calibration, ramp, model and power benches are over their caps. In a run of the calibration deck alone at tt, 89% of its 330 s went to evaluating devices, the extracted core's 314 transistors among them, and three quarters of its time points fell in the 5 ns after each clock edge. The calibration bench's model gap adds about 65 s, and the model bench runs the noise and settling benches for its parameters. The flow takes about 2 minutes and the logic bench 2 s. In the run of `.ci/run` named in the results section, `signoff run` took 1076 s for the rows and 387 s for the planted faults on 8 cores, and the whole script 25 minutes, within its 30-minute aim, with about 163 CPU-minutes (read from the machine's counters) against the plan's 150. The figures that were run to bring it there from 36 minutes, and a faster setting that was taken back, are in the design failure note Sign-off over its 30-minute aim. The CPU-minutes over the plan are listed in `signoff/pending`.
+The calibration, ramp, model and power benches are over their caps. In a run of the calibration deck alone at tt, 89% of its 330 s went to evaluating devices, the extracted core's 314 transistors among them, and three quarters of its time points fell in the 5 ns after each clock edge. The calibration bench's model gap adds about 65 s, and the model bench runs the noise and settling benches for its parameters. The flow takes about 2 minutes and the logic bench 2 s. In the run of `.ci/run` named in the results section, `signoff run` took 1076 s for the rows and 387 s for the planted faults on 8 cores, and the whole script 25 minutes, within its 30-minute aim (two later clean-clone runs of the same decks, on commits 2bcead2 and 3fb125b, took 25.8 and 28.5 minutes, so the margin is a few minutes), with about 163 CPU-minutes (read from the machine's counters) against the plan's 150. The figures that were run to bring it there from 36 minutes, and a faster setting that was taken back, are in the design failure note Sign-off over its 30-minute aim. The CPU-minutes over the plan are listed in `signoff/pending`.
 
 ## 9 Files
 
