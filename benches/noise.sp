@@ -55,8 +55,11 @@ xwop    voutp 0 cparasitic c=30f
 xwon    voutn 0 cparasitic c=30f
 * The summing and bridge nodes float in amplify. Noiseless 1 Gohm resistors
 * give them an operating point and are far above their impedance above 10 kHz.
-rdcp    sump vcmi 1g noisy=0
-rdcn    sumn vcmi 1g noisy=0
+* Their DC source is 2 vcmi - vcm, so the summing nodes sit at vcmi with the
+* outputs at vcm, as in the stage.
+edc     sumdc 0 vol='2*v(vcmi) - v(vcm)'
+rdcp    sump sumdc 1g noisy=0
+rdcn    sumn sumdc 1g noisy=0
 rfbp    voutp sump 1g noisy=0
 rfbn    voutn sumn 1g noisy=0
 rbrp    xtrimp.bridge vcm 1g noisy=0
