@@ -1,7 +1,4 @@
 * boost.sp   loop gain of the cascode boost amplifiers at both ends of the swing
-.include $ROOT/spice/bias.spice
-.include $ROOT/spice/ota.spice
-.include $ROOT/spice/cmfb.spice
 .option vntol=1e-10 abstol=1e-15
 
 * ------------------------------------------------------------------------------
@@ -17,21 +14,13 @@ vdiff   dif   0     0.4
 * OTA in its amplify loop
 * ------------------------------------------------------------------------------
 
-* The OTA is built here from the same subcircuits and nets as the ota cell,
-* so that the sense input of one boost amplifier can be reached from the top
-* level, and this wiring must follow the ota subcircuit. The sensed nodes
-* sinkn and foldn and the sense pins of the two boost amplifiers of outn are
-* ports, and the caller joins or opens them.
+* core_open is the extracted core with the sense gates of the boost
+* amplifiers of outn moved to their own ports, written by reufold.boost. The
+* sensed nodes sinkn and foldn and those gates are ports, and the caller
+* joins or opens them.
 .subckt loop vdd vss vcm en dif nsense sinkn psense foldn
 iref    vdd   iref  20u
-xbias   vdd vss iref en vbn vbnc vbp vbpc vcmi bias
-xcmfb   vdd vss outp outn vcm cmfb vbp vbpc cmfb
-xmain   vdd vss inp inn outp outn cmfb vbn vbp foldn foldp sinkn sinkp gpn gpp gnn gnp ota_main
-xref    vdd vss refn refp vbn vbp otaref
-xbn1    vdd vss refn nsense gnn vbn vbnc vbp nboost
-xbn2    vdd vss refn sinkp gnp vbn vbnc vbp nboost
-xbp1    vdd vss refp psense gpn vbn vbp vbpc pboost
-xbp2    vdd vss refp foldp gpp vbn vbp vbpc pboost
+xcore   vdd vss iref en vcm inp inn outp outn vcmi vbn cmfb cmfb nsense sinkn psense foldn core_open
 
 * Amplify-phase load: Cf back to the input, Cs, trim array and wiring as one
 * capacitor to vcm, and the next stage with the preamp on each output. The

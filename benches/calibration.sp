@@ -70,8 +70,8 @@ xload   vdd 0 voutp voutn vcm xdut.ph1 xdut.ph1b xdut.ph2 xdut.ph2b next_stage
 * against reltol=1e-4.
 .option reltol=1e-3
 .tran 1n 3.36u
-.save v(vdd) v(vinps) v(vinns) v(voutp) v(voutn) v(xdut.ph2) v(dhi) v(dlo) v(done)
-+     v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+.save v(vdd) v(vinps) v(vinns) v(voutp) v(voutn) v(xdut.ph2) v(xdut.ph2b) v(dhi) v(dlo) v(done)
++     v(cal) v(pol) v(trim7) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 .control
 run
@@ -85,14 +85,20 @@ let done = v(done)
 set wr_singlescale
 set wr_vecnames
 wrdata calibration.dat vin vres ph2 dhi dlo done
-let last = length(time) - 1
-let code = 0
+
+* search trials, for the null
+let half = v(vdd) / 2
+let ph2b = v(xdut.ph2b)
+let cal = v(cal)
+let pol = v(pol)
+let code = 0 * half
 let weight = 1
 foreach bit 0 1 2 3 4 5 6 7
-  if v(trim$bit)[last] > v(vdd)[last] / 2
-    let code = code + weight
-  end
+  let code = code + weight * (v(trim$bit) gt half)
   let weight = weight * 2
 end
+wrdata trials.dat vres ph2 ph2b cal pol code
+let last = length(time) - 1
+let code = code[last]
 print code
 .endc

@@ -248,6 +248,12 @@ print amplify_uv preamp_uv latch_uv comparator_uv latch_input_uv
 let residue_uv = sqrt($ktc^2 + amplify_uv^2 + preamp_uv^2 + latch_uv^2)
 print residue_uv
 
+* amplify noise that the next stage samples, over the closed loop's own band
+let output_density = {$amplify_plot}.onoise_spectrum^2
+let output_sum = (output_density[1,$&count] + output_density[0,$&below]) / 2 * step
+let amplify_output_uv = sqrt(mean(output_sum) * length(output_sum)) * 1e6
+print amplify_output_uv
+
 * densities at the residue for the datasheet, V^2/Hz
 set wr_singlescale
 set wr_vecnames

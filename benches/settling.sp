@@ -60,7 +60,7 @@ xload   vdd 0 voutp voutn vcm xdut.ph1 xdut.ph1b xdut.ph2 xdut.ph2b next_stage
 * against reltol=1e-4.
 .option reltol=1e-3
 .tran 1n 0.95u
-.save v(voutp) v(voutn) v(xdut.ph2) v(vdd)
+.save v(voutp) v(voutn) v(xdut.ph2) v(xdut.ph2b) v(vdd)
 
 .control
 run
@@ -73,6 +73,14 @@ meas tran residue_42ns find vres at=$&sample
 meas tran residue_final find vres at=$&final
 let error_mv = abs(residue_42ns - residue_final) * 1e3
 print error_mv
+
+* the zero latch's clock (ph2b) in a whole cycle, and the residue then
+meas tran cycle_start when v(xdut.ph2)=$&half rise=6
+meas tran latch_edge when v(xdut.ph2b)=$&half rise=1 td=$&cycle_start
+let latch_ns = (latch_edge - cycle_start) * 1e9
+let latch_time = amplify_start + latch_edge - cycle_start
+meas tran residue_latch find vres at=$&latch_time
+print latch_ns
 
 * waveform for the datasheet
 set wr_singlescale

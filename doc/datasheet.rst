@@ -70,36 +70,49 @@ to vdd.
      - from the calibration logic
 
 The calibration logic's ports are listed in the table below. Every register
-acts on the falling edge of clk, at the end of the sample phase.
+acts on the falling edge of clk, at the end of the sample phase. The input
+timing is the budget that the routed logic was timed against, so the slack
+of section 9 holds only when it is met. start has no synchroniser, and a
+source in another clock domain must bring it in through two flops on the
+falling edge of clk.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 10 74
+   :widths: 16 10 36 38
 
    * - Port
      - Direction
      - Function
+     - Timing
    * - clk
      - in
      - stage clock
+     - 10 MHz, 50% duty
    * - rst_n
      - in
      - asynchronous reset, low while asleep
+     - asserted at any time; released within 40 ns after a falling edge of
+       clk
    * - start
      - in
      - wake request
+     - changes within 40 ns after a falling edge of clk
    * - cmp
      - in
      - zero comparison from the stage
+     - changes within 10 ns after clk rises
    * - count[6:0]
      - in
      - comparisons per decision, pin-set (64 in use)
+     - held during a search, otherwise as start
    * - trim[7:0], cal, pol
      - out
      - to the stage
+     - change within 3 ns after clk falls
    * - done
      - out
      - calibration finished
+     - as trim
 
 3 Operating conditions
 ======================

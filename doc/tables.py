@@ -7,9 +7,10 @@
 #     .. begin tables.py NAME  /  .. end tables.py NAME        (datasheet)
 #     <!-- begin tables.py NAME -->  /  <!-- end tables.py NAME -->  (README)
 # from the folder that `signoff run signoff/reufold.toml` leaves (report.json,
-# the spec folder's values.csv and each run's log). The rows, limits and
-# units are read from the stage's configuration; what a row is called in the
-# datasheet is set below.
+# the spec folder's values.csv and each run's log and netlist). The rows,
+# their descriptions, limits and units are read from the stage's
+# configuration, and the netlist and corner of each worst figure from the
+# run that made it.
 
 import argparse
 import csv
@@ -27,41 +28,11 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 MARKERS = {"rst": (".. begin tables.py {name}", ".. end tables.py {name}"),
            "md":  ("<!-- begin tables.py {name} -->", "<!-- end tables.py {name} -->")}
 
-# Row name: (what the datasheet calls it, what was simulated)
-ROWS = {
-    "function_tt":             ("Residue error of the ramp, typical", "extracted core"),
-    "function":                ("Residue error of the ramp", "extracted core"),
-    "gain_after_cal":          ("Gain error after calibration, transistors at count 1", "extracted core"),
-    "gain_after_cal_mismatch": ("Gain error after calibration, 10 mismatch samples at tt", "extracted core"),
-    "gain_after_cal_model":    ("Gain error after calibration, model with noise, abs(mean) + 3 sigma over 200 wakes",
-                                "model"),
-    "model_agreement":         ("Noiseless model against transistors, calibrated gain error",
-                                "model and extracted core"),
-    "settling":                ("Settling error at 42 ns", "extracted core"),
-    "dc_gain":                 ("OTA DC gain over +-0.4 V", "extracted core"),
-    "pm_amplify":              ("Amplify-loop phase margin", "extracted core"),
-    "pm_cmfb":                 ("CMFB-loop phase margin, worse of ph1 and ph2 loads", "extracted core"),
-    "output_cm":               ("Output common mode over the 0.33 to 0.77 V window", "extracted core"),
-    "noise":                   ("Noise of one comparison, kT/C plus .noise estimate", "extracted core"),
-    "power":                   ("Stage power at 10 MS/s", "extracted core"),
-    "startup":                 ("Wake to output common mode within 15 mV", "extracted core"),
-    "logic_bench":             ("Failed checks of the logic testbench", "RTL"),
-    "logic_reset":             ("Unknown outputs after reset, Icarus", "RTL"),
-    "logic_setup":             ("Worst setup slack, slow and fast, 5% derate", "routed logic"),
-    "logic_hold":              ("Worst hold slack, slow and fast, 5% derate", "routed logic"),
-    "logic_route":             ("Violations after detailed routing", "routed logic"),
-    "gain_before_cal":         ("Gain error before calibration at mid-code, stretch", "extracted core"),
-    "sndr":                    ("SNDR at 1.023 MHz, 10-bit pipeline with the model in front, stretch", "model"),
-    "dc_gain_ss_1v32":         ("OTA DC gain at ss, 1.32 V, -40 C (project row)", "extracted core"),
-    "pm_nboost":               ("NMOS boost loop phase margin, both ends of the swing (project row)", "schematic OTA"),
-    "pm_pboost":               ("PMOS boost loop phase margin, both ends of the swing (project row)", "schematic OTA"),
-    "bootstrap_stress":        ("Bootstrap switch, worst voltage between two terminals above vdd (project row)",
-                                "schematic"),
-}
-
 # Decimal places by unit
 PLACES = {"mV": 3, "%": 3, "dB": 1, "deg": 1, "uV": 1, "mW": 3, "ns": 1, "": 0}
-PLACES_BY_ROW = {"logic_setup": 3, "logic_hold": 3, "output_cm": 1}
+PLACES_BY_ROW = {"logic_setup": 3, "logic_hold": 3, "output_cm": 1, "output_cm_mismatch": 1, "null_gap": 2}
+EXTRACTED     = re.compile(r"^\*\s*(\w+), extracted by Magic", re.MULTILINE)
+FLOW_CORNER   = re.compile(r"^(\w+): setup slack (\S+) ns, hold slack (\S+) ns$", re.MULTILINE)
 
 # Model parameters: (log name, what the datasheet calls it)
 PARAMETERS = [
@@ -75,8 +46,13 @@ PARAMETERS = [
     ("param_tau_ns", "Closed-loop time constant (ns)"),
     ("param_slew_v_per_ns", "Steepest slope of a full-scale step (V/ns)"),
     ("param_remainder_mv", "Remainder at 42 ns of the full-scale step (mV)"),
+    ("param_t_latch_ns", "Zero latch clocked after ph2 rises (ns)"),
+    ("param_remainder_latch_mv", "Remainder at the latch of the full-scale step (mV)"),
+    ("param_threshold_pol0_uv", "Residue read as zero by the zero comparison, pol 0 (uV)"),
+    ("param_threshold_pol1_uv", "Residue read as zero by the zero comparison, pol 1 (uV)"),
     ("param_noise_sample_uv", "Sampled kT/C at the residue (uV)"),
-    ("param_noise_amplify_uv", "OTA in amplify at the residue (uV)"),
+    ("param_noise_amplify_uv", "OTA in amplify at the comparison (uV)"),
+    ("param_noise_output_uv", "OTA in amplify at the residue, closed-loop band (uV)"),
     ("param_noise_latch_uv", "Preamp and latch at the residue (uV)"),
     ("loop_pm_deg", "Amplify loop phase margin, model loop (deg)"),
 ]
@@ -89,14 +65,42 @@ class TableError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Reading the run
 # ------------------------------------------------------------------------------
-def configuration(path):
-    """Rows of a sign-off configuration and of the files it includes, in order."""
+def configuration(path, key="spec"):
+    """Rows (or benches) of a sign-off configuration and of the files it
+    includes, in order."""
     with open(path, "rb") as handle:
         data = tomllib.load(handle)
     rows = []
     if "include" in data:
-        rows += configuration(ROOT / data["include"])
-    return rows + data.get("spec", [])
+        rows += configuration(ROOT / data["include"], key)
+    return rows + data.get(key, [])
+
+
+def netlist(run, bench, where):
+    """What the run that made a figure simulated, from its own cells."""
+    path = run / "spec" / bench / where / "cells.spice"
+    if not path.is_file():
+        raise TableError(f"{path}: missing")
+    text = path.read_text()
+    drawn = EXTRACTED.findall(text)
+    if drawn:
+        return "extracted " + ", ".join(drawn)
+    if re.search(r"^\s*\.subckt", text, re.IGNORECASE | re.MULTILINE):
+        return "schematic"
+    return "no SPICE netlist"
+
+
+def location(run, bench, where, benches, figure):
+    """Where a figure was made. A bench with no process corner is named by
+    the Liberty corner that its log gives for the figure, or as having none."""
+    if "no_corners" not in benches.get(bench, {}):
+        return where.replace("tt_sample_", "tt sample ").replace("_vdd_", " vdd=")
+    log = run / "spec" / bench / where / "command.log"
+    found = FLOW_CORNER.findall(log.read_text()) if log.is_file() else []
+    column = {"setup_slack_ns": 1, "hold_slack_ns": 2}.get(figure)
+    if column is None or not found:
+        return "no corner"
+    return min(found, key=lambda entry: float(entry[column]))[0] + " Liberty"
 
 
 def printed(path):
@@ -156,16 +160,16 @@ def number(value, places):
 # ------------------------------------------------------------------------------
 # Tables
 # ------------------------------------------------------------------------------
-def performance(run, rows):
+def performance(run, rows, benches):
     values, status = read_values(run / "spec"), statuses(run)
+    benches = {bench["name"]: bench for bench in benches}
     lines = []
     for row in rows:
         name = row["name"]
-        if name not in ROWS:
-            raise TableError(f"row {name} has no datasheet name in doc/tables.py")
         if name not in values:
             raise TableError(f"row {name}: no figure in values.csv")
-        label, netlist = ROWS[name]
+        bench, figure = row["figure"].split(".", 1)
+        label = row.get("about", name) + (", stretch" if row.get("stretch") else "")
         unit = row.get("unit", "")
         places = PLACES_BY_ROW.get(name, PLACES[unit])
         suffix = f" {unit}" if unit and unit != "%" else unit
@@ -176,9 +180,10 @@ def performance(run, rows):
         else:
             limit = f"at most {row['max']:g}{suffix}"
         where, value = worst(row, values[name])
-        where = where.replace("tt_sample_", "tt sample ").replace("_vdd_", " vdd=")
+        simulated = netlist(run, bench, where)
+        where = location(run, bench, where, benches, figure)
         verdict = "met" if status.get(name) == "pass" else "missed"
-        lines.append([f"{label} ({name})", limit, f"{number(value, places)}{suffix}", where, netlist, verdict])
+        lines.append([f"{label} ({name})", limit, f"{number(value, places)}{suffix}", where, simulated, verdict])
     return ["Row", "Limit", "Worst", "At", "Netlist", "Status"], lines
 
 
@@ -194,16 +199,19 @@ def calibration(run):
             corner,
             number(source("code", deck, "calibration"), 0),
             number(source("gain_error_pct", post, "calibration"), 3),
+            number(source("null_code", post, "calibration"), 2),
             number(source("model_code", post, "calibration"), 0),
             number(source("model_gain_error_pct", post, "calibration"), 3),
+            number(source("model_null_code", post, "calibration"), 2),
             number(source("model_gap_pct", post, "calibration"), 3),
-            number(source("gain_error_mean_pct", wakes, "model"), 3),
-            number(source("gain_error_sigma_pct", wakes, "model"), 4),
-            number(source("gain_error_3sigma_pct", wakes, "model"), 3),
+            number(source("null_gap_codes", post, "calibration"), 2),
+            number(source("gain_error_3sigma_measured_pct", wakes, "model"), 3),
+            number(source("gain_error_3sigma_reversed_pct", wakes, "model"), 3),
             number(source("sndr_db", wakes, "model"), 1),
         ])
-    header = ["Corner", "Transistor code", "Transistors (%)", "Model code", "Noiseless model (%)",
-              "Model gap (%)", "Model with noise, mean (%)", "Sigma (%)", "abs(mean) + 3 sigma (%)", "SNDR (dB)"]
+    header = ["Corner", "Transistor code", "Transistors (%)", "Transistor null", "Model code",
+              "Noiseless model (%)", "Model null", "Model gap (%)", "Null gap (codes)",
+              "abs(mean) + 3 sigma, comparison error as measured (%)", "The same, reversed (%)", "SNDR (dB)"]
     return header, lines
 
 
@@ -271,9 +279,10 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     run = Path(arguments.run)
     try:
-        rows = configuration(ROOT / "signoff/reufold.toml")
+        configured = ROOT / "signoff/reufold.toml"
+        rows = configuration(configured)
         tables = {
-            "performance": (performance(run, rows), [40, 14, 12, 12, 14, 8]),
+            "performance": (performance(run, rows, configuration(configured, "bench")), [40, 14, 12, 12, 14, 8]),
             "calibration": (calibration(run), None),
             "parameters": (parameters(run), None),
         }

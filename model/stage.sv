@@ -44,15 +44,20 @@ module stage_model (
     real slew    = 0.5;   // differential slew rate, V/ns
     real remainder = 0.0; // V still owed at t_amp after a full DAC step, beyond the pole
     real t_amp   = 42.0;  // residue taken this long after ph2 rises, ns
+    real t_latch = 42.0;  // zero latch clocked this long after ph2 rises, ns
+    real remainder_latch = 0.0;  // as remainder, at t_latch
 
     // offsets, V, referred to where they act
     real offset_high = 0.0;  // sub-ADC at +Vref/4, input
     real offset_low  = 0.0;  // sub-ADC at -Vref/4, input
     real offset_zero = 0.0;  // preamp and zero comparator, residue
+    real threshold_pol0 = 0.0;  // residue that the zero comparison reads as zero, pol 0
+    real threshold_pol1 = 0.0;  // the same, pol 1
 
     // noise, V rms at the residue
     real noise_sample  = 0.0;  // sampled kT/C
     real noise_amplify = 0.0;  // OTA in amplify, in the comparator band
+    real noise_output  = 0.0;  // OTA in amplify, in the closed loop's band
     real noise_latch   = 0.0;  // preamp and latch
     integer seed = 1;
 
@@ -112,21 +117,29 @@ module stage_model (
             "slew":          slew          = value;
             "remainder":     remainder     = value;
             "t_amp":         t_amp         = value;
+            "t_latch":       t_latch       = value;
+            "remainder_latch": remainder_latch = value;
             "offset_high":   offset_high   = value;
             "offset_low":    offset_low    = value;
             "offset_zero":   offset_zero   = value;
+            "threshold_pol0": threshold_pol0 = value;
+            "threshold_pol1": threshold_pol1 = value;
             "noise_sample":  noise_sample  = value;
             "noise_amplify": noise_amplify = value;
+            "noise_output":  noise_output  = value;
             "noise_latch":   noise_latch   = value;
             default: $fatal(1, "stage_model: unknown parameter %s", name);
         endcase
     endtask
+
+    integer trials = 0;
 
     initial begin
         reg [8*256:1] path;
         for (int k = 0; k < 8; k++) c_unit[k] = 2.13e-15 * (1 << k);
         if ($value$plusargs("params=%s", path)) load(path);
         if ($value$plusargs("seed=%d", seed)) ;
+        if ($value$plusargs("trials=%d", trials)) ;
     end
 
     // -------------------------------------------------------------------------
@@ -217,10 +230,14 @@ module stage_model (
     // pol and trim take effect; they act in the amplify phase that follows.
     real    sampled, v_f, v_s;
     real    v_bit [0:7];
+    real    held;
+    logic   cal_sampled, pol_sampled;
     integer decision;
 
     always @(negedge clk) begin
         sampled = vin;
+        cal_sampled = cal;
+        pol_sampled = pol;
         dhi <= (vin > vref / 4.0 + offset_high);
         dlo <= (vin > -vref / 4.0 + offset_low);
 
@@ -259,13 +276,20 @@ module stage_model (
         // What the boost loops still owe at t_amp goes with the DAC step,
         // not with the residue, so it moves the fit's DAC term, not its gain.
         final_value = settle_final(charge, c_total) + gauss(noise_sample);
-        residue = settle_at(final_value, t_amp) + remainder * dac / vref;
+        residue = settle_at(final_value, t_amp) + remainder * dac / vref + gauss(noise_output);
+        held = settle_at(final_value, t_latch) + remainder_latch * dac / vref;
+
+        // a trial whose sample was taken in the same mode
+        if (trials != 0 && cal && cal_sampled && pol == pol_sampled)
+            $display("trial %0d %0d %.9e", pol, trim, held);
     endtask
 
-    // The zero comparator latches as ph2 falls, just after clk rises.
+    // The zero comparator latches as ph2 falls, just after clk rises, on
+    // the residue at t_latch.
     always @(posedge clk) begin
         #0.5;
-        cmp <= (residue + offset_zero + gauss(noise_amplify) + gauss(noise_latch) > 0.0);
+        cmp <= (held + offset_zero - (pol ? threshold_pol1 : threshold_pol0)
+                + gauss(noise_amplify) + gauss(noise_latch) > 0.0);
     end
 
     initial begin
@@ -273,6 +297,7 @@ module stage_model (
         dhi     = 1'b0;
         dlo     = 1'b0;
         residue = 0.0;
+        held    = 0.0;
     end
 
 endmodule

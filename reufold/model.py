@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from reufold import decks, residue
+from reufold import decks, nulls, residue
 
 ROOT    = decks.ROOT
 SOURCES = [ROOT / "rtl/calibration.sv", ROOT / "model/stage.sv", ROOT / "benches/model/stage_bench.sv"]
@@ -175,9 +175,10 @@ def amplify_side(stage, trim, side, sum_node, out, bottom, feedback, dac):
 def amplify_loop(stage, trim, inputs, sums, dacs):
     """The core in amplify with the stage's capacitors, loads and DC levels.
 
-    1 Gohm resistors from each output and from vcmi set the summing nodes'
-    DC level, so that the OTA's own offset cannot rail it. The preamp is
-    off, as it is in amplify outside calibration.
+    1 Gohm resistors from each output and from 2 vcmi - vcm set the summing
+    nodes' DC level at vcmi with the outputs at vcm, so that the OTA's own
+    offset cannot rail it. The preamp is off, as it is in amplify outside
+    calibration.
     """
     return f"""xcore   vdd 0 iref en vcm {inputs[0]} {inputs[1]} outn outp vcmi vbn cmfb cmfb core
 {amplify_side(stage, trim, "p", sums[0], "outp", "bsp", "bfp", dacs[0])}
@@ -185,8 +186,9 @@ def amplify_loop(stage, trim, inputs, sums, dacs):
 xload   vdd 0 outp outn vcm off on on off next_stage
 xpre    vdd 0 outp outn prp prn vbn off preamp
 xzero   vdd 0 prp prn vcm vcm 0 zq zqb strongarm
-rdcp    {sums[0]} vcmi 1g
-rdcn    {sums[1]} vcmi 1g
+edc     sumdc 0 vol='2*v(vcmi) - v(vcm)'
+rdcp    {sums[0]} sumdc 1g
+rdcn    {sums[1]} sumdc 1g
 rfbp    outp {sums[0]} 1g
 rfbn    outn {sums[1]} 1g
 rbrp    xtrimp.bridge vcm 1g
@@ -295,9 +297,21 @@ def parameters(folder, header, netlist, noise=True):
     # with d = 0, so the model scales it with the DAC step.
     text = decks.compose("model settling", header, netlist, decks.body(ROOT / "benches/settling.sp", netlist))
     found = decks.run(text, folder / "settling", "settling")
-    late, final = decks.need(found, ["residue_42ns", "residue_final"], "settling")
+    late, final, latch, held = decks.need(found, ["residue_42ns", "residue_final", "latch_ns", "residue_latch"],
+                                          "settling")
     values["remainder"] = late - final
+    values["t_latch"] = latch
+    values["remainder_latch"] = held - final
     loop.update(settling_final_v=final)
+
+    # The zero comparison's error at the corner, from its own block bench:
+    # the residue that it reads as zero after each polarity's output jump.
+    text = decks.compose("model zero comparison", header, netlist,
+                         decks.body(ROOT / "benches/blocks/zero.sp", netlist))
+    found = decks.run(text, folder / "zero", "zero")
+    pol0, pol1 = decks.need(found, ["zero_error_pol0_uv", "zero_error_pol1_uv"], "zero")
+    values["threshold_pol0"] = pol0 * 1e-6
+    values["threshold_pol1"] = pol1 * 1e-6
 
     text = decks.compose("model OTA", header, netlist, decks.body(ROOT / "benches/ota.sp", netlist))
     found = decks.run(text, folder / "ota", "ota")
@@ -308,9 +322,11 @@ def parameters(folder, header, netlist, noise=True):
     if noise:
         text = decks.compose("model noise", header, netlist, decks.body(ROOT / "benches/noise.sp", netlist))
         found = decks.run(text, folder / "noise", "noise")
-        ktc, amplify, preamp, latch = decks.need(found, ["ktc_uv", "amplify_uv", "preamp_uv", "latch_uv"], "noise")
+        ktc, amplify, output, preamp, latch = decks.need(
+            found, ["ktc_uv", "amplify_uv", "amplify_output_uv", "preamp_uv", "latch_uv"], "noise")
         values["noise_sample"] = ktc * 1e-6
         values["noise_amplify"] = amplify * 1e-6
+        values["noise_output"] = output * 1e-6
         values["noise_latch"] = math.hypot(preamp, latch) * 1e-6
     return values, (out, needed), loop
 
@@ -362,6 +378,19 @@ def wake_results(lines, wakes):
     return [codes[number] for number in range(wakes)], np.array(errors)
 
 
+def pass_codes(lines, wakes):
+    """Pass-0 and pass-1 codes of each wake."""
+    found = {}
+    for line in lines:
+        words = line.split()
+        if words[:1] == ["wake"] and len(words) == 10 and words[6] == "pass0" and words[8] == "pass1":
+            found[int(words[1])] = (int(words[7]), int(words[9]))
+    missing = [number for number in range(wakes) if number not in found]
+    if missing:
+        raise ModelError(f"wake {missing[0]}: no pass codes")
+    return [found[number] for number in range(wakes)]
+
+
 def three_sigma(errors):
     """abs(mean) + 3 sigma, so that errors of either sign count."""
     errors = np.asarray(errors, dtype=float)
@@ -400,16 +429,38 @@ def sine_samples(lines):
 # Commands
 # ------------------------------------------------------------------------------
 def bench(arguments):
-    """The model bench: 200 wakes with noise, and the converter's SNDR."""
+    """The model bench: 200 wakes with noise, and the converter's SNDR.
+
+    The zero comparison's error is known at the corner but not on a part,
+    so the wakes run once with it as measured and once with its sign
+    reversed, and the worse statistic stands.
+    """
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
     header, netlist = decks.corner_files()
     values, table, loop = parameters(folder, header, netlist, noise=True)
-    params = folder / "stage.params"
-    write_parameters(params, values, table)
 
-    lines = simulate(folder, params, ["+mode=wakes", f"+wakes={arguments.wakes}", f"+count={COUNT}",
-                                      f"+seed={FIRST_SEED}", "+noise=1"], "wakes.log")
-    codes, errors = wake_results(lines, arguments.wakes)
+    statistics = []
+    for name, sign in (("measured", 1), ("reversed", -1)):
+        signed = dict(values)
+        for key in ("threshold_pol0", "threshold_pol1"):
+            signed[key] = sign * values[key]
+        params = folder / f"stage_{name}.params"
+        write_parameters(params, signed, table)
+        lines = simulate(folder, params, ["+mode=wakes", f"+wakes={arguments.wakes}", f"+count={COUNT}",
+                                          f"+seed={FIRST_SEED}", "+noise=1"], f"wakes_{name}.log")
+        codes, errors = wake_results(lines, arguments.wakes)
+        passes = pass_codes(lines, arguments.wakes)
+        print(f"gain_error_mean_{name}_pct = {errors.mean():.6g}")
+        print(f"gain_error_sigma_{name}_pct = {errors.std(ddof=1):.6g}")
+        print(f"gain_error_3sigma_{name}_pct = {three_sigma(errors):.6g}")
+        print(f"code_min_{name} = {min(codes)}")
+        print(f"code_max_{name} = {max(codes)}")
+        for number in (0, 1):
+            print(f"pass{number}_min_{name} = {min(pair[number] for pair in passes)}")
+            print(f"pass{number}_max_{name} = {max(pair[number] for pair in passes)}")
+        statistics.append(three_sigma(errors))
+
+    params = folder / "stage_measured.params"
     lines = simulate(folder, params, ["+mode=sine", f"+count={COUNT}", f"+seed={FIRST_SEED}", "+noise=1",
                                       f"+samples={SAMPLES}", f"+cycles={CYCLES}", f"+amplitude={AMPLITUDE}"],
                      "sine.log")
@@ -417,11 +468,7 @@ def bench(arguments):
     if converted.size != SAMPLES:
         raise ModelError(f"{converted.size} converted samples, {SAMPLES} expected")
 
-    print(f"gain_error_mean_pct = {errors.mean():.6g}")
-    print(f"gain_error_sigma_pct = {errors.std(ddof=1):.6g}")
-    print(f"gain_error_3sigma_pct = {three_sigma(errors):.6g}")
-    print(f"code_min = {min(codes)}")
-    print(f"code_max = {max(codes)}")
+    print(f"gain_error_3sigma_pct = {max(statistics):.6g}")
     print(f"sndr_db = {sndr(converted, CYCLES):.6g}")
     report(values, loop)
     return 0
@@ -432,11 +479,15 @@ def gap(arguments):
     try:
         measured = residue.measure(arguments.file, after_done=True, start=arguments.start_ns * 1e-9,
                                    points=arguments.points)
+        transistors = nulls.null(nulls.transistor_trials(arguments.trials))
     except residue.ResidueError as error:
         raise ModelError(str(error)) from None
     print(f"residue_error_mv = {measured.residue_error_mv:.6g}")
     print(f"gain_error_pct = {measured.gain_error_pct:.6g}")
     print(f"points = {measured.points}")
+    print(f"null_pol0_code = {transistors.pol0:.4f}")
+    print(f"null_pol1_code = {transistors.pol1:.4f}")
+    print(f"null_code = {transistors.code:.4f}")
 
     # The model row is judged at the corners. A mismatch sample's model
     # would need the sample's capacitors, which the netlist does not give,
@@ -450,13 +501,21 @@ def gap(arguments):
     values, table, loop = parameters(folder, header, netlist, noise=False)
     params = folder / "stage.params"
     write_parameters(params, values, table)
-    lines = simulate(folder, params, ["+mode=wakes", "+wakes=1", "+count=1", f"+seed={FIRST_SEED}", "+noise=0"],
-                     "noiseless.log")
+    lines = simulate(folder, params, ["+mode=wakes", "+wakes=1", "+count=1", f"+seed={FIRST_SEED}", "+noise=0",
+                                      "+trials=1"], "noiseless.log")
     codes, errors = wake_results(lines, 1)
+    try:
+        model_null = nulls.null(nulls.model_trials(lines))
+    except residue.ResidueError as error:
+        raise ModelError(f"model: {error}") from None
 
     print(f"model_gain_error_pct = {errors[0]:.6g}")
     print(f"model_code = {codes[0]}")
     print(f"model_gap_pct = {abs(errors[0] - measured.gain_error_pct):.6g}")
+    print(f"model_null_pol0_code = {model_null.pol0:.4f}")
+    print(f"model_null_pol1_code = {model_null.pol1:.4f}")
+    print(f"model_null_code = {model_null.code:.4f}")
+    print(f"null_gap_codes = {abs(model_null.code - transistors.code):.4f}")
     report(values, loop)
     return 0
 
@@ -469,7 +528,11 @@ def report(values, loop):
     print(f"param_tau_ns = {values['tau_ns']:.6g}")
     print(f"param_slew_v_per_ns = {values['slew']:.6g}")
     print(f"param_remainder_mv = {values['remainder'] * 1e3:.6g}")
-    for name in ("noise_sample", "noise_amplify", "noise_latch"):
+    print(f"param_t_latch_ns = {values['t_latch']:.6g}")
+    print(f"param_remainder_latch_mv = {values['remainder_latch'] * 1e3:.6g}")
+    for name in ("threshold_pol0", "threshold_pol1"):
+        print(f"param_{name}_uv = {values[name] * 1e6:.6g}")
+    for name in ("noise_sample", "noise_amplify", "noise_output", "noise_latch"):
         if name in values:
             print(f"param_{name}_uv = {values[name] * 1e6:.6g}")
     for name, value in loop.items():
@@ -486,6 +549,7 @@ def main(argv=None):
     run_gap.add_argument("file")
     run_gap.add_argument("--start-ns", type=float, required=True)
     run_gap.add_argument("--points", type=int, required=True)
+    run_gap.add_argument("--trials", required=True, help="the search trials that the calibration deck wrote")
     arguments = parser.parse_args(argv)
     try:
         return bench(arguments) if arguments.command == "bench" else gap(arguments)

@@ -42,7 +42,7 @@ class Result:
 # ------------------------------------------------------------------------------
 # Reading
 # ------------------------------------------------------------------------------
-def read_wrdata(path):
+def read_wrdata(path, required=REQUIRED, optional=OPTIONAL):
     """Columns of a wrdata file (set wr_singlescale, set wr_vecnames)."""
     path = Path(path)
     try:
@@ -71,12 +71,12 @@ def read_wrdata(path):
         raise ResidueError(f"{path}:{header_number}: first column must be time, found {names[0]!r}")
     columns = names[1:]
     for name in columns:
-        if name not in REQUIRED + OPTIONAL:
+        if name not in required + optional:
             raise ResidueError(f"{path}:{header_number}: unknown column {name!r} "
-                               f"(expected {', '.join(REQUIRED + OPTIONAL)})")
+                               f"(expected {', '.join(required + optional)})")
         if columns.count(name) > 1:
             raise ResidueError(f"{path}:{header_number}: column {name!r} appears twice")
-    missing = [name for name in REQUIRED if name not in columns]
+    missing = [name for name in required if name not in columns]
     if missing:
         raise ResidueError(f"{path}:{header_number}: missing column {', '.join(missing)}")
 

@@ -136,6 +136,7 @@ def ideal_parameters(path, crossing, gain=1e9, c_sum=0.0, remainder=0.0):
     values = {
         "c_s": c_f - crossing * weight, "c_f": c_f, "c_bridge": c_bridge, "c_node": c_node,
         "c_sum": c_sum, "c_couple": 0.0, "ota_gain": gain, "tau_ns": 1.0, "slew": 10.0, "remainder": remainder,
+        "t_latch": 48.0, "remainder_latch": remainder,
     }
     values.update({f"c_unit{bit}": units[bit] for bit in range(8)})
     path.write_text("".join(f"{name} {value:.15g}\n" for name, value in values.items()))
@@ -194,3 +195,59 @@ def test_model_remainder_moves_the_dac_term(tmp_path):
 
     _, dac, _ = run_fit(tmp_path, params)
     assert dac == pytest.approx(-c_s / values["c_f"] * 0.4 + 1e-3, abs=1e-7)
+
+
+# ------------------------------------------------------------------------------
+# Pass codes and the null of the model's own trials
+# ------------------------------------------------------------------------------
+
+def test_pass_codes_parsed():
+    lines = ["wake 0 code 101 cycles 20 pass0 97 pass1 104", "wake 1 code 100 cycles 20 pass0 100 pass1 99"]
+    assert model.pass_codes(lines, 2) == [(97, 104), (100, 99)]
+    with pytest.raises(model.ModelError):
+        model.pass_codes(lines[:1], 2)
+    with pytest.raises(model.ModelError):
+        model.pass_codes(["wake 0 code 101 cycles 20"], 1)
+
+
+def run_trials(tmp_path, values_path):
+    lines = model.simulate(tmp_path, values_path, ["+mode=wakes", "+wakes=1", "+count=1", "+noise=0",
+                                                   "+trials=1"])
+    return lines, model.nulls.null(model.nulls.model_trials(lines))
+
+
+def test_model_null_at_the_crossing(tmp_path):
+    params = tmp_path / "null.params"
+    ideal_parameters(params, 100.3)
+    lines, found = run_trials(tmp_path, params)
+    assert found.pol0 == pytest.approx(100.3, abs=0.01)
+    assert found.pol1 == pytest.approx(100.3, abs=0.01)
+    assert model.pass_codes(lines, 1) == [(100, 100)]
+
+
+def test_comparison_threshold_moves_the_passes_not_the_null(tmp_path):
+    # Thresholds of opposite sign in the two passes act as a ratio error,
+    # which the second pass does not cancel: both passes end 1.5 steps low,
+    # while the residues, and so the null, stay where they were.
+    params = tmp_path / "threshold.params"
+    values, weight = ideal_parameters(params, 100.3)
+    step = 0.4 * weight / values["c_f"]
+    with params.open("a") as file:
+        file.write(f"threshold_pol0 {1.5 * step:.9e}\nthreshold_pol1 {-1.5 * step:.9e}\n")
+    lines, found = run_trials(tmp_path, params)
+    assert found.code == pytest.approx(100.3, abs=0.01)
+    assert model.pass_codes(lines, 1) == [(98, 98)]
+
+
+def test_common_threshold_cancels(tmp_path):
+    # The same threshold in both passes moves them apart, and the mean stays.
+    params = tmp_path / "offset.params"
+    values, weight = ideal_parameters(params, 100.3)
+    step = 0.4 * weight / values["c_f"]
+    with params.open("a") as file:
+        file.write(f"threshold_pol0 {3 * step:.9e}\nthreshold_pol1 {3 * step:.9e}\n")
+    lines, found = run_trials(tmp_path, params)
+    assert found.code == pytest.approx(100.3, abs=0.01)
+    first, second = model.pass_codes(lines, 1)[0]
+    assert abs(first - second) >= 5
+    assert (first + second + 1) // 2 == 100

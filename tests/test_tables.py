@@ -12,6 +12,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
 import tables  # noqa: E402
 
 ROWS = tables.configuration(tables.ROOT / "signoff/reufold.toml")
+BENCHES = tables.configuration(tables.ROOT / "signoff/reufold.toml", "bench")
+EXTRACTED = "* The cells of bench x\n* core, extracted by Magic\n.subckt core vdd vss\n.ends core\n"
+SCHEMATIC = "* The cells of bench x\n.subckt bootstrap vdd vss in out ph phb\n.ends bootstrap\n"
+FLOW_LOG = ("timing the slow corner\nslow: setup slack 1.8483 ns, hold slack 0.3120 ns\n"
+            "timing the fast corner\nfast: setup slack 2.5179 ns, hold slack 0.1283 ns\n")
 
 
 def write_run(folder, values, failing=()):
@@ -21,6 +26,16 @@ def write_run(folder, values, failing=()):
     for name, entries in values.items():
         lines += [f"{name},{where},{value},,layout" for where, value in entries]
     (spec / "values.csv").write_text("\n".join(lines) + "\n")
+    for row in ROWS:
+        bench = row["figure"].split(".")[0]
+        for where, _ in values.get(row["name"], []):
+            cells = spec / bench / where
+            cells.mkdir(parents=True, exist_ok=True)
+            text = {"bootstrap": SCHEMATIC, "logic": "* The cells of bench x\n",
+                    "flow": "* The cells of bench x\n"}.get(bench, EXTRACTED)
+            (cells / "cells.spice").write_text(text)
+            if bench == "flow":
+                (cells / "command.log").write_text(FLOW_LOG)
     items = [{"name": row["name"], "status": "fail" if row["name"] in failing else "pass"}
              for row in ROWS if not row.get("stretch")]
     notes = [f"stretch row {row['name']}, met on the schematic: 1 (at least 0) at tt"
@@ -28,16 +43,17 @@ def write_run(folder, values, failing=()):
     (folder / "report.json").write_text(json.dumps({"checks": {"spec": {"items": items, "notes": notes}}}))
     for corner in tables.CORNERS:
         calibration = spec / "calibration" / corner
-        calibration.mkdir(parents=True)
+        calibration.mkdir(parents=True, exist_ok=True)
         (calibration / "run.log").write_text("code = 1.2800000000e+02\n")
         (calibration / "post.log").write_text(
-            "gain_error_pct = -0.0452\nmodel_gain_error_pct = -0.0462\nmodel_code = 128\nmodel_gap_pct = 0.001\n")
+            "gain_error_pct = -0.0452\nmodel_gain_error_pct = -0.0462\nmodel_code = 128\nmodel_gap_pct = 0.001\n"
+            "null_code = 128.58\nmodel_null_code = 128.61\nnull_gap_codes = 0.03\n")
         model = spec / "model" / corner
-        model.mkdir(parents=True)
+        model.mkdir(parents=True, exist_ok=True)
         names = [name for name, _ in tables.PARAMETERS]
         (model / "command.log").write_text(
-            "gain_error_mean_pct = -0.0462\ngain_error_sigma_pct = 0\ngain_error_3sigma_pct = 0.0462\n"
-            "sndr_db = 60.07\n" + "".join(f"{name} = 1.5\n" for name in names))
+            "gain_error_3sigma_measured_pct = 0.0462\ngain_error_3sigma_reversed_pct = 0.0671\n"
+            "gain_error_3sigma_pct = 0.0671\nsndr_db = 60.07\n" + "".join(f"{name} = 1.5\n" for name in names))
     for sample, error in [(1, -0.03), (2, -0.046)]:
         folder_sample = spec / "calibration" / f"tt_sample_{sample}"
         folder_sample.mkdir(parents=True)
@@ -70,15 +86,22 @@ def test_tables_are_written(tmp_path):
     assert tables.main([str(tmp_path / "reufold")] + documents(tmp_path)) == 0
     datasheet = (tmp_path / "datasheet.rst").read_text()
     assert "STALE" not in datasheet and datasheet.count("More.") == 4
-    assert "Residue error of the ramp (function)\n     - at most 8 mV\n     - 0.266 mV\n     - ff_hot" in datasheet
+    assert ("Residue error for a full-scale ramp, trim from pins (function)\n     - at most 8 mV\n"
+            "     - 0.266 mV\n     - ff_hot\n     - extracted core") in datasheet
     stress = datasheet[datasheet.index("(bootstrap_stress)"):]
     assert stress.split("\n")[5].strip() == "- missed"
     stretch = datasheet[datasheet.index("(sndr)"):]
     assert stretch.split("\n")[5].strip() == "- met"
     assert "-0.046% to -0.030%" in datasheet
     assert "   * - Cf (fF)\n     - 1.5\n" in datasheet
+    assert "     - 128.58\n     - 128\n     - -0.046\n     - 128.61\n" in datasheet
     readme = (tmp_path / "README.md").read_text()
-    assert "| Residue error of the ramp (function) | at most 8 mV | 0.266 mV | ff_hot | extracted core | met |" in readme
+    assert ("| Residue error for a full-scale ramp, trim from pins (function) | at most 8 mV | 0.266 mV | ff_hot "
+            "| extracted core | met |") in readme
+    assert "(bootstrap_stress) | at most 0 mV | 1.000 mV | tt | schematic | missed |" in readme
+    assert "(logic_setup) | at least 0 ns | 1.000 ns | slow Liberty | no SPICE netlist | met |" in readme
+    assert "(logic_hold) | at least 0 ns | 1.000 ns | fast Liberty | no SPICE netlist | met |" in readme
+    assert "(logic_bench) | at most 0 | 1 | no corner | no SPICE netlist |" in readme
     assert readme.startswith("Intro.") and "STALE" not in readme
 
 
@@ -100,4 +123,11 @@ def test_a_row_without_a_figure_fails(tmp_path):
     del values["noise"]
     write_run(tmp_path / "reufold", values)
     with pytest.raises(tables.TableError, match="noise"):
-        tables.performance(tmp_path / "reufold", ROWS)
+        tables.performance(tmp_path / "reufold", ROWS, BENCHES)
+
+
+def test_a_run_without_its_netlist_fails(tmp_path):
+    write_run(tmp_path / "reufold", every_row(1.0))
+    (tmp_path / "reufold" / "spec" / "settling" / "tt" / "cells.spice").unlink()
+    with pytest.raises(tables.TableError, match="cells.spice"):
+        tables.performance(tmp_path / "reufold", ROWS, BENCHES)

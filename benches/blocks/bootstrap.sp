@@ -4,19 +4,27 @@
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/bootstrap.spice
+.include $ROOT/spice/nonoverlap.spice
+.include $ROOT/spice/tgate.spice
 
 * supplies
 vvss   vss    0      0
 vvdd   vdd    0      {vdd}
 
 * sampling clock
-* ph is high for 47 ns of each 100 ns period and starts low so that the
-* boost capacitor charges first. phb follows ph by 60 ps, as it does behind
-* the stage's inverter.
-vph    ph_s   0      pulse(0 {vdd} 50n 0.2n 0.2n 46.8n 100n)
-vphb   phb_s  0      pulse({vdd} 0 50.06n 0.2n 0.2n 46.8n 100n)
-rph    ph_s   ph     50
-rphb   phb_s  phb    50
+* The switches take track and trackb from the stage's own gates: clk through
+* 50 ohm into the clock generator, its ph1 gated with calb by an and2 and
+* inverted by an inv_2, with the other ph1 loads of the stage. clk rises at
+* 50 ns, so the boost capacitor charges first.
+vclk   clk_s  0      pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
+rclk   clk_s  clk    50
+xclock vdd    vss    clk vdd ph1 ph1b ph1e ph1eb ph2 ph2b nonoverlap
+xtrack ph     ph1    vdd vdd vss sg13g2_and2_1
+xtrkb  phb    ph     vdd vss sg13g2_inv_2
+xcalz  calz   ph1    vss vdd vss sg13g2_and2_1
+xcalp  calp   ph1    vss vdd vdd vss sg13g2_and3_1
+xcaln  caln   ph1    vss vss vdd vss sg13g2_and3_1
+xshort vdd    vss    vss vss ph1 ph1b tgate wn=4u wp=8u
 
 * inputs through 50 ohm
 * The tracking input steps from 0.35 V to 0.75 V in the off phase before

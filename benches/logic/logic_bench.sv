@@ -233,6 +233,7 @@ module logic_bench;
         stage.tau_ns      = TAU_NS;
         stage.slew        = SLEW;
         stage.t_amp       = T_AMP;
+        stage.t_latch     = T_AMP;
         stage.offset_high = 0.0;
         stage.offset_low  = 0.0;
     endtask

@@ -53,19 +53,33 @@ module stage_bench;
     // Noise on and off
     // -------------------------------------------------------------------------
 
-    real noise_sample, noise_amplify, noise_latch;
+    real noise_sample, noise_amplify, noise_output, noise_latch;
 
     task automatic quiet();
         stage.noise_sample  = 0.0;
         stage.noise_amplify = 0.0;
+        stage.noise_output  = 0.0;
         stage.noise_latch   = 0.0;
     endtask
 
     task automatic noisy();
         stage.noise_sample  = noise_sample;
         stage.noise_amplify = noise_amplify;
+        stage.noise_output  = noise_output;
         stage.noise_latch   = noise_latch;
     endtask
+
+    // -------------------------------------------------------------------------
+    // Pass codes
+    // -------------------------------------------------------------------------
+
+    // A pass ends at the last comparison of its last bit, where the logic's
+    // decided code is that pass's result.
+    integer pass_code [0:1];
+
+    always @(negedge clk)
+        if (cal && logic_core.mask == 8'd1 && logic_core.last_comparison)
+            pass_code[pol] = logic_core.decided;
 
     // -------------------------------------------------------------------------
     // One wake: reset, search, then the eight known levels of the gain fit
@@ -95,7 +109,8 @@ module stage_bench;
             if (cycles > limit) $fatal(1, "wake %0d: no done after %0d cycles", number, limit);
         end
         start = 1'b0;
-        $display("wake %0d code %0d cycles %0d", number, trim, cycles);
+        $display("wake %0d code %0d cycles %0d pass0 %0d pass1 %0d", number, trim, cycles,
+                 pass_code[0], pass_code[1]);
 
         // The sample taken as done rose belongs to the calibration, so one
         // cycle passes before the first level.
@@ -156,6 +171,7 @@ module stage_bench;
         #1;
         noise_sample  = stage.noise_sample;
         noise_amplify = stage.noise_amplify;
+        noise_output  = stage.noise_output;
         noise_latch   = stage.noise_latch;
 
         if (mode == "wakes") begin
