@@ -91,8 +91,11 @@ proc mos {name type w l nf x y} {
 # units. The pattern gives a letter for each unit, or x for a dummy. Each
 # unit is a drain stripe between two source stripes. The gates of the first
 # letter are strapped along the top pads and those of the second along the
-# bottom pads. A dummy has its gate and drain on the source.
-proc matched {name type w l pattern x y} {
+# bottom pads. With common set, the transistors share their gate too, and
+# the gates of every letter are strapped along the top pads on one bar (g),
+# so that more than two letters may share the diffusion. A dummy has its
+# gate and drain on the source.
+proc matched {name type w l pattern x y {common 0}} {
     set nf [expr {2 * [llength $pattern]}]
     lassign [place $name sg13_lv_$type [list w $w l $l nf $nf guard 1] $x $y] x1 y1 x2 y2
     set xc [expr {($x1 + $x2) / 2.0}]
@@ -163,7 +166,32 @@ proc matched {name type w l pattern x y} {
         rect metal2 [expr {$xj - $pad / 2}] $ga [expr {$xj + $pad / 2}] [expr {$ga + $reach}]
         rect metal2 [expr {$xj - $pad / 2}] [expr {$gb - $reach}] [expr {$xj + $pad / 2}] $gb
     }
-    foreach letter $letters side {top bottom} {
+    set sides {}
+    if {$common} {
+        set letters {}
+        lassign $top ga gb
+        set xs {}
+        set u 0
+        foreach unit $pattern {
+            if {$unit ne "x"} {
+                foreach j [list [expr {2 * $u}] [expr {2 * $u + 1}]] {
+                    set xj [expr {$xc + ($j + 0.5 - $nf / 2.0) * $pitch}]
+                    lappend xs $xj
+                    rect via2 [expr {$xj - $pad / 2}] $ga [expr {$xj + $pad / 2}] $gb
+                }
+            }
+            incr u
+        }
+        set xa [expr {[lindex $xs 0] - $pad / 2 - 0.05}]
+        set xb [expr {[lindex $xs end] + $pad / 2 + 0.05}]
+        rect metal3 $xa $ga $xb $gb
+        dict set bars g [list $xa $ga $xb $gb]
+        dict set bars gf [lindex $xs 0]
+        dict set bars gl [lindex $xs end]
+    } else {
+        set sides {top bottom}
+    }
+    foreach letter $letters side $sides {
         lassign [set $side] ga gb
         set xs {}
         set u 0
@@ -208,6 +236,7 @@ proc matched {name type w l pattern x y} {
 # 0.62 um well rule). Each item is one of
 #   mos NAME W L NF            a single transistor
 #   matched NAME W L PATTERN   a matched array (see matched)
+#   common NAME W L PATTERN    a matched array with one gate (see matched)
 #   past X                     go on from X if the row has not reached it
 # and each placed device goes into the global dev array under its name.
 proc row {type y x items} {
@@ -218,6 +247,7 @@ proc row {type y x items} {
         switch -- $kind {
             mos     {set dev($name) [mos $name $type $w $l $last $x $y]}
             matched {set dev($name) [matched $name $type $w $l $last $x $y]}
+            common  {set dev($name) [matched $name $type $w $l $last $x $y 1]}
             past    {set x [max $x $name]; continue}
             default {error "row: unknown item $item"}
         }
