@@ -115,17 +115,26 @@ xpreen  preen en cal            vdd vss sg13g2_and2_1
 xpre    vdd vss voutp voutn prep pren vbn preen preamp
 xzero   vdd vss prep pren vcm vcm ph2b cmp cmpb strongarm
 
-* preamp reset for the first 20 ns of ph2, calibration only
-* The output jump at the start of amplify reverses with pol, and the 8 ns
-* preamp pole would still hold part of it when the latch decides. The RC
-* delays both edges, so the short is open while the latch decides. Outside
-* calibration the release would kick the full-scale residue through the
-* preamp input capacitance, so the short stays open there.
-xrdly   ph2 ph2rc vss           rhigh w=0.5u l=36u b=0
-xcdly   ph2rc vss               cap_cmim w=14u l=14u
-xprst   prst  ph2rc calb        vdd vss sg13g2_nor2_1
+* preamp reset until about 33 ns into ph2, calibration only
+* The output jump at the start of amplify reverses with pol. What the
+* residue still holds of it when the short opens decays with the 8 ns
+* preamp pole, slower than the residue, and reaches the latch as an offset
+* that reverses with pol: 330 uV at ss_hot with the short opened 20 ns in.
+* The release comes from a ramp that a sink of bias units draws on a MIM
+* capacitor, so it follows iref and C vdd instead of a resistor, and falls
+* 32 to 36 ns in at the corners. The ramp recharges in ph1, closing the
+* short 5 to 8 ns after the latch has decided. Outside calibration the
+* release would kick the full-scale residue through the preamp input
+* capacitance, so the short stays open there.
+xmrch   pramp ph2  vdd   vdd    sg13_lv_pmos w=1u l=2u ng=1     $ weak, so the short closes well after the latch
+xmrsw   pramp ph2  psrc  vss    sg13_lv_nmos w=1u l=0.13u ng=1  $ ramp runs in ph2 only
+xmrsa   psrc  vbn  pmid  vss    sg13_lv_nmos w=2u l=1u ng=1     $ two bias units in series, about 5 uA
+xmrsb   pmid  vbn  vss   vss    sg13_lv_nmos w=2u l=1u ng=1
+xcramp  pramp vss               cap_cmim w=13.5u l=13.5u        $ 0.28 pF, crosses vdd/2 about 33 ns in
+xprmb   prmb  pramp             vdd vss sg13g2_inv_1
+xprst   prst  prmb  calb        vdd vss sg13g2_nor2_1
 xprstb  prstb prst              vdd vss sg13g2_inv_1
-xpshort vdd vss prep pren prst prstb tgate wn=1u wp=2u
+xpshort vdd vss prep pren prst prstb tgate wn=4u wp=8u          $ nmos carries the short at ss, where the pmos is near off
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

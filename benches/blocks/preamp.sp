@@ -38,7 +38,7 @@ xcmp   vdd    vss    outp outn ref  ref  vss q qb strongarm
 * ------------------------------------------------------------------------------
 
 * ph2 rises at 100 ns through the kit's inverters, as in the clock generator.
-* The output short and its RC delay are copies of the stage's own. The
+* The output short and its ramp delay are copies of the stage's own. The
 * residue jumps by 0.2 V when ph2 rises and reaches 41 mV after 10 ns. The
 * second copy jumps the other way, as the jump reverses with the polarity.
 vph2   ph2_s  0      pwl(0 0 100n 0 100.2n {vdd})
@@ -46,9 +46,13 @@ rph2   ph2_s  ph2i   50
 xph2a  ph2b   ph2i   vdd vss sg13g2_inv_4
 xph2b  ph2    ph2b   vdd vss sg13g2_inv_4
 vcalb  calb   0      0
-xrdly  ph2    ph2rc  vss rhigh w=0.5u l=36u b=0
-xcdly  ph2rc  vss    cap_cmim w=14u l=14u
-xprst  prst   ph2rc  calb vdd vss sg13g2_nor2_1
+xmrch  pramp  ph2    vdd   vdd sg13_lv_pmos w=1u l=2u ng=1
+xmrsw  pramp  ph2    psrc  vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmrsa  psrc   vbn    pmid  vss sg13_lv_nmos w=2u l=1u ng=1
+xmrsb  pmid   vbn    vss   vss sg13_lv_nmos w=2u l=1u ng=1
+xcramp pramp  vss    cap_cmim w=13.5u l=13.5u
+xprmb  prmb   pramp  vdd vss sg13g2_inv_1
+xprst  prst   prmb   calb vdd vss sg13g2_nor2_1
 xprstb prstb  prst   vdd vss sg13g2_inv_1
 
 vsup   sup_s  snn_s  pwl(0 0 100.2n 0 101.2n 0.2 110.2n 0.041)
@@ -62,8 +66,8 @@ xpreu  vdd    vss    sup  snp  uop  uon  vbn en preamp
 xpred  vdd    vss    sun  snn  dop  don  vbn en preamp
 xcmpu  vdd    vss    uop  uon  ref  ref  vss uq uqb strongarm
 xcmpd  vdd    vss    dop  don  ref  ref  vss dq dqb strongarm
-xshu   vdd    vss    uop  uon  prst prstb tgate wn=1u wp=2u
-xshd   vdd    vss    dop  don  prst prstb tgate wn=1u wp=2u
+xshu   vdd    vss    uop  uon  prst prstb tgate wn=4u wp=8u
+xshd   vdd    vss    dop  don  prst prstb tgate wn=4u wp=8u
 
 .option sparse
 
@@ -108,6 +112,9 @@ let offset_sigma_mv = sqrt(2)*3.9/sqrt(48*0.5)
 echo "offset_sigma_mv = $&offset_sigma_mv"
 
 * settling, error referred to the input at 45 ns into ph2
+* The short opens about 33 ns into ph2, so the error is mostly the output's
+* shortfall from its final value, a loss of gain and not an offset. Both
+* copies read alike when the jump leaves no memory.
 save v(uop) v(uon) v(dop) v(don) v(ph2) v(prst)
 tran 50p 300n
 let up_out = v(uop) - v(uon)
