@@ -67,8 +67,8 @@ meas dc pf_v find v(xcore.xcmfb.pf) at=0
 meas dc pg_v find v(xcore.xcmfb.pg) at=0
 
 * Drain of the tail under the pair whose output sits at the low window edge.
-* The core is drawn, and its extracted netlist has no device names to
-* probe, so the tail's saturation voltage is read from the schematic alone.
+* It is read as a net, because the extracted core keeps the schematic's net
+* names but not its device names.
 meas dc dif_pl when v(outp)=0.33
 meas dc dif_nl when v(outn)=0.33
 meas dc tail_p_v find v(xcore.xcmfb.sa1) at=dif_pl

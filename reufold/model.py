@@ -306,8 +306,12 @@ def parameters(folder, header, netlist, noise=True):
 
     # The zero comparison's error at the corner, from its own block bench:
     # the residue that it reads as zero after each polarity's output jump.
-    text = decks.compose("model zero comparison", header, netlist,
-                         decks.body(ROOT / "benches/blocks/zero.sp", netlist))
+    zero = decks.body(ROOT / "benches/blocks/zero.sp", netlist)
+    default = ".param residue_tau = 4.95n"
+    if default not in zero:
+        raise ModelError(f"benches/blocks/zero.sp: no line '{default}' to set the corner's time constant")
+    zero = zero.replace(default, f".param residue_tau = {values['tau_ns']:.4g}n")
+    text = decks.compose("model zero comparison", header, netlist, zero)
     found = decks.run(text, folder / "zero", "zero")
     pol0, pol1 = decks.need(found, ["zero_error_pol0_uv", "zero_error_pol1_uv"], "zero")
     values["threshold_pol0"] = pol0 * 1e-6

@@ -66,23 +66,24 @@ xldz    selzb vss  ph2          vdd vss sg13g2_nand2_1
 *
 * The residue source is the stage's outputs seen from the preamp: the
 * amplify loop's closed-loop output impedance, 1.65 kohm a side at low
-* frequency with its pole near 30 MHz at ss_hot (3.35 kohm differential; 2.6
-* kohm at tt), so 1.65 kohm and 3 pF a side, a 5 ns time constant. A kick
-* from the preamp or the latch lands on that impedance as it would on the
-* stage's outputs.
+* frequency (3.35 kohm differential at ss_hot, 2.6 kohm at tt), with the
+* loop's closed-loop time constant, residue_tau. A kick from the preamp or
+* the latch lands on that impedance as it would on the stage's outputs.
 *
 * The Thevenin source is 0 in ph1, when the stage's outputs are shorted.
 * When ph2 rises it carries a 1 ns pulse that lifts the outputs by about
 * 180 mV, the jump of the stage's outputs at ss_hot in calibration, which
-* then decays with the 5 ns time constant as the stage's does, and it
-* settles to delta. The jump's sign is the polarity's: positive for pol 0,
-* negative for pol 1. The stage's outputs settle that slowly at ss_hot and
-* ff_hot; at tt, ss_cold and ff_cold they are 3 to 5 times closer to their
-* final value 20 ns in, so the figures there are upper bounds.
+* then decays with residue_tau as the stage's does, and it settles to
+* delta. The jump's sign is the polarity's: positive for pol 0, negative for
+* pol 1. The 5 ns given here is the slowest stage's, at ss_hot. The model
+* runs the bench with each corner's own time constant from its loop deck,
+* because at tt, ss_cold and ff_cold the outputs are 3 to 5 times closer to
+* their final value 20 ns in, and 5 ns reads the error there 10 times high.
 .param tph2 = 7n
-.param jump = 1.0
+.param residue_tau = 4.95n
+.param jump = {0.182 / (1 - exp(-1e-9 / residue_tau))}
 .param rsource = 1.65k
-.param csource = 3p
+.param csource = {residue_tau / rsource}
 .param rampstart = 1
 
 vjump   jmp   0  pwl(0 0 {tph2} 0 {tph2 + 0.2n} {jump} {tph2 + 1n} {jump} {tph2 + 1.2n} 0)
