@@ -13,20 +13,21 @@ set edge -1.5
 # between the two halves of its tail, the PMOS sources between their
 # cascodes, each row centred on xc. The NMOS cascodes sit beyond the pair's
 # row, so that their drops to the output trunks above it meet none of its.
-set xc 36.7
-set row1 [expr {[width 6 1] + 0.4 + [width 20 0.75] / 2.0}]
+set xc 53.3
+set row1 [expr {[width 11 1] + 0.4 + [width 28 0.5] / 2.0}]
 
 set dev(mns)  [matched mns nmos 10 0.5 {x a b b a x} [expr {$xc - [width 12 0.5] / 2.0}] 0]
 set dev(mnc1) [mos mnc1 nmos 6 0.3 4 [expr {$xc - $row1 - 0.4 - [width 4 0.3]}] 0]
 set dev(mnc2) [mos mnc2 nmos 6 0.3 4 [expr {$xc + $row1 + 0.4}] 0]
 
-# The tail of 11 fingers is split 6 and 5 on either side of the pair.
-set dev(pair)  [matched pair nmos 5 0.75 {x a b b a a b b a x} [expr {$xc - [width 20 0.75] / 2.0}] 14.4]
-set dev(tail1) [mos tail1 nmos 2 1 6 [expr {$xc - $row1}] 14.4]
-set dev(tail2) [mos tail2 nmos 2 1 5 [expr {$xc + [width 20 0.75] / 2.0 + 0.4}] 14.4]
+# The tail of 22 fingers is split 11 and 11 on either side of the pair.
+set dev(pair)  [matched pair nmos 5 0.5 {x a b b a a b b a a b b a x} [expr {$xc - [width 28 0.5] / 2.0}] 14.4]
+set dev(tail1) [mos tail1 nmos 2 1 11 [expr {$xc - $row1}] 14.4]
+set dev(tail2) [mos tail2 nmos 2 1 11 [expr {$xc + [width 28 0.5] / 2.0 + 0.4}] 14.4]
 
-set half [expr {[width 44 1] / 2.0}]
-set dev(mps)  [matched mps pmos 7.8 1 {x a b b a a b b a a b b a a b b a a b b a x} [expr {$xc - $half}] 30.15]
+set half [expr {[width 68 1] / 2.0}]
+set sources [concat x [lrepeat 8 a b b a] x]
+set dev(mps)  [matched mps pmos 7.6 1 $sources [expr {$xc - $half}] 30.15]
 set dev(mpc1) [mos mpc1 pmos 9 0.3 4 [expr {$xc - $half - 0.7 - [width 4 0.3]}] 30.15]
 set dev(mpc2) [mos mpc2 pmos 9 0.3 4 [expr {$xc + $half + 0.7}] 30.15]
 
@@ -67,12 +68,14 @@ finish
 # ------------------------------------------------------------------------------
 
 # A boost amplifier's compensation: the cap_cmim from out to cz and the rppd
-# from cz to vss, beyond the rows, with cz on a trunk at y below vss.
-proc compensation {cap x y} {
+# from cz to vss, beyond the rows, with cz on a trunk at y below vss. The
+# plate's bottom edge is given, so that its centre keeps clear of the out
+# trunk: a jog shorter than 0.4 um breaks the metal4 area rule.
+proc compensation {cap length x y bottom} {
     upvar #0 dev dev
-    set dev(rz) [res rz 0.5 5 $x 0]
+    set dev(rz) [res rz 0.5 $length $x 0]
     set xc [expr {[lindex [dict get $dev(rz) bbox] 2] + 4.0}]
-    set dev(cc) [mim cc $cap $cap $xc -2.0]
+    set dev(cc) [mim cc $cap $cap $xc $bottom]
     lassign [dict get $dev(cc) bbox] x1 y1 x2 y2
     set xb [expr {$x1 + 1.5}]
     jog $xb [expr {($y1 + $y2) / 2.0}] $y
@@ -98,7 +101,7 @@ set x [row pmos 13.75 0 {
     {mos     mm   2 0.5 1}
     {mos     mo   2 0.5 1}
 }]
-lassign [compensation 11 [expr {$x + 1.0}] -4.0] xt yt
+lassign [compensation 11 5 [expr {$x + 1.0}] -4.0 -2.0] xt yt
 hints
 
 net vss  -3.3 {msa s 1  msb s 1  msa tie t  msb tie t  mca tie t  mcb tie t  rz n c} 1
@@ -124,17 +127,17 @@ load pboost -silent
 set edge -1.5
 
 set right [row nmos 0 0 {
-    {mos     mt   5.2 1   1}
-    {matched pair 6   0.5 {x a b x}}
-    {mos     mm   1   0.5 1}
-    {mos     mo   1   0.5 1}
+    {mos     mt   5.2 1   2}
+    {matched pair 6   0.5 {x a b b a x}}
+    {mos     mm   1   0.5 2}
+    {mos     mo   1   0.5 2}
 }]
 set x [row pmos 14.95 0.9 {
-    {matched ms  7 0.5 {x a b b a x}}
-    {mos     mca 8 0.5 1}
-    {mos     mcb 8 0.5 1}
+    {matched ms  7 0.5 {x a b b a a b b a x}}
+    {mos     mca 8 0.5 2}
+    {mos     mcb 8 0.5 2}
 }]
-lassign [compensation 14 [expr {max($x, $right) + 1.0}] -5.3] xt yt
+lassign [compensation 19.8 8 [expr {max($x, $right) + 1.0}] -5.3 -3.0] xt yt
 hints
 
 net vss  -4.7 {mt s 1  mm s 1  mo s 1  mt tie t  pair tie t  mm tie t  mo tie t  rz n c} 1

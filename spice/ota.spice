@@ -24,17 +24,17 @@ xrz    cz    vss   vss       rppd w=0.5u l=5u b=0              $ zero near the u
 * folded, because an NMOS pair at the fold node cannot pull the PMOS cascode
 * gate down to about 0.4 V
 .subckt pboost vdd vss ref sense out vbn vbp vbpc
-xmt    tail  vbn   vss  vss  sg13_lv_nmos w=5.2u l=1u    ng=1  $ 35 uA at the vbn density
-xma    fa    ref   tail vss  sg13_lv_nmos w=12u  l=0.5u  ng=2  $ 330 uS, so the sources add little noise
-xmb    fb    sense tail vss  sg13_lv_nmos w=12u  l=0.5u  ng=2  $ as xma
-xmsa   fa    vbp   vdd  vdd  sg13_lv_pmos w=28u  l=0.5u  ng=4  $ 28 uA, 8 uA or more left at every corner
-xmsb   fb    vbp   vdd  vdd  sg13_lv_pmos w=28u  l=0.5u  ng=4  $ as xmsa
-xmca   md    vbpc  fa   vdd  sg13_lv_pmos w=8u   l=0.5u  ng=1  $ small fold node, sources at vds 0.15 V
-xmcb   out   vbpc  fb   vdd  sg13_lv_pmos w=8u   l=0.5u  ng=1  $ as xmca
-xmm    md    md    vss  vss  sg13_lv_nmos w=1u   l=0.5u  ng=1  $ short, mirror pole far above the ugf
-xmo    out   md    vss  vss  sg13_lv_nmos w=1u   l=0.5u  ng=1  $ as xmm
-xcc    out   cz              cap_cmim w=14u l=14u              $ ugf 63 to 184 MHz over corners
-xrz    cz    vss   vss       rppd w=0.5u l=5u b=0              $ zero near the ugf, 65 deg or more
+xmt    tail  vbn   vss  vss  sg13_lv_nmos w=10.4u l=1u   ng=2  $ 69 uA at the vbn density
+xma    fa    ref   tail vss  sg13_lv_nmos w=24u  l=0.5u  ng=4  $ 0.67 mS, halves the noise at the fold node
+xmb    fb    sense tail vss  sg13_lv_nmos w=24u  l=0.5u  ng=4  $ as xma
+xmsa   fa    vbp   vdd  vdd  sg13_lv_pmos w=56u  l=0.5u  ng=8  $ 57 uA, 16 uA or more left at every corner
+xmsb   fb    vbp   vdd  vdd  sg13_lv_pmos w=56u  l=0.5u  ng=8  $ as xmsa
+xmca   md    vbpc  fa   vdd  sg13_lv_pmos w=16u  l=0.5u  ng=2  $ small fold node, sources at vds 0.15 V
+xmcb   out   vbpc  fb   vdd  sg13_lv_pmos w=16u  l=0.5u  ng=2  $ as xmca
+xmm    md    md    vss  vss  sg13_lv_nmos w=2u   l=0.5u  ng=2  $ short, mirror pole far above the ugf
+xmo    out   md    vss  vss  sg13_lv_nmos w=2u   l=0.5u  ng=2  $ as xmm
+xcc    out   cz              cap_cmim w=19.8u l=19.8u          $ twice the area for twice the pair gm
+xrz    cz    vss   vss       rppd w=0.5u l=8u b=0              $ zero near the ugf, 70 deg at ff_cold
 .ends pboost
 
 * ---- boost references ----------------------------------------------------------------
@@ -63,15 +63,16 @@ xmps   refp  pgs   vdd  vdd  sg13_lv_pmos w=8u   l=1u    ng=1  $ source density,
 
 * ---- main amplifier ---------------------------------------------------------------------
 * The sources carry less than the tail, so a fully steered pair empties one
-* fold node while the output slews. The folded current was lowered to 44 uA
-* because the sources and sinks set most of the comparison noise.
+* fold node while the output slews. The folded current is 44 uA at tt, and
+* the pair runs at twice that, because the sources' noise per current is
+* fixed by their drain level and only the pair's gm divides it.
 .subckt ota_main vdd vss inp inn outp outn cmfb vbn vbp foldn foldp sinkn sinkp gpn gpp gnn gnp
-xmtail tail  vbn   vss  vss  sg13_lv_nmos w=22u  l=1u    ng=11 $ 108 uA at the vbn density
-xmin1  foldn inp   tail vss  sg13_lv_nmos w=40u  l=0.75u ng=8  $ 1 mV offset sigma, 0.97 mS at tt
-xmin2  foldp inn   tail vss  sg13_lv_nmos w=40u  l=0.75u ng=8  $ as xmin1
+xmtail tail  vbn   vss  vss  sg13_lv_nmos w=44u  l=1u    ng=22 $ 214 uA at the vbn density
+xmin1  foldn inp   tail vss  sg13_lv_nmos w=60u  l=0.5u  ng=12 $ 1.96 mS at tt, area and input load as at 40u/0.75u
+xmin2  foldp inn   tail vss  sg13_lv_nmos w=60u  l=0.5u  ng=12 $ as xmin1
 
-xmps1  foldn vbp   vdd  vdd  sg13_lv_pmos w=156u l=1u    ng=20 $ 98 uA, vdss 0.18 V at ss_hot, even fingers for a common centroid
-xmps2  foldp vbp   vdd  vdd  sg13_lv_pmos w=156u l=1u    ng=20 $ as xmps1
+xmps1  foldn vbp   vdd  vdd  sg13_lv_pmos w=243.2u l=1u  ng=32 $ 154 uA, density of the first cut, even fingers for a common centroid
+xmps2  foldp vbp   vdd  vdd  sg13_lv_pmos w=243.2u l=1u  ng=32 $ as xmps1
 xmpc1  outn  gpn   foldn vdd sg13_lv_pmos w=36u  l=0.3u  ng=4  $ short, small gate load on the boost
 xmpc2  outp  gpp   foldp vdd sg13_lv_pmos w=36u  l=0.3u  ng=4  $ as xmpc1
 xmnc1  outn  gnn   sinkn vss sg13_lv_nmos w=24u  l=0.3u  ng=4  $ short, small gate load on the boost
