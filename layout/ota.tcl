@@ -137,7 +137,7 @@ set x [row pmos 14.95 0.9 {
     {mos     mca 8 0.5 2}
     {mos     mcb 8 0.5 2}
 }]
-lassign [compensation 19.8 8 [expr {max($x, $right) + 1.0}] -5.3 -3.0] xt yt
+lassign [compensation 19.8 4.5 [expr {max($x, $right) + 1.0}] -5.3 -3.0] xt yt
 hints
 
 net vss  -4.7 {mt s 1  mm s 1  mo s 1  mt tie t  pair tie t  mm tie t  mo tie t  rz n c} 1

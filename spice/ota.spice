@@ -34,7 +34,7 @@ xmcb   out   vbpc  fb   vdd  sg13_lv_pmos w=16u  l=0.5u  ng=2  $ as xmca
 xmm    md    md    vss  vss  sg13_lv_nmos w=2u   l=0.5u  ng=2  $ short, mirror pole far above the ugf
 xmo    out   md    vss  vss  sg13_lv_nmos w=2u   l=0.5u  ng=2  $ as xmm
 xcc    out   cz              cap_cmim w=19.8u l=19.8u          $ twice the area for twice the pair gm
-xrz    cz    vss   vss       rppd w=0.5u l=8u b=0              $ zero near the ugf, 70 deg at ff_cold
+xrz    cz    vss   vss       rppd w=0.5u l=4.5u b=0            $ flat gain gm R below one past the fold pole
 .ends pboost
 
 * ---- boost references ----------------------------------------------------------------
