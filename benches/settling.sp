@@ -17,16 +17,22 @@ iref    vdd   iref 20u
 * Clock, enable and pins
 * ------------------------------------------------------------------------------
 
-* Eight cycles, then the clock stays low so the last ph2 runs on to its final
-* value. Run at ss_cold, the slowest wake, against eleven cycles, the error
-* moved by 0.1 uV and the final value by 0.2 uV; six cycles moved the final
-* value by 30 uV, the wake still drifting.
-vclk    clks  0  pulse(0 {vdd} 0 200p 200p 49.8n 100n 8)
+* Ten cycles, then the clock stays low so the last ph2 runs on to its final
+* value. With eight cycles in conversion, run at ss_cold, the slowest wake,
+* against eleven, the error moved by 0.1 uV and the final value by 0.2 uV;
+* six cycles moved the final value by 30 uV, the wake still drifting.
+vclk    clks  0  pulse(0 {vdd} 0 200p 200p 49.8n 100n 10)
 rclk    clks  clk 50
 ven     ens   0  pwl(0 0 100n 0 100.2n {vdd})
 ren     ens   en 50
-vcal    cal   0  0
-vpol    pol   0  0
+
+* Cycles 6 to 9 calibrate at code 128, as the search's first trial of each
+* pass does: cal and pol change as clk falls, as the logic changes them, so
+* cycle 6 is the first whole cycle of pol 0 and cycle 8 of pol 1, and cycle
+* 10, whose amplify phase runs on, is back in conversion. ph2 first rises in
+* cycle 2, after en.
+vcal    cal   0  pwl(0 0 450n 0 450.2n {vdd} 850n {vdd} 850.2n 0)
+vpol    pol   0  pwl(0 0 650n 0 650.2n {vdd} 850n {vdd} 850.2n 0)
 * mid-code 128
 vt7     trim7 0  {vdd}
 vt6     trim6 0  0
@@ -59,7 +65,7 @@ xload   vdd 0 voutp voutn vcm xdut.ph1 xdut.ph1b xdut.ph2 xdut.ph2b next_stage
 * default. In the ramp deck at tt the residues moved by less than 10 uV
 * against reltol=1e-4.
 .option reltol=1e-3
-.tran 1n 0.95u
+.tran 1n 1.15u
 .save v(voutp) v(voutn) v(xdut.ph2) v(xdut.ph2b) v(vdd)
 
 .control
@@ -75,12 +81,18 @@ let error_mv = abs(residue_42ns - residue_final) * 1e3
 print error_mv
 
 * the zero latch's clock (ph2b) in a whole cycle, and the residue then
-meas tran cycle_start when v(xdut.ph2)=$&half rise=6
+meas tran cycle_start when v(xdut.ph2)=$&half rise=3
 meas tran latch_edge when v(xdut.ph2b)=$&half rise=1 td=$&cycle_start
 let latch_ns = (latch_edge - cycle_start) * 1e9
 let latch_time = amplify_start + latch_edge - cycle_start
 meas tran residue_latch find vres at=$&latch_time
 print latch_ns
+
+* calibration residues at code 128, read as the zero latch is clocked
+meas tran pol0_start when v(xdut.ph2)=$&half rise=5
+meas tran residue_cal_pol0 find vres when v(xdut.ph2b)=$&half rise=1 td=$&pol0_start
+meas tran pol1_start when v(xdut.ph2)=$&half rise=7
+meas tran residue_cal_pol1 find vres when v(xdut.ph2b)=$&half rise=1 td=$&pol1_start
 
 * waveform for the datasheet
 set wr_singlescale

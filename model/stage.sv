@@ -46,6 +46,7 @@ module stage_model (
     real t_amp   = 42.0;  // residue taken this long after ph2 rises, ns
     real t_latch = 42.0;  // zero latch clocked this long after ph2 rises, ns
     real remainder_latch = 0.0;  // as remainder, at t_latch
+    real residue_cal = 0.0;      // calibration residue at t_latch beyond the charge balance, at d = +1
 
     // offsets, V, referred to where they act
     real offset_high = 0.0;  // sub-ADC at +Vref/4, input
@@ -119,6 +120,7 @@ module stage_model (
             "t_amp":         t_amp         = value;
             "t_latch":       t_latch       = value;
             "remainder_latch": remainder_latch = value;
+            "residue_cal":   residue_cal   = value;
             "offset_high":   offset_high   = value;
             "offset_low":    offset_low    = value;
             "offset_zero":   offset_zero   = value;
@@ -278,6 +280,7 @@ module stage_model (
         final_value = settle_final(charge, c_total) + gauss(noise_sample);
         residue = settle_at(final_value, t_amp) + remainder * dac / vref + gauss(noise_output);
         held = settle_at(final_value, t_latch) + remainder_latch * dac / vref;
+        if (cal) held += residue_cal * dac / vref;
 
         // a trial whose sample was taken in the same mode
         if (trials != 0 && cal && cal_sampled && pol == pol_sampled)

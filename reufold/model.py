@@ -297,12 +297,13 @@ def parameters(folder, header, netlist, noise=True):
     # with d = 0, so the model scales it with the DAC step.
     text = decks.compose("model settling", header, netlist, decks.body(ROOT / "benches/settling.sp", netlist))
     found = decks.run(text, folder / "settling", "settling")
-    late, final, latch, held = decks.need(found, ["residue_42ns", "residue_final", "latch_ns", "residue_latch"],
-                                          "settling")
+    late, final, latch, held, pol0, pol1 = decks.need(
+        found, ["residue_42ns", "residue_final", "latch_ns", "residue_latch", "residue_cal_pol0", "residue_cal_pol1"],
+        "settling")
     values["remainder"] = late - final
     values["t_latch"] = latch
     values["remainder_latch"] = held - final
-    loop.update(settling_final_v=final)
+    loop.update(settling_final_v=final, residue_cal_pol0_uv=pol0 * 1e6, residue_cal_pol1_uv=pol1 * 1e6)
 
     # The zero comparison's error at the corner, from its own block bench:
     # the residue that it reads as zero after each polarity's output jump.
@@ -333,6 +334,36 @@ def parameters(folder, header, netlist, noise=True):
         values["noise_output"] = output * 1e-6
         values["noise_latch"] = math.hypot(preamp, latch) * 1e-6
     return values, (out, needed), loop
+
+
+def match_calibration(folder, values, table, loop):
+    """The calibration residue that the charge balance leaves out.
+
+    In calibration the summing-node reset switch leaves a charge whose
+    share depends on how the reference switches hold the bottom plates, so
+    it reverses with pol. The stage's settling deck gives the residue at
+    code 128 in each polarity, as the search's first trials see it; the
+    part that reverses with pol, less the noiseless model's own, is added to
+    the model's calibration residue. The part common to both polarities is
+    an offset, which the two passes cancel.
+    """
+    values["residue_cal"] = 0.0
+    params = Path(folder) / "stage_bare.params"
+    write_parameters(params, values, table)
+    lines = simulate(folder, params, ["+mode=wakes", "+wakes=1", "+count=1", f"+seed={FIRST_SEED}", "+noise=0",
+                                      "+trials=1"], "bare.log")
+    try:
+        trials = nulls.model_trials(lines)
+    except residue.ResidueError as error:
+        raise ModelError(f"model: {error}") from None
+    first = {}
+    for pol, code, value in trials:
+        if code == 128:
+            first.setdefault(pol, value)
+    if set(first) != {0, 1}:
+        raise ModelError("the model's search tried code 128 in only one pass")
+    measured = (loop["residue_cal_pol0_uv"] - loop["residue_cal_pol1_uv"]) / 2 * 1e-6
+    values["residue_cal"] = measured - (first[0] - first[1]) / 2
 
 
 def write_parameters(path, values, table):
@@ -442,6 +473,7 @@ def bench(arguments):
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
     header, netlist = decks.corner_files()
     values, table, loop = parameters(folder, header, netlist, noise=True)
+    match_calibration(folder, values, table, loop)
 
     statistics = []
     for name, sign in (("measured", 1), ("reversed", -1)):
@@ -503,6 +535,7 @@ def gap(arguments):
 
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")) / "model"
     values, table, loop = parameters(folder, header, netlist, noise=False)
+    match_calibration(folder, values, table, loop)
     params = folder / "stage.params"
     write_parameters(params, values, table)
     lines = simulate(folder, params, ["+mode=wakes", "+wakes=1", "+count=1", f"+seed={FIRST_SEED}", "+noise=0",
@@ -534,6 +567,7 @@ def report(values, loop):
     print(f"param_remainder_mv = {values['remainder'] * 1e3:.6g}")
     print(f"param_t_latch_ns = {values['t_latch']:.6g}")
     print(f"param_remainder_latch_mv = {values['remainder_latch'] * 1e3:.6g}")
+    print(f"param_residue_cal_uv = {values['residue_cal'] * 1e6:.6g}")
     for name in ("threshold_pol0", "threshold_pol1"):
         print(f"param_{name}_uv = {values[name] * 1e6:.6g}")
     for name in ("noise_sample", "noise_amplify", "noise_output", "noise_latch"):

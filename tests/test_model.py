@@ -251,3 +251,28 @@ def test_common_threshold_cancels(tmp_path):
     first, second = model.pass_codes(lines, 1)[0]
     assert abs(first - second) >= 5
     assert (first + second + 1) // 2 == 100
+
+
+def test_calibration_residue_matches_the_stage(tmp_path):
+    # The stage reads 0.2 mV more at pol 0 and 0.2 mV less at pol 1 than the
+    # charge balance, plus a common 0.05 mV: the model takes the reversing
+    # part only, and its null moves by that residue over the step.
+    values, weight = ideal_parameters(tmp_path / "ideal.params", 100.3)
+    step = 0.4 * weight / values["c_f"]
+    table = (np.array([]), np.array([]))
+    bare_params = tmp_path / "bare.params"
+    model.write_parameters(bare_params, dict(values, residue_cal=0.0), table)
+    lines, bare = run_trials(tmp_path, bare_params)
+    first = {}
+    for pol, code, value in model.nulls.model_trials(lines):
+        first.setdefault((pol, code), value)
+    loop = {"residue_cal_pol0_uv": (first[(0, 128)] + 0.2e-3 + 0.05e-3) * 1e6,
+            "residue_cal_pol1_uv": (first[(1, 128)] - 0.2e-3 + 0.05e-3) * 1e6}
+    model.match_calibration(tmp_path, values, table, loop)
+    assert values["residue_cal"] == pytest.approx(0.2e-3, rel=1e-6)
+    matched = tmp_path / "matched.params"
+    model.write_parameters(matched, values, table)
+    _, found = run_trials(tmp_path, matched)
+    # pol 0's residue falls with code, so a higher residue puts its null higher
+    assert found.code - bare.code == pytest.approx(0.2e-3 / step, rel=0.02)
+

@@ -12,3 +12,5 @@ A third attempt took the remaining edges one at a time, in a copy of the block b
 - xmcu is 4 um wide and its gate follows ph through 22 kohm. It keeps ctl clamped to vdd through the ph edge and lets go only after xmcd has taken ctl; xmcd is 0.5 um wide, halving its overlap kick.
 
 ``signoff sim signoff/reufold.toml bootstrap --corner C`` gives 2.7 mV at ss_cold (from 18.1), 3.7 at ss_hot, 3.2 at tt, 3.1 at ff_hot and 2.7 at ff_cold, with ron 282 ohm at ss_cold (279 before) and turn-off 0.41 ns (0.34 before). What is left is about 3 mV for some 50 ps on each of three nodes that rest at a rail: ctl above vdd from the overlap of xmcd as ph rises, bot below vss while top charges the gate, and the gate below vss as top falls through xmch at turn-off. Each had a setting that removed it but made another worse: a stronger gate hold (xmdd 0.7 um wide) brought the turn-off pair back to 36 mV, and a larger ctl capacitor (4.5 um) slowed ctl and put gate to top at 12 mV. A node that rests at a rail is kicked past it by every clock edge that couples to it, and only an exact charge balance at every corner cancels that, so the row stays missed after three attempts, with 3.7 mV as its best figure.
+
+The block bench drove ph and phb from ideal sources through 50 ohm, 60 ps apart, while the stage drives the switches from its own and2 and inv_2 behind the clock generator, with four switches on them. Driven that way, with the stage's other ph1 loads on the clock generator, the worst pair is 23.3 mV above vdd at ss_hot (``signoff sim signoff/reufold.toml bootstrap --corner ss_hot`` with the bench of commit 0fadf09, ron 294 ohm), against 3.7 mV with the ideal clocks. The bench now drives the switches through the stage's gates, so the row reads the stage's figure, and it stays missed.
