@@ -253,3 +253,113 @@ The table lists them with their fix and the bench that covers each.
      - The remainder of the full-scale step is added in proportion to the
        DAC step.
      - model tests of the remainder, and model_agreement at every corner
+
+5 Review of the stage as built
+==============================
+
+The stage as built was reviewed again from three sides (circuits and
+benches, the drawn core, and the model, logic and datasheet), each case run
+on the landed commit. The table lists the findings that were repaired
+before the rest of the stage is drawn. The findings on the drawn core's
+floorplan and supply (R23 to R25), the wiring between blocks (R27), the
+sleep mode and quick re-trim (R28, R30), the run time on extracted blocks
+(R31) and the reference impedance (R32) belong to the drawing of the stage
+and its modes, and are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R17
+     - Over the ten mismatch samples at tt the output common mode at zero
+       swing spread from 1.8 to 29.8 mV, and four samples missed an edge of
+       the 0.33 to 0.77 V window. The fold sources and the NMOS mirror of
+       the CMFB set most of it, because a current error at the fold divided
+       by the DDA's 14.5 uS moved the common mode by about 70 mV per uA.
+     - serious
+     - Fold sources 32u/4u and a 9u/4u mirror carrying 1.7 uA instead of
+       4.3 uA, the DDA's transconductance doubled (tails at 2.2 uA,
+       103 kohm), pairs, tails and fold drawn common-centroid, Miller
+       capacitors of 0.35 pF for the CMFB loop's margin.
+     - the project row output_cm_mismatch, common_mode over the ten samples
+       at tt; output_cm, stability and startup at every corner
+   * - R18
+     - The noiseless model landed 0.6 code below the transistors' null at
+       ff_hot. It compared its residue 42 ns into amplify while the zero
+       latch is clocked 48 to 49 ns in, it had no comparison error, and its
+       charge balance left out the charge that the summing-node reset
+       switch leaves in calibration, whose share reverses with pol. Apart
+       from the model, the zero comparison read a residue of -0.14 mV as
+       positive at ss_hot, from the preamp's memory of the output jump,
+       and the search ended one code high.
+     - serious
+     - The preamp's short is 4 um wide and opens 32 to 36 ns into ph2 on a
+       ramp of its own bias current, so the zero bench reads within 52 uV
+       at every corner with the slowest residue (was 198 to 414 uV). The
+       model compares at the latch instant, takes the residue that each
+       polarity reads as zero from that bench with the corner's own
+       closed-loop time constant, and takes the calibration residue that
+       reverses with pol from the settling deck's calibration cycles.
+     - the project row null_gap, both nulls from the search trials'
+       residues in the calibration bench's post at every corner; the
+       model's tests of the threshold and of the calibration residue
+   * - R19
+     - With no offsets the model's two passes shared one null mid-code, so
+       its 200-wake sigma was 0 at four corners.
+     - moderate
+     - The wakes run at the transistors' null (R18), once with the zero
+       comparison's error as measured and once reversed, and the worse
+       statistic stands. Both pass codes are printed.
+     - model bench at every corner
+   * - R20
+     - The residue handed to the later stages carried kT/C only, so the
+       SNDR left out the amplify noise.
+     - moderate
+     - The noise deck also integrates the OTA's amplify noise at the
+       output over the closed loop's own band, and the model adds it to
+       the residue that the later stages convert.
+     - model bench's sndr_db at every corner
+   * - R21
+     - The noise deck held the summing nodes at the mean of vcmi and the
+       outputs, 0.1 V high at ff_hot, and read 318.8 uV where the stage's
+       bias gives 325.8 uV (335.8 uV at ff, 1.14 V, 105 C). The model's
+       loop and step decks were built alike.
+     - moderate
+     - The DC path of the summing nodes runs to 2 vcmi - vcm in the noise
+       deck and the model's decks. The OTA's pair runs at twice the gm,
+       which brought the amplify term at ff_hot from 203.8 to 144 uV.
+     - noise at every corner and the project row noise_1v14_hot at ff,
+       1.14 V, 105 C
+   * - R22
+     - The bootstrap stress was judged with ideal clocks, 3.7 mV above vdd,
+       against 17.8 mV with the stage's own clock gates. The boost-loop
+       rows ran on the schematic OTA.
+     - moderate
+     - The bootstrap bench drives its four switches through the stage's
+       clock generator, and2 and inv_2 with the stage's other ph1 loads.
+       The boost bench opens its loops inside the extracted core, at the
+       sense gates of the boost amplifiers of outn.
+     - bootstrap_stress, pm_nboost and pm_pboost at every corner
+   * - R26
+     - The datasheet gave the logic's slack at tt, typed its netlist
+       column, showed plots of an earlier run, and gave no input timing
+       for the logic.
+     - minor
+     - doc/tables.py reads each row's description from the configuration,
+       its netlist from the run's own cells and the Liberty corner of each
+       slack from the flow's log; the plots are made from the run that the
+       datasheet names; the logic's pin table gives its input timing.
+     - tests of doc/tables.py on a made-up run folder
+   * - R29
+     - With the drawn summing node the comparison noise projects to about
+       349 uV at ff, 1.14 V, 105 C, against 350 uV.
+     - serious
+     - Input pair at 60u/0.5u on twice the tail current (same gate area),
+       PMOS boost amplifiers at twice the size with their rppd at 4.5 um,
+       which the boost loop's margin at the cold corners needed.
+     - noise at every corner and noise_1v14_hot

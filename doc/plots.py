@@ -136,15 +136,16 @@ def gain_error(spec, out, values):
     positions = np.arange(len(CORNERS))
     transistors = [values.get(("gain_after_cal", corner)) for corner in CORNERS]
     axes.bar(positions - 0.2, transistors, width=0.4, label="transistors, count 1 (calibration bench)")
-    means, spreads = [], []
-    for corner in CORNERS:
-        lines = run_file(spec, "model", corner, "wakes.log").read_text().splitlines()
-        wakes = sum(1 for line in lines if line.startswith("wake "))
-        _, errors = model.wake_results(lines, wakes)
-        means.append(errors.mean())
-        spreads.append(3 * errors.std(ddof=1))
-    axes.errorbar(positions + 0.2, means, yerr=spreads, fmt="o", color="tab:red",
-                  label="model with noise, 200 wakes at count 64, mean and 3 sigma")
+    for shift, name, colour in ((0.15, "measured", "tab:red"), (0.3, "reversed", "tab:orange")):
+        means, spreads = [], []
+        for corner in CORNERS:
+            lines = run_file(spec, "model", corner, f"wakes_{name}.log").read_text().splitlines()
+            wakes = sum(1 for line in lines if line.startswith("wake "))
+            _, errors = model.wake_results(lines, wakes)
+            means.append(errors.mean())
+            spreads.append(3 * errors.std(ddof=1))
+        axes.errorbar(positions + shift, means, yerr=spreads, fmt="o", color=colour,
+                      label=f"model with noise, 200 wakes at count 64, comparison error {name}, mean and 3 sigma")
     axes.axhline(0.2, color="grey", linestyle="--", linewidth=0.8)
     axes.axhline(-0.2, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xticks(positions, CORNERS)

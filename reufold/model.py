@@ -315,6 +315,8 @@ def parameters(folder, header, netlist, noise=True):
     text = decks.compose("model zero comparison", header, netlist, zero)
     found = decks.run(text, folder / "zero", "zero")
     pol0, pol1 = decks.need(found, ["zero_error_pol0_uv", "zero_error_pol1_uv"], "zero")
+    if max(abs(pol0), abs(pol1)) >= 1000:
+        raise ModelError("zero: a bisection did not bracket the flip, so the comparison error is unknown")
     values["threshold_pol0"] = pol0 * 1e-6
     values["threshold_pol1"] = pol1 * 1e-6
 

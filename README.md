@@ -121,7 +121,7 @@ The tables of the datasheet and of this README (written in place between their m
 
 ## 4 Stage model
 
-`model/stage.sv` is a real-number SystemVerilog model of the stage, written as its equations. At the end of the sample phase it records what each bottom plate sampled (the input, or the reference and vcm in calibration) and the sub-ADC decisions. In amplify it balances the summing node's charge, with Cs, Cf, the bridged trim array (each bit weighs Cb Cu / (Cb + array + bridge node)), the summing-node capacitance, the bridge's load and the output-to-summing coupling. The OTA input it needs for each output comes from the OTA's own DC sweep, so finite gain follows the output swing and the OTA's offset is included. The output then slews and settles with the closed-loop time constant, and what the stage still owes 42 ns into amplify is added in proportion to the DAC step, because it follows the DAC step rather than the residue. The sampled kT/C noise, the OTA noise in amplify and the preamp and latch noise are drawn from a seeded generator, and the zero comparison latches 0.5 ns after clk rises, as the stage's does. `benches/model/stage_bench.sv` runs `rtl/calibration.sv` unchanged around the model, cycle for cycle, with count pin-set, and then fits the gain from the eight known levels that the calibration bench uses.
+`model/stage.sv` is a real-number SystemVerilog model of the stage, written as its equations. At the end of the sample phase it records what each bottom plate sampled (the input, or the reference and vcm in calibration) and the sub-ADC decisions. In amplify it balances the summing node's charge, with Cs, Cf, the bridged trim array (each bit weighs Cb Cu / (Cb + array + bridge node)), the summing-node capacitance, the bridge's load and the output-to-summing coupling. The OTA input it needs for each output comes from the OTA's own DC sweep, so finite gain follows the output swing and the OTA's offset is included. The output then slews and settles with the closed-loop time constant, and what the stage still owes 42 ns into amplify is added in proportion to the DAC step, because it follows the DAC step rather than the residue. The residue handed to the later stages is taken 42 ns into amplify. The zero comparison takes it instead at the instant that the zero latch is clocked (48 to 49 ns in), with what the stage still owes then, and compares it with the residue that the preamp and latch read as zero in that polarity. In calibration a residue that reverses with pol is added, for the charge that the summing-node reset switch leaves, whose share depends on how the reference switches hold the bottom plates. The sampled kT/C noise, the OTA noise in amplify (once in the comparison's band and once in the closed loop's own band for the residue handed on) and the preamp and latch noise are drawn from a seeded generator. `benches/model/stage_bench.sv` runs `rtl/calibration.sv` unchanged around the model, cycle for cycle, with count pin-set, and then fits the gain from the eight known levels that the calibration bench uses.
 
 The model takes its parameters at the corner of each run from block simulations, run by `reufold/model.py` through the corner's header and netlist with the extracted core. The table below lists them.
 
@@ -132,10 +132,12 @@ The model takes its parameters at the corner of each run from block simulations,
 | OTA input against output | the ota bench's DC sweep over +-0.44 V |
 | Closed-loop time constant | AC loop gain of the amplify loop with the stage's capacitors and loads, opened at the OTA inputs |
 | Slewing | steepest slope of a full-scale DAC step of that loop |
-| Remainder at 42 ns | the settling bench's full-scale step of the whole stage (d = +1) |
-| Noise | the noise bench (kT/C, OTA in amplify, preamp and latch, as kT/C plus `.noise` estimates) |
+| Remainder at 42 ns and at the latch, latch instant | the settling bench's full-scale step of the whole stage (d = +1), and ph2b in one of its cycles |
+| Calibration residue that reverses with pol | the settling bench's calibration cycles at code 128, each polarity read as the latch is clocked, less the noiseless model's own first trials at code 128 |
+| Residue read as zero by the zero comparison, each polarity | the zero bench (`benches/blocks/zero.sp`): the stage's clock generator, preamp reset and zero latch behind a residue source with the corner's closed-loop time constant, bisected to the flip of the decision |
+| Noise | the noise bench (kT/C, OTA in amplify in the comparison's band and in the closed loop's band, preamp and latch, as kT/C plus `.noise` estimates) |
 
-Benches share no results and write no cache, so each bench that needs the model makes its own parameters. The model bench (`python3 -m reufold.model bench`) calibrates 200 times at count 64 with noise, each wake with its own fixed seed, and prints abs(mean) + 3 sigma of the calibrated gain error. It then converts a coherent sine of 1.023 MHz (419 cycles in 4096 samples) at -1 dBFS through the stage model and ideal later stages that resolve the residue to 9 bits, and prints the SNDR. The calibration bench's post script (`python3 -m reufold.model gap`) fits the transistor run's residues, takes the model's parameters at the same corner, runs the noiseless model's own search at count 1 and prints the difference of the two gain errors. On a mismatch sample it fits the transistors only and says so, because the agreement row is judged at the corners and the netlist does not give the sample's capacitors. Both model runs use Icarus Verilog.
+Benches share no results and write no cache, so each bench that needs the model makes its own parameters. The model bench (`python3 -m reufold.model bench`) calibrates 200 times at count 64 with noise, each wake with its own fixed seed, once with the zero comparison's error as measured and once with it reversed, and prints abs(mean) + 3 sigma of the calibrated gain error of each, the worse of the two as the row's figure, and the range of both pass codes. It then converts a coherent sine of 1.023 MHz (419 cycles in 4096 samples) at -1 dBFS through the stage model and ideal later stages that resolve the residue to 9 bits, and prints the SNDR. The calibration bench's post script (`python3 -m reufold.model gap`) fits the transistor run's residues, takes the model's parameters at the same corner, runs the noiseless model's own search at count 1 and prints the difference of the two gain errors. It also prints both nulls in codes, from the residues of the search trials read as the zero latch is clocked: each pass's crossing is interpolated between the two trials that bracket zero most closely, the trial after a change of cal or pol is left out, and the null is the mean of the two crossings, where offsets cancel. The project row null_gap holds the two nulls within a quarter code. On a mismatch sample it fits the transistors only and says so, because the agreement row is judged at the corners and the netlist does not give the sample's capacitors. Both model runs use Icarus Verilog.
 
 ## 5 Calibration logic
 
