@@ -78,6 +78,11 @@ vsx3   m3    x3    0
 
 .nodeset v(oa)=0.55 v(ob)=0.55 v(oc2)=0.55 v(od2)=0.55 v(oe3)=0.55 v(of3)=0.55
 
+* The plain Newton start is taken back for this deck. With noopiter the
+* three cores' operating point at ss_cold found no solution by gmin or
+* source stepping, and the transient fallback ran past the bench's limit.
+.option noopiter=0
+
 .control
 * voltage injection
 ac dec 40 1e3 3e9

@@ -437,20 +437,24 @@ The 10 mismatch samples at tt gave -0.046% to -0.014% after calibration.
 
 .. end tables.py mismatch
 
-At ss_hot and ff_hot the transistors' search ended one code above the
-model's, and one code is 0.04% of gain, so that is most of the gap there.
-The model's null lies between codes 128 and 129 at every corner, and the
-transistors' lies at or above 129 at those two corners. The cause of the
-shift was not isolated. The comparison's own settling in calibration,
-which the model carries only through the remainder of the full-scale step,
-is one likely cause. The simulator's time steps are another: in a run with
-a looser charge tolerance, taken back (design failure note Sign-off over
-its 30-minute aim), the transistors ended at code 129 at ff_cold, where
-this run ends at 128, because their last decisions compare residues within
-a fraction of a step of zero. With noise, every one of the 200 wakes ended at the same
-code at four corners, because the null lies far enough from a code edge
-for a majority of 64 comparisons to decide alike, and at ff_hot some wakes
-ended one code lower.
+Both nulls come from the residues of the search trials, read as the zero
+latch is clocked. Each pass's crossing is interpolated between the two
+trials that bracket zero most closely, leaving out the trial after a change
+of cal or pol, and the null is the mean of the two crossings, where the
+offsets cancel. The transistors' two crossings lie up to half a code apart,
+from the OTA's offset, while the model has none, so only the mean is
+compared.
+
+The model lands on the transistors' null because it compares at the latch
+instant, takes the residue that each polarity reads as zero from the zero
+comparison's own bench, and carries the calibration residue that reverses
+with pol. That residue is the charge that the summing-node reset switch
+leaves as it opens, whose share depends on how the reference switches hold
+the bottom plates. It moved the transistors' null by 0.6 code at ff_hot,
+where a copy of the stage with the reset switch at 1 um read 27 uV of it
+instead of 246 uV (the settling deck held in calibration at code 128 at
+ff_hot, on the working tree of commit 3096e80). The model takes it from
+the settling deck's calibration cycles at each corner.
 
 7 Curves
 ========

@@ -225,30 +225,31 @@ def test_model_null_at_the_crossing(tmp_path):
     assert model.pass_codes(lines, 1) == [(100, 100)]
 
 
-def test_comparison_threshold_moves_the_passes_not_the_null(tmp_path):
-    # Thresholds of opposite sign in the two passes act as a ratio error,
-    # which the second pass does not cancel: both passes end 1.5 steps low,
-    # while the residues, and so the null, stay where they were.
+def run_thresholds(tmp_path, pol0_steps, pol1_steps):
+    """Null and pass codes at a crossing of 100.3 with the zero comparison's
+    thresholds given in trim steps."""
     params = tmp_path / "threshold.params"
     values, weight = ideal_parameters(params, 100.3)
     step = 0.4 * weight / values["c_f"]
     with params.open("a") as file:
-        file.write(f"threshold_pol0 {1.5 * step:.9e}\nthreshold_pol1 {-1.5 * step:.9e}\n")
+        file.write(f"threshold_pol0 {pol0_steps * step:.9e}\nthreshold_pol1 {pol1_steps * step:.9e}\n")
     lines, found = run_trials(tmp_path, params)
+    return found, model.pass_codes(lines, 1)[0]
+
+
+def test_comparison_threshold_moves_the_passes_not_the_null(tmp_path):
+    # Thresholds of opposite sign in the two passes act as a ratio error,
+    # which the second pass does not cancel: both passes end 1.5 steps low,
+    # while the residues, and so the null, stay where they were.
+    found, passes = run_thresholds(tmp_path, 1.5, -1.5)
     assert found.code == pytest.approx(100.3, abs=0.01)
-    assert model.pass_codes(lines, 1) == [(98, 98)]
+    assert passes == (98, 98)
 
 
 def test_common_threshold_cancels(tmp_path):
     # The same threshold in both passes moves them apart, and the mean stays.
-    params = tmp_path / "offset.params"
-    values, weight = ideal_parameters(params, 100.3)
-    step = 0.4 * weight / values["c_f"]
-    with params.open("a") as file:
-        file.write(f"threshold_pol0 {3 * step:.9e}\nthreshold_pol1 {3 * step:.9e}\n")
-    lines, found = run_trials(tmp_path, params)
+    found, (first, second) = run_thresholds(tmp_path, 3, 3)
     assert found.code == pytest.approx(100.3, abs=0.01)
-    first, second = model.pass_codes(lines, 1)[0]
     assert abs(first - second) >= 5
     assert (first + second + 1) // 2 == 100
 

@@ -161,12 +161,12 @@ setplot const
 destroy all
 let half = $half
 
-* Bisection over delta, both polarities at once: the two ends of +-3 mV
-* first, which must read negative and positive, then 12 halvings.
-let lo0 = -3e-3
-let hi0 = 3e-3
-let lo1 = -3e-3
-let hi1 = 3e-3
+* Bisection over delta, both polarities at once: the two ends of +-1 mV
+* first, which must read negative and positive, then 9 halvings, to 4 uV.
+let lo0 = -1e-3
+let hi0 = 1e-3
+let lo1 = -1e-3
+let hi1 = 1e-3
 let r_lo0 = 0
 let r_hi0 = 0
 let r_lo1 = 0
@@ -174,7 +174,7 @@ let r_hi1 = 0
 let ok0 = 1
 let ok1 = 1
 let n = 0
-repeat 14
+repeat 11
   if n = 0
     let x0 = lo0
     let x1 = lo1

@@ -207,7 +207,7 @@ All figures come from `signoff sim signoff/reufold.toml flow --corner tt` on com
 
 ## 7 Layout
 
-The core is drawn by `layout/core.tcl` and the files it sources, one for each block. Every transistor comes from the kit's Magic generator with its own guard ring and substrate or well tie. Matched devices that share a source are drawn as one diffusion of two-finger units with dummies at both ends: the input pair, the NMOS sinks and the PMOS sources of the OTA in common-centroid order, and the mirrors of the bias and CMFB interdigitated. Each side's cascodes are placed symmetrically about the main rows. The blocks are stacked with their ports at the left edge, and all wiring between them runs in one channel, where the summing-node inputs run between vss shields on the far side from the outputs. The figure below is made by `layout/plot.py` from `build/layout/core.gds`.
+The core is drawn by `layout/core.tcl` and the files it sources, one for each block. Every transistor comes from the kit's Magic generator with its own guard ring and substrate or well tie. Matched devices that share a source are drawn as one diffusion of two-finger units with dummies at both ends: the input pair, the NMOS sinks and the PMOS sources of the OTA in common-centroid order, the bias mirrors interdigitated, and in the CMFB the four pair tails with their diode, the fold sources and the mirror in common-centroid order on shared diffusions, with each pair device split in two halves placed a1 a2 b2 b1 b1 b2 a2 a1. Each side's cascodes are placed symmetrically about the main rows. The drawn core measures 350.8 by 305.9 um (107,310 um2 in its bounding box, from `build/layout/core.gds` of commit 2a9b5a2), up from 74,255 um2 with the larger CMFB and OTA of the repairs; a compact floorplan is the next step of the drawn stage. The blocks are stacked with their ports at the left edge, and all wiring between them runs in one channel, where the summing-node inputs run between vss shields on the far side from the outputs. The figure below is made by `layout/plot.py` from `build/layout/core.gds`.
 
 ![core layout](doc/core_layout.png)
 
