@@ -13,13 +13,11 @@ calls ``signoff sim benches/crossings/crossings.toml BENCH --corner C`` for
 the ota, common_mode, stability, startup, noise, settling and offset
 benches. The corners are defined in benches/crossings/crossings.toml. The
 core was the extracted drawn core, and every other block its schematic.
-The run was made on the working tree of commit 6e3275d, after the third
-bootstrap attempt, the later sub-ADC clock and the OTA bench's controlled
-feedback sources, and its log was read for the table. Every bench ran at
-every crossing. That tree's settling deck had a looser charge tolerance,
-later taken back (design failure note Sign-off over its 30-minute aim), so
-the settling row was run again at the four crossings with the deck of
-commit 2b25369, and the table gives those figures.
+The run was made on the working tree of commit 8151fd1, after the repairs
+of the CMFB's offset, the OTA's amplify noise and the zero comparison, as
+``signoff sim benches/crossings/crossings.toml`` with the seven benches and
+the four corners in one call, and its log was read for the table. Every
+bench ran at every crossing.
 
 The table below lists the rows that these benches carry.
 
@@ -32,40 +30,40 @@ The table below lists the rows that these benches carry.
      - ss, 105 C, bcs passives
      - ff, -40 C, wcs passives
    * - dc_gain (dB, at least 66)
-     - 91.1 (see below)
-     - 73.5
-     - 75.5
-     - 92.0
+     - 94.8
+     - 76.1
+     - 77.7
+     - 95.4
    * - output_cm (mV, at most 15)
-     - 9.5
-     - 9.9
-     - 11.1
-     - 8.8
+     - 3.7
+     - 1.9
+     - 1.9
+     - 2.3
    * - pm_amplify (deg, at least 60)
-     - 85.9
-     - 84.3
-     - 83.5
-     - 85.3
+     - 81.5
+     - 80.2
+     - 77.5
+     - 81.3
    * - pm_cmfb (deg, at least 50)
-     - 65.2
-     - 66.7
-     - 60.2
-     - 65.1
+     - 79.3
+     - 82.1
+     - 81.1
+     - 79.0
    * - startup (ns, at most 1000)
-     - 216
-     - 161
-     - 175
-     - 169
-   * - noise (uV, at most 350)
-     - 203
-     - 327
      - 331
-     - 203
+     - 537
+     - 296
+     - 255
+   * - noise (uV, at most 350)
+     - 189
+     - 299
+     - 296
+     - 190
    * - settling (mV, at most 0.4)
-     - 0.106
-     - 0.022
-     - 0.126
-     - 0.019
+     - 0.140
+     - 0.013
+     - 0.023
+     - 0.059
 
 2 A case settled
 ================

@@ -177,15 +177,17 @@ remain, and they set the gain error after calibration.
 5 Performance
 =============
 
-The table below gives the worst figure of each row of the specification
-over the five corners, from ``signoff run`` in ``.ci/run`` on a clean clone of
-commit 2b25369 with an empty HOME (25 minutes on 8 cores). The tables of
-sections 5, 6 and 8 and the mismatch range of section 6 are written between
-their marker comments by ``python3 doc/tables.py`` from that run's folder,
-build/signoff/reufold, and are not edited by hand.
-"Extracted core" means that the drawn core (bias, OTA and CMFB) was
-extracted and every other block simulated as its schematic with estimated
-wire loads. Noise figures are kT/C plus ``.noise`` estimates, because
+The table below gives the worst figure of each row over the five corners,
+from ``signoff run`` in ``.ci/run`` on a clean clone of commit 8151fd1 with
+an empty HOME (44 minutes on 8 cores). The tables of sections 5, 6 and 8
+and the mismatch range of section 6 are written between their marker
+comments by ``python3 doc/tables.py`` from that run's folder,
+build/signoff/reufold, and are not edited by hand. Each row's description
+comes from the configuration, and its netlist and corner from the run that
+made its worst figure. "Extracted core" means that the drawn core (bias,
+OTA and CMFB) was extracted and every other block simulated as its
+schematic with estimated wire loads. The rows from bootstrap_stress on are
+the project's own. Noise figures are kT/C plus ``.noise`` estimates, because
 ngspice has no periodic noise analysis and its devices are silent in
 transient.
 
@@ -201,154 +203,172 @@ transient.
      - At
      - Netlist
      - Status
-   * - Residue error of the ramp, typical (function_tt)
+   * - Residue error for a full-scale ramp, trim from pins, typical (function_tt)
      - at most 8 mV
-     - 0.144 mV
+     - 0.117 mV
      - tt
      - extracted core
      - met
-   * - Residue error of the ramp (function)
+   * - Residue error for a full-scale ramp, trim from pins (function)
      - at most 8 mV
-     - 0.266 mV
+     - 0.176 mV
      - ff_hot
      - extracted core
      - met
-   * - Gain error after calibration, transistors at count 1 (gain_after_cal)
-     - within 0.2%
-     - -0.047%
-     - ss_cold
-     - extracted core
-     - met
-   * - Gain error after calibration, 10 mismatch samples at tt (gain_after_cal_mismatch)
+   * - Residue gain error after calibration, transistors, search acting, count 1 (gain_after_cal)
      - within 0.2%
      - -0.046%
-     - tt sample 2
+     - ss_hot
      - extracted core
      - met
-   * - Gain error after calibration, model with noise, abs(mean) + 3 sigma over 200 wakes (gain_after_cal_model)
-     - at most 0.2%
-     - 0.083%
-     - ff_hot
-     - model
+   * - Residue gain error after calibration over fixed-seed mismatch of capacitors, OTA and comparators (gain_after_cal_mismatch)
+     - within 0.2%
+     - -0.043%
+     - tt sample 8
+     - extracted core
      - met
-   * - Settling error at 42 ns (settling)
+   * - Residue gain error after calibration, model with noise over 200 wakes, abs(mean) + 3 sigma (gain_after_cal_model)
+     - at most 0.2%
+     - 0.097%
+     - ff_hot
+     - extracted core
+     - met
+   * - Residue error at the end of a 42 ns amplify phase, full-scale step, half-size next stage as load, extracted core (settling)
      - at most 0.4 mV
-     - 0.142 mV
+     - 0.162 mV
      - ss_cold
      - extracted core
      - met
-   * - OTA DC gain over +-0.4 V (dc_gain)
+   * - OTA DC gain across +-0.4 V differential output, extracted (dc_gain)
      - at least 66 dB
-     - 77.1 dB
-     - ff_hot
+     - 79.1 dB
+     - ss_hot
      - extracted core
      - met
-   * - Amplify-loop phase margin (pm_amplify)
+   * - Phase margin of the amplify loop, extracted (pm_amplify)
      - at least 60 deg
-     - 83.8 deg
+     - 78.0 deg
      - ff_cold
      - extracted core
      - met
-   * - CMFB-loop phase margin, worse of ph1 and ph2 loads (pm_cmfb)
+   * - Phase margin of the CMFB loop, extracted (pm_cmfb)
      - at least 50 deg
-     - 57.9 deg
+     - 78.9 deg
      - ff_cold
      - extracted core
      - met
-   * - Output common mode over the 0.33 to 0.77 V window (output_cm)
+   * - Output common mode from its target over full swing (output_cm)
      - at most 15 mV
-     - 10.4 mV
-     - ff_hot
+     - 4.3 mV
+     - ff_cold
      - extracted core
      - met
-   * - Noise of one comparison, kT/C plus .noise estimate (noise)
+   * - Noise of one calibration comparison referred to the residue, kT/C plus .noise estimate (noise)
      - at most 350 uV
-     - 318.8 uV
+     - 291.1 uV
      - ff_hot
      - extracted core
      - met
-   * - Stage power at 10 MS/s (power)
+   * - Stage power at 10 MS/s, schematic (power)
      - at most 1.1 mW
-     - 0.586 mW
+     - 0.856 mW
      - tt
      - extracted core
      - met
    * - Noiseless model against transistors, calibrated gain error (model_agreement)
      - at most 0.05%
-     - 0.040%
-     - ff_hot
-     - model and extracted core
-     - met
-   * - Wake to output common mode within 15 mV (startup)
-     - at most 1000 ns
-     - 216.4 ns
-     - ss_cold
+     - 0.031%
+     - ff_cold
      - extracted core
      - met
-   * - Failed checks of the logic testbench (logic_bench)
+   * - Wake: en rising to output common mode within 15 mV of vcm (startup)
+     - at most 1000 ns
+     - 570.1 ns
+     - ff_hot
+     - extracted core
+     - met
+   * - Self-checking bench of the calibration logic around the model (logic_bench)
      - at most 0
      - 0
-     - tt
-     - RTL
+     - no corner
+     - no SPICE netlist
      - met
-   * - Unknown outputs after reset, Icarus (logic_reset)
+   * - Reset test in Icarus, unknown outputs after reset (logic_reset)
      - at most 0
      - 0
-     - tt
-     - RTL
+     - no corner
+     - no SPICE netlist
      - met
-   * - Worst setup slack, slow and fast, 5% derate (logic_setup)
+   * - Worst setup slack of the routed logic at the slow and fast corners, 5% derate (logic_setup)
      - at least 0 ns
      - 1.848 ns
-     - tt
-     - routed logic
+     - slow Liberty
+     - no SPICE netlist
      - met
-   * - Worst hold slack, slow and fast, 5% derate (logic_hold)
+   * - Worst hold slack of the routed logic at the slow and fast corners, 5% derate (logic_hold)
      - at least 0 ns
      - 0.128 ns
-     - tt
-     - routed logic
+     - fast Liberty
+     - no SPICE netlist
      - met
-   * - Violations after detailed routing (logic_route)
+   * - Routing violations of the logic after detailed routing (logic_route)
      - at most 0
      - 0
-     - tt
-     - routed logic
+     - no corner
+     - no SPICE netlist
      - met
    * - Gain error before calibration at mid-code, stretch (gain_before_cal)
      - within 1%
-     - -0.041%
+     - -0.030%
      - tt
      - extracted core
      - met
-   * - SNDR at 1.023 MHz, 10-bit pipeline with the model in front, stretch (sndr)
+   * - SNDR at 1 MHz of a 10-bit pipeline built from the model with this stage in front, stretch (sndr)
      - at least 58 dB
-     - 59.7 dB
+     - 58.7 dB
      - ff_hot
-     - model
+     - extracted core
      - met
-   * - Bootstrap switch, worst voltage between two terminals above vdd (project row) (bootstrap_stress)
+   * - Worst voltage between two terminals of a bootstrap switch device, above vdd (bootstrap_stress)
      - at most 0 mV
-     - 3.721 mV
-     - ss_hot
+     - 29.826 mV
+     - ss_cold
      - schematic
      - missed
-   * - NMOS boost loop phase margin, both ends of the swing (project row) (pm_nboost)
+   * - Phase margin of the NMOS cascode boost loop, worst end of the swing (pm_nboost)
      - at least 60 deg
-     - 79.1 deg
+     - 73.7 deg
      - ff_hot
-     - schematic OTA
+     - extracted core
      - met
-   * - PMOS boost loop phase margin, both ends of the swing (project row) (pm_pboost)
+   * - Phase margin of the PMOS cascode boost loop, worst end of the swing (pm_pboost)
      - at least 60 deg
-     - 66.0 deg
+     - 65.7 deg
      - ff_cold
-     - schematic OTA
+     - extracted core
      - met
-   * - OTA DC gain at ss, 1.32 V, -40 C (project row) (dc_gain_ss_1v32)
+   * - OTA DC gain across +-0.4 V differential output at ss, 1.32 V, -40 C, extracted (dc_gain_ss_1v32)
      - at least 66 dB
-     - 91.1 dB
+     - 94.8 dB
      - ss_cold vdd=1.32
+     - extracted core
+     - met
+   * - Output common mode from its target over full swing, ten fixed-seed mismatch samples at tt (output_cm_mismatch)
+     - at most 15 mV
+     - 5.9 mV
+     - tt sample 3
+     - extracted core
+     - met
+   * - Noise of one calibration comparison at ff, 1.14 V, 105 C, kT/C plus .noise estimate (noise_1v14_hot)
+     - at most 350 uV
+     - 298.7 uV
+     - ff_hot vdd=1.14
+     - extracted core
+     - met
+   * - Noiseless model's null against the transistors', in trim codes, from the search trials' residues (null_gap)
+     - at most 0.25
+     - 0.20
+     - ss_hot
      - extracted core
      - met
 
@@ -361,7 +381,10 @@ The calibration is judged three ways at each corner: the transistors with
 the search acting at count 1, the noiseless model running the same search
 at count 1, and the model with noise over 200 wakes at count 64. The table
 below gives each, from the same run as section 5. Codes are the final trim
-codes, and the model gap is the difference of the two noiseless figures.
+codes, the model gap is the difference of the two noiseless figures, and
+the nulls are those of the search trials' residues. The model with noise
+runs its 200 wakes twice, with the zero comparison's error as measured and
+reversed.
 
 .. begin tables.py calibration
 
@@ -371,69 +394,81 @@ codes, and the model gap is the difference of the two noiseless figures.
    * - Corner
      - Transistor code
      - Transistors (%)
+     - Transistor null
      - Model code
      - Noiseless model (%)
+     - Model null
      - Model gap (%)
-     - Model with noise, mean (%)
-     - Sigma (%)
-     - abs(mean) + 3 sigma (%)
+     - Null gap (codes)
+     - abs(mean) + 3 sigma, comparison error as measured (%)
+     - The same, reversed (%)
      - SNDR (dB)
    * - tt
      - 128
-     - -0.045
+     - -0.033
+     - 128.73
      - 128
-     - -0.046
-     - 0.001
-     - -0.046
-     - 0.0000
-     - 0.046
-     - 60.1
+     - -0.043
+     - 128.90
+     - 0.010
+     - 0.17
+     - 0.086
+     - 0.086
+     - 59.2
    * - ss_cold
      - 128
-     - -0.047
+     - -0.022
+     - 128.62
      - 128
-     - -0.045
-     - 0.002
-     - -0.045
-     - 0.0000
-     - 0.045
-     - 60.3
-   * - ss_hot
-     - 129
-     - -0.028
-     - 128
-     - -0.064
-     - 0.035
-     - -0.064
-     - 0.0000
+     - -0.042
+     - 128.79
+     - 0.020
+     - 0.17
      - 0.064
-     - 59.9
+     - 0.061
+     - 58.8
+   * - ss_hot
+     - 128
+     - -0.046
+     - 128.55
+     - 128
+     - -0.054
+     - 128.75
+     - 0.008
+     - 0.20
+     - 0.076
+     - 0.077
+     - 58.8
    * - ff_cold
      - 128
-     - -0.032
-     - 128
-     - -0.039
-     - 0.007
-     - -0.039
-     - 0.0000
-     - 0.039
-     - 60.2
-   * - ff_hot
-     - 129
      - -0.027
+     - 129.11
+     - 129
+     - 0.004
+     - 129.15
+     - 0.031
+     - 0.04
+     - 0.004
+     - 0.004
+     - 59.5
+   * - ff_hot
      - 128
-     - -0.067
-     - 0.040
-     - -0.068
-     - 0.0049
-     - 0.083
-     - 59.7
+     - -0.043
+     - 128.88
+     - 128
+     - -0.054
+     - 128.86
+     - 0.011
+     - 0.03
+     - 0.097
+     - 0.097
+     - 58.7
 
 .. end tables.py calibration
 
 .. begin tables.py mismatch
 
-The 10 mismatch samples at tt gave -0.046% to -0.014% after calibration.
+The 10 mismatch samples at tt gave -0.043% to -0.005% after calibration.
 
 .. end tables.py mismatch
 
@@ -513,11 +548,11 @@ The table below gives them, from the run of section 5.
      - 450.2
      - 450.5
    * - Summing node to ground (fF)
-     - 226.4
-     - 236.7
-     - 231.6
-     - 230.7
-     - 230.5
+     - 239.1
+     - 251.2
+     - 244.3
+     - 244
+     - 242.2
    * - Bridge capacitor (fF)
      - 128.3
      - 140.9
@@ -537,41 +572,71 @@ The table below gives them, from the run of section 5.
      - 0.135
      - 0.135
    * - OTA DC gain, least over the swing (dB)
-     - 85.43
-     - 86.74
-     - 77.12
-     - 92.43
-     - 77.06
+     - 88.33
+     - 89.6
+     - 79.1
+     - 95.87
+     - 81.44
    * - Closed-loop time constant (ns)
-     - 2.864
-     - 1.55
-     - 3.981
-     - 2.058
-     - 3.36
+     - 1.802
+     - 0.9929
+     - 2.502
+     - 1.298
+     - 2.244
    * - Steepest slope of a full-scale step (V/ns)
-     - 0.2218
-     - 0.1025
-     - 0.1626
-     - 0.2546
-     - 0.2572
+     - 0.1349
+     - 0.1283
+     - 0.09113
+     - 0.1717
+     - 0.1812
    * - Remainder at 42 ns of the full-scale step (mV)
-     - 0.0486
-     - 0.1423
-     - 0.0737
-     - 0.0392
-     - 0.0265
+     - 0.0759
+     - 0.1619
+     - 0.067
+     - 0.0744
+     - 0.0161
+   * - Zero latch clocked after ph2 rises (ns)
+     - 48.69
+     - 48.35
+     - 48.16
+     - 49.14
+     - 48.96
+   * - Remainder at the latch of the full-scale step (mV)
+     - 0.052
+     - 0.124
+     - 0.0561
+     - 0.0463
+     - 0.0058
+   * - Residue read as zero by the zero comparison, pol 0 (uV)
+     - -1.941
+     - -1.934
+     - -1.937
+     - -1.941
+     - -1.944
+   * - Residue read as zero by the zero comparison, pol 1 (uV)
+     - -1.941
+     - -1.934
+     - -1.943
+     - -1.941
+     - -1.945
    * - Sampled kT/C at the residue (uV)
-     - 205.9
-     - 172.4
-     - 219
-     - 193.5
-     - 246.3
-   * - OTA in amplify at the residue (uV)
-     - 143
-     - 116.3
-     - 178.1
-     - 115.9
-     - 192.5
+     - 207
+     - 173.3
+     - 220
+     - 194.6
+     - 247.6
+   * - OTA in amplify at the comparison (uV)
+     - 99.79
+     - 89.38
+     - 126.1
+     - 80.83
+     - 139.7
+   * - OTA in amplify at the residue, closed-loop band (uV)
+     - 231.6
+     - 301.5
+     - 269.9
+     - 202.6
+     - 266.6
    * - Preamp and latch at the residue (uV)
      - 44.83
      - 31.71
@@ -579,11 +644,11 @@ The table below gives them, from the run of section 5.
      - 34.08
      - 62.67
    * - Amplify loop phase margin, model loop (deg)
-     - 86.36
-     - 93.36
-     - 88.79
-     - 83.85
-     - 83.08
+     - 81.04
+     - 69.64
+     - 84.36
+     - 77.63
+     - 79.01
 
 .. end tables.py parameters
 
@@ -626,19 +691,28 @@ clock at 10 MHz and every register on the falling edge.
 The items below are open, and each is listed in ``signoff/pending``.
 
 * The bootstrap switch's project row asks that no device sees more than vdd
-  between two terminals. About 3 mV remain above vdd for some 50 ps at
-  every corner (3.7 mV at ss_hot), on nodes that rest at a rail and are
-  kicked past it by clock edges, after three recorded attempts.
-* The planted slip of the NMOS boost tail at a quarter of its width is not
-  caught. The OTA keeps 68 dB at ff_hot under it, and the model's row
-  reads 0.158%, inside 0.2%. The same tail's length slip is caught.
-* The sign-off takes 25 minutes on 8 cores, within the aim of 30, but 163
-  CPU-minutes against the plan's 150, because each calibration run takes
-  about 6 minutes.
+  between two terminals. Driven by the stage's own clock gates, some 20 to
+  30 mV remain above vdd for tens of ps at every corner, on nodes that rest
+  at a rail and are kicked past it by clock edges, after three recorded
+  attempts made with ideal clocks.
+* Two planted slips of the NMOS boost tail are not caught: the tail at a
+  quarter of its width and the tail typed 10 um long. Since the noise
+  repair the OTA keeps enough gain under either that the model's row holds.
+  The resistor of the NMOS boost reference typed 7 um for 70 um is the
+  model fault that is caught.
+* The sign-off takes more than its 30-minute aim on 8 cores and more than
+  200 CPU-minutes, because the repaired OTA and CMFB bring the extracted
+  core to 455 transistors and every stage transient slows with it.
+
+The noise figures take the preamp as settled when the latch decides. Its
+short now opens 32 to 36 ns into ph2, so the preamp settles from zero for
+12 to 17 ns before the latch. An estimate for white noise through its 8 ns
+pole, made before the OTA's noise repair, put that at about 8% more on
+the comparison's amplify, preamp and latch terms, which the noise bench
+does not show.
 
 The crossings of the specification's ranges (slow transistors at 1.32 V,
 fast at 1.14 V and 105 C, and passives against transistors) were run again
-on the working tree of commit 6e3275d, after the stage's last changes, and
-are recorded in doc/crossings.rst, with the settling row run again on the
-deck of this run. The OTA's DC gain at slow transistors, 1.32 V and
+on the working tree of commit 8151fd1, after the repairs, and every row
+holds there, as recorded in doc/crossings.rst. The OTA's DC gain at slow transistors, 1.32 V and
 -40 C is kept as a row of the sign-off.

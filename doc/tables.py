@@ -76,9 +76,14 @@ def configuration(path, key="spec"):
     return rows + data.get(key, [])
 
 
+def folder(where):
+    """The run folder of a figure's place in values.csv (tt sample 2, ff_hot vdd=1.14)."""
+    return where.replace(" sample ", "_sample_").replace(" vdd=", "_vdd_")
+
+
 def netlist(run, bench, where):
     """What the run that made a figure simulated, from its own cells."""
-    path = run / "spec" / bench / where / "cells.spice"
+    path = run / "spec" / bench / folder(where) / "cells.spice"
     if not path.is_file():
         raise TableError(f"{path}: missing")
     text = path.read_text()
@@ -94,8 +99,8 @@ def location(run, bench, where, benches, figure):
     """Where a figure was made. A bench with no process corner is named by
     the Liberty corner that its log gives for the figure, or as having none."""
     if "no_corners" not in benches.get(bench, {}):
-        return where.replace("tt_sample_", "tt sample ").replace("_vdd_", " vdd=")
-    log = run / "spec" / bench / where / "command.log"
+        return where
+    log = run / "spec" / bench / folder(where) / "command.log"
     found = FLOW_CORNER.findall(log.read_text()) if log.is_file() else []
     column = {"setup_slack_ns": 1, "hold_slack_ns": 2}.get(figure)
     if column is None or not found:

@@ -29,7 +29,7 @@ def write_run(folder, values, failing=()):
     for row in ROWS:
         bench = row["figure"].split(".")[0]
         for where, _ in values.get(row["name"], []):
-            cells = spec / bench / where
+            cells = spec / bench / tables.folder(where)
             cells.mkdir(parents=True, exist_ok=True)
             text = {"bootstrap": SCHEMATIC, "logic": "* The cells of bench x\n",
                     "flow": "* The cells of bench x\n"}.get(bench, EXTRACTED)
@@ -56,7 +56,7 @@ def write_run(folder, values, failing=()):
             "gain_error_3sigma_pct = 0.0671\nsndr_db = 60.07\n" + "".join(f"{name} = 1.5\n" for name in names))
     for sample, error in [(1, -0.03), (2, -0.046)]:
         folder_sample = spec / "calibration" / f"tt_sample_{sample}"
-        folder_sample.mkdir(parents=True)
+        folder_sample.mkdir(parents=True, exist_ok=True)
         (folder_sample / "post.log").write_text(f"gain_error_pct = {error}\n")
 
 
@@ -82,6 +82,8 @@ def documents(folder):
 def test_tables_are_written(tmp_path):
     values = every_row(1.0)
     values["function"] = [("tt", 0.14), ("ff_hot", 0.266)]
+    values["gain_after_cal_mismatch"] = [("tt sample 1", -0.03), ("tt sample 2", -0.046)]
+    values["noise_1v14_hot"] = [("ff_hot vdd=1.14", 298.7)]
     write_run(tmp_path / "reufold", values, failing={"bootstrap_stress"})
     assert tables.main([str(tmp_path / "reufold")] + documents(tmp_path)) == 0
     datasheet = (tmp_path / "datasheet.rst").read_text()
@@ -102,6 +104,8 @@ def test_tables_are_written(tmp_path):
     assert "(logic_setup) | at least 0 ns | 1.000 ns | slow Liberty | no SPICE netlist | met |" in readme
     assert "(logic_hold) | at least 0 ns | 1.000 ns | fast Liberty | no SPICE netlist | met |" in readme
     assert "(logic_bench) | at most 0 | 1 | no corner | no SPICE netlist |" in readme
+    assert "(gain_after_cal_mismatch) | within 0.2% | -0.046% | tt sample 2 | extracted core |" in readme
+    assert "(noise_1v14_hot) | at most 350 uV | 298.7 uV | ff_hot vdd=1.14 | extracted core |" in readme
     assert readme.startswith("Intro.") and "STALE" not in readme
 
 

@@ -26,37 +26,40 @@ The signal path and the calibration loop are shown below.
 
 ## 2 Results
 
-The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and ten mismatch samples at tt where a row has them. Every figure comes from `signoff run` (the run that `make check` makes) in `.ci/run` on a clean clone of commit 2b25369 with an empty HOME, which was green in 25 minutes on 8 cores. This table and the next are written between their marker comments by `python3 doc/tables.py build/signoff/reufold` from that run's folder, and are not edited by hand. "Extracted core" means that the drawn core (bias, OTA and CMFB) was extracted and every other block simulated as its schematic with estimated wire loads, and "model" that the figure is the real-number model's, with its parameters from block simulations on the extracted core at the same corner. Noise figures are kT/C plus `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The rows marked as the project's are its own, not the specification's.
+The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and ten mismatch samples at tt where a row has them. Every figure comes from `signoff run` (the run that `make check` makes) in `.ci/run` on a clean clone of commit 8151fd1 with an empty HOME, which was green in 44 minutes on 8 cores. This table and the next are written between their marker comments by `python3 doc/tables.py build/signoff/reufold` from that run's folder, and are not edited by hand: each row's description comes from the configuration, and its netlist and corner from the run that made its worst figure. "Extracted core" means that the drawn core (bias, OTA and CMFB) was extracted and every other block simulated as its schematic with estimated wire loads; the model's rows name the netlist that its block simulations used. Noise figures are kT/C plus `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The rows from bootstrap_stress on are the project's own, not the specification's.
 
 <!-- begin tables.py performance -->
 
 | Row | Limit | Worst | At | Netlist | Status |
 |---|---|---|---|---|---|
-| Residue error of the ramp, typical (function_tt) | at most 8 mV | 0.144 mV | tt | extracted core | met |
-| Residue error of the ramp (function) | at most 8 mV | 0.266 mV | ff_hot | extracted core | met |
-| Gain error after calibration, transistors at count 1 (gain_after_cal) | within 0.2% | -0.047% | ss_cold | extracted core | met |
-| Gain error after calibration, 10 mismatch samples at tt (gain_after_cal_mismatch) | within 0.2% | -0.046% | tt sample 2 | extracted core | met |
-| Gain error after calibration, model with noise, abs(mean) + 3 sigma over 200 wakes (gain_after_cal_model) | at most 0.2% | 0.083% | ff_hot | model | met |
-| Settling error at 42 ns (settling) | at most 0.4 mV | 0.142 mV | ss_cold | extracted core | met |
-| OTA DC gain over +-0.4 V (dc_gain) | at least 66 dB | 77.1 dB | ff_hot | extracted core | met |
-| Amplify-loop phase margin (pm_amplify) | at least 60 deg | 83.8 deg | ff_cold | extracted core | met |
-| CMFB-loop phase margin, worse of ph1 and ph2 loads (pm_cmfb) | at least 50 deg | 57.9 deg | ff_cold | extracted core | met |
-| Output common mode over the 0.33 to 0.77 V window (output_cm) | at most 15 mV | 10.4 mV | ff_hot | extracted core | met |
-| Noise of one comparison, kT/C plus .noise estimate (noise) | at most 350 uV | 318.8 uV | ff_hot | extracted core | met |
-| Stage power at 10 MS/s (power) | at most 1.1 mW | 0.586 mW | tt | extracted core | met |
-| Noiseless model against transistors, calibrated gain error (model_agreement) | at most 0.05% | 0.040% | ff_hot | model and extracted core | met |
-| Wake to output common mode within 15 mV (startup) | at most 1000 ns | 216.4 ns | ss_cold | extracted core | met |
-| Failed checks of the logic testbench (logic_bench) | at most 0 | 0 | tt | RTL | met |
-| Unknown outputs after reset, Icarus (logic_reset) | at most 0 | 0 | tt | RTL | met |
-| Worst setup slack, slow and fast, 5% derate (logic_setup) | at least 0 ns | 1.848 ns | tt | routed logic | met |
-| Worst hold slack, slow and fast, 5% derate (logic_hold) | at least 0 ns | 0.128 ns | tt | routed logic | met |
-| Violations after detailed routing (logic_route) | at most 0 | 0 | tt | routed logic | met |
-| Gain error before calibration at mid-code, stretch (gain_before_cal) | within 1% | -0.041% | tt | extracted core | met |
-| SNDR at 1.023 MHz, 10-bit pipeline with the model in front, stretch (sndr) | at least 58 dB | 59.7 dB | ff_hot | model | met |
-| Bootstrap switch, worst voltage between two terminals above vdd (project row) (bootstrap_stress) | at most 0 mV | 3.721 mV | ss_hot | schematic | missed |
-| NMOS boost loop phase margin, both ends of the swing (project row) (pm_nboost) | at least 60 deg | 79.1 deg | ff_hot | schematic OTA | met |
-| PMOS boost loop phase margin, both ends of the swing (project row) (pm_pboost) | at least 60 deg | 66.0 deg | ff_cold | schematic OTA | met |
-| OTA DC gain at ss, 1.32 V, -40 C (project row) (dc_gain_ss_1v32) | at least 66 dB | 91.1 dB | ss_cold vdd=1.32 | extracted core | met |
+| Residue error for a full-scale ramp, trim from pins, typical (function_tt) | at most 8 mV | 0.117 mV | tt | extracted core | met |
+| Residue error for a full-scale ramp, trim from pins (function) | at most 8 mV | 0.176 mV | ff_hot | extracted core | met |
+| Residue gain error after calibration, transistors, search acting, count 1 (gain_after_cal) | within 0.2% | -0.046% | ss_hot | extracted core | met |
+| Residue gain error after calibration over fixed-seed mismatch of capacitors, OTA and comparators (gain_after_cal_mismatch) | within 0.2% | -0.043% | tt sample 8 | extracted core | met |
+| Residue gain error after calibration, model with noise over 200 wakes, abs(mean) + 3 sigma (gain_after_cal_model) | at most 0.2% | 0.097% | ff_hot | extracted core | met |
+| Residue error at the end of a 42 ns amplify phase, full-scale step, half-size next stage as load, extracted core (settling) | at most 0.4 mV | 0.162 mV | ss_cold | extracted core | met |
+| OTA DC gain across +-0.4 V differential output, extracted (dc_gain) | at least 66 dB | 79.1 dB | ss_hot | extracted core | met |
+| Phase margin of the amplify loop, extracted (pm_amplify) | at least 60 deg | 78.0 deg | ff_cold | extracted core | met |
+| Phase margin of the CMFB loop, extracted (pm_cmfb) | at least 50 deg | 78.9 deg | ff_cold | extracted core | met |
+| Output common mode from its target over full swing (output_cm) | at most 15 mV | 4.3 mV | ff_cold | extracted core | met |
+| Noise of one calibration comparison referred to the residue, kT/C plus .noise estimate (noise) | at most 350 uV | 291.1 uV | ff_hot | extracted core | met |
+| Stage power at 10 MS/s, schematic (power) | at most 1.1 mW | 0.856 mW | tt | extracted core | met |
+| Noiseless model against transistors, calibrated gain error (model_agreement) | at most 0.05% | 0.031% | ff_cold | extracted core | met |
+| Wake: en rising to output common mode within 15 mV of vcm (startup) | at most 1000 ns | 570.1 ns | ff_hot | extracted core | met |
+| Self-checking bench of the calibration logic around the model (logic_bench) | at most 0 | 0 | no corner | no SPICE netlist | met |
+| Reset test in Icarus, unknown outputs after reset (logic_reset) | at most 0 | 0 | no corner | no SPICE netlist | met |
+| Worst setup slack of the routed logic at the slow and fast corners, 5% derate (logic_setup) | at least 0 ns | 1.848 ns | slow Liberty | no SPICE netlist | met |
+| Worst hold slack of the routed logic at the slow and fast corners, 5% derate (logic_hold) | at least 0 ns | 0.128 ns | fast Liberty | no SPICE netlist | met |
+| Routing violations of the logic after detailed routing (logic_route) | at most 0 | 0 | no corner | no SPICE netlist | met |
+| Gain error before calibration at mid-code, stretch (gain_before_cal) | within 1% | -0.030% | tt | extracted core | met |
+| SNDR at 1 MHz of a 10-bit pipeline built from the model with this stage in front, stretch (sndr) | at least 58 dB | 58.7 dB | ff_hot | extracted core | met |
+| Worst voltage between two terminals of a bootstrap switch device, above vdd (bootstrap_stress) | at most 0 mV | 29.826 mV | ss_cold | schematic | missed |
+| Phase margin of the NMOS cascode boost loop, worst end of the swing (pm_nboost) | at least 60 deg | 73.7 deg | ff_hot | extracted core | met |
+| Phase margin of the PMOS cascode boost loop, worst end of the swing (pm_pboost) | at least 60 deg | 65.7 deg | ff_cold | extracted core | met |
+| OTA DC gain across +-0.4 V differential output at ss, 1.32 V, -40 C, extracted (dc_gain_ss_1v32) | at least 66 dB | 94.8 dB | ss_cold vdd=1.32 | extracted core | met |
+| Output common mode from its target over full swing, ten fixed-seed mismatch samples at tt (output_cm_mismatch) | at most 15 mV | 5.9 mV | tt sample 3 | extracted core | met |
+| Noise of one calibration comparison at ff, 1.14 V, 105 C, kT/C plus .noise estimate (noise_1v14_hot) | at most 350 uV | 298.7 uV | ff_hot vdd=1.14 | extracted core | met |
+| Noiseless model's null against the transistors', in trim codes, from the search trials' residues (null_gap) | at most 0.25 | 0.20 | ss_hot | extracted core | met |
 
 <!-- end tables.py performance -->
 
@@ -64,27 +67,27 @@ The calibration is given at each corner in the table below, from the same run. T
 
 <!-- begin tables.py calibration -->
 
-| Corner | Transistor code | Transistors (%) | Model code | Noiseless model (%) | Model gap (%) | Model with noise, mean (%) | Sigma (%) | abs(mean) + 3 sigma (%) | SNDR (dB) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 128 | -0.045 | 128 | -0.046 | 0.001 | -0.046 | 0.0000 | 0.046 | 60.1 |
-| ss_cold | 128 | -0.047 | 128 | -0.045 | 0.002 | -0.045 | 0.0000 | 0.045 | 60.3 |
-| ss_hot | 129 | -0.028 | 128 | -0.064 | 0.035 | -0.064 | 0.0000 | 0.064 | 59.9 |
-| ff_cold | 128 | -0.032 | 128 | -0.039 | 0.007 | -0.039 | 0.0000 | 0.039 | 60.2 |
-| ff_hot | 129 | -0.027 | 128 | -0.067 | 0.040 | -0.068 | 0.0049 | 0.083 | 59.7 |
+| Corner | Transistor code | Transistors (%) | Transistor null | Model code | Noiseless model (%) | Model null | Model gap (%) | Null gap (codes) | abs(mean) + 3 sigma, comparison error as measured (%) | The same, reversed (%) | SNDR (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 128 | -0.033 | 128.73 | 128 | -0.043 | 128.90 | 0.010 | 0.17 | 0.086 | 0.086 | 59.2 |
+| ss_cold | 128 | -0.022 | 128.62 | 128 | -0.042 | 128.79 | 0.020 | 0.17 | 0.064 | 0.061 | 58.8 |
+| ss_hot | 128 | -0.046 | 128.55 | 128 | -0.054 | 128.75 | 0.008 | 0.20 | 0.076 | 0.077 | 58.8 |
+| ff_cold | 128 | -0.027 | 129.11 | 129 | 0.004 | 129.15 | 0.031 | 0.04 | 0.004 | 0.004 | 59.5 |
+| ff_hot | 128 | -0.043 | 128.88 | 128 | -0.054 | 128.86 | 0.011 | 0.03 | 0.097 | 0.097 | 58.7 |
 
 <!-- end tables.py calibration -->
 
-At ss_hot and ff_hot the transistors' search ended one code above the model's, which is most of the gap there, because one code is 0.04% of gain. With noise, every one of the 200 wakes ended at the same code at four corners, because the null lies far enough from a code edge for a majority of 64 comparisons to decide alike, and at ff_hot some wakes ended one code lower. The transistors' last decisions compare residues within a fraction of a step of zero, so the simulator's time steps can move them by a code: a run with a looser charge tolerance, taken back, ended one code higher at ff_cold (design failure note Sign-off over its 30-minute aim). The ten mismatch samples at tt gave -0.046% to -0.014% after calibration. The same run of `signoff/core.toml` passed DRC and LVS of the drawn core (74,255 um2 in its bounding box), its extraction, the OTA's DC gain on the extracted core at every corner and the planted layout fault, and ended SIGNOFF PASS. The stage's configuration ended SIGNOFF OPEN. Its planted faults (the CMFB pair, the boost tail's length and the dropped rounding of the logic) were caught, and the quarter-width boost tail was not, as listed in `signoff/pending`.
+Both nulls come from the residues of the search trials, read as the zero latch is clocked, and the model lands within 0.20 code of the transistors' at every corner. Every transistor search ended at code 128. At ss_hot, whose null is 128.55, it ended one code high before the zero comparison's repair. At ff_cold the two passes' crossings lie at 128.85 and 129.37, so the final code should be 129, as the model's is, and one trial within about 0.4 code of zero was decided the wrong way; its cause was not isolated. The model's 200 wakes end at 128 or 129 at tt and ss_hot, where the null lies near mid-code, so the spread is no longer hidden. The zero comparison's bench reads the same error, -1.9 uV for both polarities, at every corner, which is within its 4 uV resolution, so the runs with that error as measured and reversed differ by 0.003% at most. The ten mismatch samples at tt gave -0.043% to -0.005% after calibration. The OTA's amplify term of the comparison noise at ff_hot is 139.7 uV (151.1 uV at 1.14 V), of 291.1 uV (298.7 uV) in all, with 247.6 uV of kT/C, from the noise bench in the same run. The same run of `signoff/core.toml` passed DRC and LVS of the drawn core (107,310 um2 in its bounding box), its extraction, the OTA's DC gain on the extracted core at every corner and the planted layout fault, and ended SIGNOFF PASS. The stage's configuration ended SIGNOFF OPEN, on the bootstrap row and on two planted slips of the NMOS boost tail that the model's row no longer catches, as listed in `signoff/pending`. Its other planted faults (the CMFB pair, the resistor of the NMOS boost reference and the dropped rounding of the logic) were caught.
 
-The mismatch of the blocks is shown by `benches/blocks/offset.sp`, run by `signoff sim signoff/reufold.toml offset --corner tt --samples 10` on commit 13e5288 with the extracted core, over the same ten seeds as the sign-off. The table below gives its figures.
+The mismatch of the blocks is shown by `benches/blocks/offset.sp`, run by `signoff sim signoff/reufold.toml offset --corner tt --samples 10` on the working tree of commit 8151fd1 with the extracted core, over the same ten seeds as the sign-off. The table below gives its figures.
 
 | Figure | Design | Mean | Sigma over 10 samples | Range |
 |---|---|---|---|---|
-| OTA input offset, extracted core | 1 mV sigma for the input pair alone | +1.13 mV | 1.37 mV | -1.43 to +3.32 mV |
-| Preamp input offset | 1.1 mV sigma for its pair | +0.12 mV | 0.71 mV | -0.89 to +1.78 mV |
-| Two Cs-sized cap_cmim, ratio error | | -0.014% | 0.088% | -0.18 to +0.11% |
+| OTA input offset, extracted core | 1 mV sigma for the input pair alone | -0.08 mV | 1.66 mV | -1.97 to +1.87 mV |
+| Preamp input offset | 1.1 mV sigma for its pair | -0.02 mV | 0.72 mV | -1.06 to +1.38 mV |
+| Two Cs-sized cap_cmim, ratio error | | +0.019% | 0.032% | -0.021 to +0.063% |
 
-The OTA's sigma includes its sources, sinks, boost amplifiers and the CMFB, and its mean shows a systematic offset of about 1 mV in the extracted core, which the two-polarity search cancels. The figures are from ten samples only, so each sigma is known to about 25%.
+The OTA's sigma includes its sources, sinks, boost amplifiers and the CMFB. The systematic offset of about 1 mV that the earlier extracted core showed is gone with the repaired OTA and CMFB. The figures are from ten samples only, so each sigma is known to about 25%, and the draws follow the order of devices in the netlist, so they move with every redraw.
 
 Every missed row and uncaught fault is listed, with its figures and reason, in `signoff/pending`, which CI prints. The crossing runs and the case that they found are in doc/crossings.rst, and the datasheet is doc/datasheet.rst.
 
@@ -213,24 +216,26 @@ The core is drawn by `layout/core.tcl` and the files it sources, one for each bl
 
 ## 8 CPU time of the benches
 
-Design review finding R6 caps the calibration and ramp decks at 3 CPU-minutes each at tt and every other deck at 1. The table below gives the CPU time of `signoff sim signoff/reufold.toml BENCH --corner tt --samples 0` for each bench, with the extracted core, measured by `/usr/bin/time` on a machine with no other work: the calibration, ramp, settling and model benches on the working tree of commit 2b25369, the others on that of commit 6e3275d, whose decks for them are the same.
+Design review finding R6 caps the calibration and ramp decks at 3 CPU-minutes each at tt and every other deck at 1. The table below gives the time of each bench's runs in the clean-clone run of `.ci/run` on commit 8151fd1, taken from the first and last file that each run wrote. The runs went eight at a time on 8 cores, one thread each, so each figure is close to that run's CPU time.
 
-| Bench | CPU seconds at tt | Cap |
-|---|---|---|
-| calibration, with its model gap | 402 | 180 |
-| ramp | 256 | 180 |
-| model | 128 | 60 |
-| power | 82 | 60 |
-| noise | 52 | 60 |
-| settling | 41 | 60 |
-| stability | 30 | 60 |
-| bootstrap | 23 | 60 |
-| ota | 12 | 60 |
-| startup | 12 | 60 |
-| common_mode | 6 | 60 |
-| boost | 4 | 60 |
+| Bench | Runs | Seconds at tt | Seconds in all |
+|---|---|---|---|
+| calibration, with its model gap at the corners | 15 | 527 | 6,656 |
+| ramp | 5 | 308 | 1,549 |
+| model | 5 | 234 | 1,164 |
+| noise | 6 | 59 | 365 |
+| bootstrap | 5 | 63 | 320 |
+| settling | 5 | 62 | 303 |
+| flow | 1 | 113 | 113 |
+| stability | 5 | 20 | 110 |
+| boost | 5 | 21 | 96 |
+| power | 1 | 85 | 85 |
+| common_mode | 15 | 5 | 71 |
+| ota | 6 | 8 | 53 |
+| startup | 5 | 8 | 40 |
+| logic | 1 | 1 | 1 |
 
-The calibration, ramp, model and power benches are over their caps. In a run of the calibration deck alone at tt, 89% of its 330 s went to evaluating devices, the extracted core's 314 transistors among them, and three quarters of its time points fell in the 5 ns after each clock edge. The calibration bench's model gap adds about 65 s, and the model bench runs the noise and settling benches for its parameters. The flow takes about 2 minutes and the logic bench 2 s. In the run of `.ci/run` named in the results section, `signoff run` took 1076 s for the rows and 387 s for the planted faults on 8 cores, and the whole script 25 minutes, within its 30-minute aim (two later clean-clone runs of the same decks, on commits 2bcead2 and 3fb125b, took 25.8 and 28.5 minutes, so the margin is a few minutes), with about 163 CPU-minutes (read from the machine's counters) against the plan's 150. The figures that were run to bring it there from 36 minutes, and a faster setting that was taken back, are in the design failure note Sign-off over its 30-minute aim. The CPU-minutes over the plan are listed in `signoff/pending`.
+The rows took 182 of these minutes, and the planted faults about 60 more, most of them in the model bench, which each of the three faults of the model's row runs at every corner. The calibration, ramp and model benches are over their caps, and the whole run is over the 200 CPU-minutes that a 2-core machine needs to finish within CI's 120 minutes, because the repaired OTA and CMFB bring the extracted core from 314 to 455 transistors and every stage transient slows with it. The run took 44 minutes on 8 cores and 246 CPU-minutes (the user and system time of the whole script), as listed in `signoff/pending`.
 
 ## 9 Files
 
