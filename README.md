@@ -248,7 +248,7 @@ The tree is laid out as follows.
 | benches/ | the sign-off decks, the next-stage load, short block benches in blocks/, the crossing corners in crossings/, the logic testbench and reset test in logic/, and the model's wake and sine testbench in model/ |
 | rtl/ | the calibration logic and its d_cosim wrapper |
 | model/ | the real-number stage model |
-| reufold/ | the residue and gain measurement, the own layout rules (substrate-tie reach, wide-line spacing), the runner of the logic testbench, the model's parameter runs and statistics, and the composition of decks at a corner |
+| reufold/ | the residue and gain measurement, the own layout rules (substrate-tie reach, wide-line spacing), the runner of the logic testbench, the model's parameter runs and statistics, the nulls of the search trials, the boost loops opened in the extracted core, and the composition of decks at a corner |
 | tests/ | tests, cases written by the project (cases/), planted faults (faults/) |
 | flow/ | the OpenROAD flow settings, the constraints of the calibration logic, the routed timing script and the script that runs both |
 | signoff/ | the configurations, the locked limits and the pending list |
