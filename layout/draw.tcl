@@ -166,37 +166,20 @@ proc matched {name type w l pattern x y {common 0}} {
         rect metal2 [expr {$xj - $pad / 2}] $ga [expr {$xj + $pad / 2}] [expr {$ga + $reach}]
         rect metal2 [expr {$xj - $pad / 2}] [expr {$gb - $reach}] [expr {$xj + $pad / 2}] $gb
     }
-    set sides {}
+    # one gate bar a letter, on alternate sides, or a single one on top for
+    # every letter where they share a gate
+    set gates {}
     if {$common} {
-        set letters {}
-        lassign $top ga gb
-        set xs {}
-        set u 0
-        foreach unit $pattern {
-            if {$unit ne "x"} {
-                foreach j [list [expr {2 * $u}] [expr {2 * $u + 1}]] {
-                    set xj [expr {$xc + ($j + 0.5 - $nf / 2.0) * $pitch}]
-                    lappend xs $xj
-                    rect via2 [expr {$xj - $pad / 2}] $ga [expr {$xj + $pad / 2}] $gb
-                }
-            }
-            incr u
-        }
-        set xa [expr {[lindex $xs 0] - $pad / 2 - 0.05}]
-        set xb [expr {[lindex $xs end] + $pad / 2 + 0.05}]
-        rect metal3 $xa $ga $xb $gb
-        dict set bars g [list $xa $ga $xb $gb]
-        dict set bars gf [lindex $xs 0]
-        dict set bars gl [lindex $xs end]
+        set gates [list {} top]
     } else {
-        set sides {top bottom}
+        foreach letter $letters side {top bottom} {lappend gates $letter $side}
     }
-    foreach letter $letters side $sides {
+    foreach {letter side} $gates {
         lassign [set $side] ga gb
         set xs {}
         set u 0
         foreach unit $pattern {
-            if {$unit eq $letter} {
+            if {$unit ne "x" && ($common || $unit eq $letter)} {
                 foreach j [list [expr {2 * $u}] [expr {2 * $u + 1}]] {
                     set xj [expr {$xc + ($j + 0.5 - $nf / 2.0) * $pitch}]
                     lappend xs $xj
