@@ -13,15 +13,18 @@ BUILD   := build
 RTL     := rtl/calibration.sv rtl/calibration_cosim.sv
 COSIM   := $(BUILD)/calibration_cosim.so
 LAYOUT  := $(BUILD)/layout/core.gds
+MERGED  := $(BUILD)/extracted/core_merged.spice
 
 CROSSING_CORNERS := ss_1v32_cold ff_1v14_hot ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := ota common_mode stability startup noise settling offset
 
-.PHONY: build layout test ramp flow crossings signoff check clean
+.PHONY: build layout extracted test ramp flow crossings signoff check clean
 
-build: $(COSIM) $(LAYOUT)
+build: $(COSIM) $(LAYOUT) $(MERGED)
 
 layout: $(LAYOUT)
+
+extracted: $(MERGED)
 
 # The generators write their cells beside the layout, so Magic runs in the
 # build folder.
@@ -31,6 +34,14 @@ $(LAYOUT): layout/*.tcl
 	cd $(BUILD)/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
 		../../layout/core.tcl > magic.log 2>&1 || { tail -30 magic.log; exit 1; }
 	test -f $(LAYOUT) || { tail -30 $(BUILD)/layout/magic.log; exit 1; }
+
+# The stage simulates Magic's extraction of the core with its parallel fingers
+# merged, which runs the stage's transients in less than half the time. The
+# core's own configuration signs off on Magic's netlist as it is.
+$(MERGED): $(LAYOUT) reufold/parallel.py
+	rm -rf $(BUILD)/extracted
+	signoff extract signoff/core.toml core --to $(BUILD)/extracted
+	$(PYTHON) -m reufold.parallel $(BUILD)/extracted/core.spice $@
 
 # vlnggen names its library after the first argument ending in .v, so the
 # wrapper is linked in under that name. Verilator reads it as SystemVerilog.

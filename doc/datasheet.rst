@@ -19,7 +19,9 @@ that makes the residue gain two. The search is synthesisable SystemVerilog.
 The stage is built from sg13_lv devices, the kit's rppd and rhigh resistors,
 cap_cmim capacitors and standard cells. The analog core (bias, OTA and CMFB)
 is drawn in Magic from the kit's generators, and it is simulated as extracted
-(capacitance only). Every other block is simulated as its schematic with
+(capacitance only). The stage simulates that extraction with its parallel
+fingers merged into one device each, and the core's own sign-off simulates it
+as Magic wrote it. Every other block is simulated as its schematic with
 estimated wire loads.
 
 2 Pins

@@ -2,7 +2,7 @@
 
 reufold is a self-calibrating, fully differential 1.5-bit MDAC on IHP SG13G2, built from sg13_lv devices only. It is the first stage of a 10-bit, 10 MS/s pipeline ADC. The stage samples on Cs and Cf (0.5 pF each per side) with bootstrapped bottom-plate switches and amplifies by flip-around with a gain-boosted folded-cascode OTA and a differential-difference CMFB. Two StrongARM comparators at plus and minus Vref/4 form the sub-ADC. An 8-bit binary trim array behind a series bridge capacitor adds to Cs, and at every wake a successive-approximation search, run twice with opposite polarity through a preamplifier and a third StrongARM, finds the trim code that makes the residue gain two. The search is synthesisable SystemVerilog, run inside ngspice through d_cosim and Verilator.
 
-Every block is a hand-written SPICE subcircuit in `spice/`, on the kit's devices, resistors (rppd, rhigh), MIM capacitors (cap_cmim) and standard cells. The analog core (bias, OTA and CMFB) is drawn by a short Magic script in `layout/` from the kit's generators, and it is simulated in the stage as extracted (capacitance only), while the other blocks are simulated as schematics with estimated wire loads. The OTA is a folded cascode with a folded boost amplifier on each cascode, and the CMFB is a degenerated differential-difference amplifier folded onto an NMOS mirror at the OTA's sink gates. A real-number SystemVerilog model of the stage takes its parameters from block simulations at each corner and carries the 200-wake statistic with noise and the converter's spectrum, which are too long for transistors. The search has its own testbench around that model and is taken through the PDK's stock OpenROAD flow to a routed layout. The datasheet is doc/datasheet.rst, and every open item is listed in `signoff/pending`.
+Every block is a hand-written SPICE subcircuit in `spice/`, on the kit's devices, resistors (rppd, rhigh), MIM capacitors (cap_cmim) and standard cells. The analog core (bias, OTA and CMFB) is drawn by a short Magic script in `layout/` from the kit's generators, and it is simulated in the stage as extracted (capacitance only) with its parallel fingers merged, while the other blocks are simulated as schematics with estimated wire loads. The OTA is a folded cascode with a folded boost amplifier on each cascode, and the CMFB is a degenerated differential-difference amplifier folded onto an NMOS mirror at the OTA's sink gates. A real-number SystemVerilog model of the stage takes its parameters from block simulations at each corner and carries the 200-wake statistic with noise and the converter's spectrum, which are too long for transistors. The search has its own testbench around that model and is taken through the PDK's stock OpenROAD flow to a routed layout. The datasheet is doc/datasheet.rst, and every open item is listed in `signoff/pending`.
 
 ## 1 Block diagram
 
@@ -107,7 +107,7 @@ The tests and the sign-off, as CI runs them:
 
     make check
 
-`make check` builds the d_cosim library from `rtl/` and the core's layout from `layout/`, runs the tests in `tests/`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The configuration `signoff/reufold.toml` holds the stage's rows, with the core extracted from its layout. The configuration `signoff/core.toml` holds the core alone: DRC and LVS of the drawn core, its extraction, the OTA's DC gain on the extracted core at every corner, and the planted layout fault.
+`make check` builds the d_cosim library from `rtl/` and the core's layout from `layout/`, runs the tests in `tests/`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The configuration `signoff/reufold.toml` holds the stage's rows, with the core extracted from its layout. `make extracted` writes Magic's extraction of the core with `signoff extract` and merges its parallel fingers with `reufold/parallel.py`, and the stage's configuration names that netlist as its own extraction of the core. Fingers of one size with the same gate, bulk and channel nets become one device with m fingers, whose junction areas and perimeters are the fingers' sums on each net divided by m. A finger whose four terminals lie on one net is dropped, and a finger that Magic gave no source area keeps its own line, because the kit's subcircuit then takes default junction sizes. The kit scales each device's mismatch by the square root of its whole area, so a merged device draws the mismatch of its fingers' sum. The merge takes the core from 455 transistors to 111 and the stage's transients to less than half their time. The settling deck of the clean-clone run of commit 8151fd1 at tt, run again by hand with the merged core in place of Magic's netlist, took 27 s instead of 68 s, and moved the settling error by 0.1 uV, the residue at the latch by 0.4 uV and the calibration residues by 0.005 uV. The configuration `signoff/core.toml` holds the core alone: DRC and LVS of the drawn core, its extraction, the OTA's DC gain on the extracted core at every corner, and the planted layout fault.
 
 The calibration logic through the OpenROAD flow, with its slack and routing figures:
 
@@ -248,7 +248,7 @@ The tree is laid out as follows.
 | benches/ | the sign-off decks, the next-stage load, short block benches in blocks/, the crossing corners in crossings/, the logic testbench and reset test in logic/, and the model's wake and sine testbench in model/ |
 | rtl/ | the calibration logic and its d_cosim wrapper |
 | model/ | the real-number stage model |
-| reufold/ | the residue and gain measurement, the own layout rules (substrate-tie reach, wide-line spacing), the runner of the logic testbench, the model's parameter runs and statistics, the nulls of the search trials, the boost loops opened in the extracted core, and the composition of decks at a corner |
+| reufold/ | the residue and gain measurement, the own layout rules (substrate-tie reach, wide-line spacing), the runner of the logic testbench, the model's parameter runs and statistics, the nulls of the search trials, the boost loops opened in the extracted core, the merge of the extraction's parallel fingers, and the composition of decks at a corner |
 | tests/ | tests, cases written by the project (cases/), planted faults (faults/) |
 | flow/ | the OpenROAD flow settings, the constraints of the calibration logic, the routed timing script and the script that runs both |
 | signoff/ | the configurations, the locked limits and the pending list |
