@@ -64,8 +64,9 @@ def instances(text, subckt):
 
 
 def geometry(netlist):
-    """The stage's capacitors and switches, and the trim array's."""
+    """The stage's and capdac's capacitors and switches, and the trim array's."""
     stage = instances((ROOT / "spice/stage.spice").read_text(), "stage")
+    stage.update(instances((ROOT / "spice/capdac.spice").read_text(), "capdac"))
     text = Path(netlist).read_text()
     if ".subckt trim_array" not in text.lower():
         raise ModelError(f"{netlist}: no trim_array")
@@ -74,7 +75,7 @@ def geometry(netlist):
               "trim": ["xcb", "xwire", "xrst"] + [f"xc{bit}" for bit in range(8)]}
     for name in wanted["stage"]:
         if name not in stage:
-            raise ModelError(f"spice/stage.spice: no {name}")
+            raise ModelError(f"spice/stage.spice and spice/capdac.spice: no {name}")
     for name in wanted["trim"]:
         if name not in trim:
             raise ModelError(f"{netlist}: trim_array has no {name}")

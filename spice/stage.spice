@@ -5,6 +5,7 @@
 .include tgate.spice
 .include bootstrap.spice
 .include trim_array.spice
+.include capdac.spice
 .include core.spice
 .include bias.spice
 .include ota.spice
@@ -57,51 +58,14 @@ xdecode vdd vss dhi dhib dlo dlob cal pol ph2 selp selpb selz selzb seln selnb d
 xcore   vdd vss iref en vcm sump sumn voutn voutp vcmi vbn cmfb cmfb core
 
 * ------------------------------------------------------------------------------
-* Capacitors
+* Capacitors and bottom-plate switches
 * ------------------------------------------------------------------------------
 
-* Cs is 0.5 pF less the mid-code trim of 51 fF
-xcsp    sump bsp                cap_cmim w=17.245u l=17.245u
-xcsn    sumn bsn                cap_cmim w=17.245u l=17.245u
-xcfp    sump bfp                cap_cmim w=18.205u l=18.205u
-xcfn    sumn bfn                cap_cmim w=18.205u l=18.205u
-xtrimp  vdd vss sump bsp vcm ph1e ph1eb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim_array
-xtrimn  vdd vss sumn bsn vcm ph1e ph1eb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim_array
+xcapdac vdd vss vinp vinn vrefp vrefn vcm vcmi sump sumn voutp voutn
++ track trackb ph1e ph1eb ph2 ph2b selp selpb seln selnb selz selzb
++ calz calzb calp calpb caln calnb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 capdac
 
-* ------------------------------------------------------------------------------
-* Sampling switches (ph1)
-* ------------------------------------------------------------------------------
-
-xinsp   vdd vss vinp bsp track trackb bootstrap
-xinsn   vdd vss vinn bsn track trackb bootstrap
-xinfp   vdd vss vinp bfp track trackb bootstrap
-xinfn   vdd vss vinn bfn track trackb bootstrap
-
-* summing nodes open first, on ph1e
-xrsp    vdd vss sump vcmi ph1e ph1eb tgate wn=8u wp=16u
-xrsn    vdd vss sumn vcmi ph1e ph1eb tgate wn=8u wp=16u
 xshort  vdd vss voutp voutn ph1 ph1b tgate wn=4u wp=8u
-
-* calibration levels: Cf takes the reference, Cs takes vcm
-xczp    vdd vss bsp vcm calz calzb tgate wn=8u wp=16u
-xczn    vdd vss bsn vcm calz calzb tgate wn=8u wp=16u
-xcfpp   vdd vss bfp vrefp calp calpb tgate wn=4u wp=8u
-xcfnn   vdd vss bfn vrefn calp calpb tgate wn=4u wp=8u
-xcfpn   vdd vss bfp vrefn caln calnb tgate wn=4u wp=8u
-xcfnp   vdd vss bfn vrefp caln calnb tgate wn=4u wp=8u
-
-* ------------------------------------------------------------------------------
-* Amplify switches (ph2)
-* ------------------------------------------------------------------------------
-
-xfbp    vdd vss bfp voutp ph2 ph2b tgate wn=8u wp=16u
-xfbn    vdd vss bfn voutn ph2 ph2b tgate wn=8u wp=16u
-xdpp    vdd vss bsp vrefp selp selpb tgate wn=8u wp=16u
-xdpn    vdd vss bsn vrefn selp selpb tgate wn=8u wp=16u
-xdnp    vdd vss bsp vrefn seln selnb tgate wn=8u wp=16u
-xdnn    vdd vss bsn vrefp seln selnb tgate wn=8u wp=16u
-xdzp    vdd vss bsp vcm selz selzb tgate wn=8u wp=16u
-xdzn    vdd vss bsn vcm selz selzb tgate wn=8u wp=16u
 
 * ------------------------------------------------------------------------------
 * Zero comparison
@@ -144,10 +108,6 @@ xwsp    sump  vss               cparasitic c=15f
 xwsn    sumn  vss               cparasitic c=15f
 xwop    voutp vss               cparasitic c=30f
 xwon    voutn vss               cparasitic c=30f
-xwbsp   bsp   vss               cparasitic c=15f
-xwbsn   bsn   vss               cparasitic c=15f
-xwbfp   bfp   vss               cparasitic c=10f
-xwbfn   bfn   vss               cparasitic c=10f
 xwcmi   vcmi  vss               cparasitic c=20f
 * Output-to-summing coupling of shielded routing, 0.15 fF. It adds to Cf
 * in amplify only, so the search cannot see it.
