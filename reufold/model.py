@@ -518,23 +518,29 @@ def gap(arguments):
     try:
         measured = residue.measure(arguments.file, after_done=True, start=arguments.start_ns * 1e-9,
                                    points=arguments.points)
-        transistors = nulls.null(nulls.transistor_trials(arguments.trials))
     except residue.ResidueError as error:
         raise ModelError(str(error)) from None
     print(f"residue_error_mv = {measured.residue_error_mv:.6g}")
     print(f"gain_error_pct = {measured.gain_error_pct:.6g}")
     print(f"points = {measured.points}")
+
+    # The model and null rows are judged at the corners. A mismatch sample's
+    # model would need the sample's capacitors, which the netlist does not
+    # give. Its comparison offset can also hold a whole pass of trials on one
+    # side of the residue's zero, where no two trials bracket the null.
+    header, netlist = decks.corner_files()
+    if "_mismatch" in header:
+        print("nulls and model gap not run: mismatch sample, and null_gap and model_agreement "
+              "are judged at the corners only")
+        return 0
+
+    try:
+        transistors = nulls.null(nulls.transistor_trials(arguments.trials))
+    except residue.ResidueError as error:
+        raise ModelError(str(error)) from None
     print(f"null_pol0_code = {transistors.pol0:.4f}")
     print(f"null_pol1_code = {transistors.pol1:.4f}")
     print(f"null_code = {transistors.code:.4f}")
-
-    # The model row is judged at the corners. A mismatch sample's model
-    # would need the sample's capacitors, which the netlist does not give,
-    # so the model is not run there, to save its two CPU-minutes.
-    header, netlist = decks.corner_files()
-    if "_mismatch" in header:
-        print("model gap not run: mismatch sample, and model_agreement is judged at the corners only")
-        return 0
 
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")) / "model"
     values, table, loop = parameters(folder, header, netlist, noise=False)
