@@ -1,13 +1,6 @@
 * noise: one calibration comparison referred to the residue, kT/C plus .noise estimate
 
-.include $ROOT/spice/tgate.spice
-.include $ROOT/spice/trim_array.spice
-.include $ROOT/spice/core.spice
-.include $ROOT/spice/bias.spice
-.include $ROOT/spice/ota.spice
-.include $ROOT/spice/cmfb.spice
-.include $ROOT/spice/preamp.spice
-.include $ROOT/spice/strongarm.spice
+.include $ROOT/spice/stage.spice
 .include $ROOT/benches/next_stage.spice
 
 * ngspice has no periodic noise analysis and its devices are silent in
@@ -35,24 +28,15 @@ von     on    0  {vdd}
 voff    off   0  0
 
 * ------------------------------------------------------------------------------
-* Amplify loop, ph2 switches closed, d = 0
+* Amplify loop, ph2 switches closed, d = 0, mid-code
 * ------------------------------------------------------------------------------
 
 xcore   vdd 0 iref en vcm sump sumn voutn voutp vcmi vbn cmfb cmfb core
-xcsp    sump bsp   cap_cmim w=17.245u l=17.245u
-xcsn    sumn bsn   cap_cmim w=17.245u l=17.245u
-xcfp    sump bfp   cap_cmim w=18.205u l=18.205u
-xcfn    sumn bfn   cap_cmim w=18.205u l=18.205u
-xtrimp  vdd 0 sump bsp vcm off on on off off off off off off off trim_array
-xtrimn  vdd 0 sumn bsn vcm off on on off off off off off off off trim_array
-xfbp    vdd 0 bfp voutp on off tgate wn=8u wp=16u
-xfbn    vdd 0 bfn voutn on off tgate wn=8u wp=16u
-xdzp    vdd 0 bsp vcm on off tgate wn=8u wp=16u
-xdzn    vdd 0 bsn vcm on off tgate wn=8u wp=16u
-xwsp    sump 0 cparasitic c=15f
-xwsn    sumn 0 cparasitic c=15f
-xwop    voutp 0 cparasitic c=30f
-xwon    voutn 0 cparasitic c=30f
+xcapdac vdd 0 vcm vcm vcm vcm vcm vcmi sump sumn voutp voutn
++ off on off on on off off on off on on off off on off on off on
++ on off off off off off off off capdac
+xwires  0 sump sumn voutp voutn vcmi vbn cmfb off on off on on off off on
++ off on off on on off off on off on off on on off off off off off off off stage_wires
 * The summing and bridge nodes float in amplify. Noiseless 1 Gohm resistors
 * give them an operating point and are far above their impedance above 10 kHz.
 * Their DC source is 2 vcmi - vcm, so the summing nodes sit at vcmi with the
@@ -62,8 +46,8 @@ rdcp    sump sumdc 1g noisy=0
 rdcn    sumn sumdc 1g noisy=0
 rfbp    voutp sump 1g noisy=0
 rfbn    voutn sumn 1g noisy=0
-rbrp    xtrimp.bridge vcm 1g noisy=0
-rbrn    xtrimn.bridge vcm 1g noisy=0
+rbrp    xcapdac.xtrimp.bridge vcm 1g noisy=0
+rbrn    xcapdac.xtrimn.bridge vcm 1g noisy=0
 xload   vdd 0 voutp voutn vcm off on on off next_stage
 xpre    vdd 0 voutp voutn prep pren vbn en preamp
 * the zero latch is in reset during amplify
@@ -116,40 +100,31 @@ cslowp  slowp 0 160u
 cslown  slown 0 160u
 
 * ------------------------------------------------------------------------------
-* Capacitance probes, sampling state (ph1e just open, outputs shorted)
+* Capacitance probes, calibration sampling state with ph1e just open
 * ------------------------------------------------------------------------------
 
+* Cs on vcm and Cf on the references (pol 0), outputs shorted. The first run
+* drives the summing nodes with a current for their whole capacitance, the
+* second drives the references for Cf's share of it.
 * own reference, so the amplify loop keeps its full 20 uA
 irefk   vdd   irefk 20u
 xcorek  vdd 0 irefk en vcm kp kn kon kop kcmi kbn kcmfb kcmfb core
-xcskp   kp kbsp    cap_cmim w=17.245u l=17.245u
-xcskn   kn kbsn    cap_cmim w=17.245u l=17.245u
-xcfkp   kp kbfp    cap_cmim w=18.205u l=18.205u
-xcfkn   kn kbfn    cap_cmim w=18.205u l=18.205u
-xtrimkp vdd 0 kp kbsp vcm off on on off off off off off off off trim_array
-xtrimkn vdd 0 kn kbsn vcm off on on off off off off off off off trim_array
-xbkp1   vdd 0 kbsp vcm on off tgate wn=8u wp=16u
-xbkn1   vdd 0 kbsn vcm on off tgate wn=8u wp=16u
-xbkp2   vdd 0 kbfp vcm on off tgate wn=8u wp=16u
-xbkn2   vdd 0 kbfn vcm on off tgate wn=8u wp=16u
-xrskp   vdd 0 kp kcmi off on tgate wn=8u wp=16u
-xrskn   vdd 0 kn kcmi off on tgate wn=8u wp=16u
+xcapk   vdd 0 vcm vcm krefp krefn vcm kcmi kp kn kop kon
++ off on off on off on off on off on off on on off on off off on
++ on off off off off off off off capdac
+xwirek  0 kp kn kop kon kcmi kbn kcmfb on off off on off on off on
++ off on off on off on on off on off off on on off off off off off off off stage_wires
 xshk    vdd 0 kop kon on off tgate wn=4u wp=8u
-xwkp    kp 0 cparasitic c=15f
-xwkn    kn 0 cparasitic c=15f
+vkrp    krefp 0 dc 0.75 ac 0
+vkrn    krefn 0 dc 0.35 ac 0
 rdckp   kp kcmi 1g noisy=0
 rdckn   kn kcmi 1g noisy=0
-rbrkp   xtrimkp.bridge vcm 1g noisy=0
-rbrkn   xtrimkn.bridge vcm 1g noisy=0
+rbrkp   xcapk.xtrimp.bridge vcm 1g noisy=0
+rbrkn   xcapk.xtrimn.bridge vcm 1g noisy=0
 ikp     0 kp dc 0 ac 1
 ikn     0 kn dc 0 ac -1
 
-* lone Cf
-xcfk    kf 0 cap_cmim w=18.205u l=18.205u
-rdckf   kf 0 1g noisy=0
-ikf     0 kf dc 0 ac 1
-
-.save v(voutp) v(voutn) v(prep) v(pren) v(kp) v(kn) v(kf) v(gop) v(gon) v(celsius)
+.save v(voutp) v(voutn) v(prep) v(pren) v(kp) v(kn) v(gop) v(gon) v(celsius)
 + v(clkw) v(xlatw.dp) v(xlatw.dn) v(xlatw.outp) v(xlatw.outn) v(vdd)
 
 .control
@@ -167,7 +142,16 @@ set gate_cm = "$&gate_cm"
 ac lin 1 1meg 1meg
 let side = abs(v(kp) - v(kn)) / 2
 let c_total = 1 / (2 * pi * 1e6 * side)
-let c_feedback = 1 / (2 * pi * 1e6 * abs(v(kf)))
+set c_total = "$&c_total"
+alter @ikp[acmag] = 0
+alter @ikn[acmag] = 0
+alter @vkrp[acmag] = 0.5
+alter @vkrn[acmag] = -0.5
+ac lin 1 1meg 1meg
+let c_total = $c_total
+let c_feedback = c_total * abs(v(kp) - v(kn))
+alter @vkrp[acmag] = 0
+alter @vkrn[acmag] = 0
 let boltzmann = 1.380649e-23
 let ktc_uv = sqrt(2 * boltzmann * $kelvin * c_total) / c_feedback * 1e6
 let c_total_ff = c_total * 1e15

@@ -26,10 +26,8 @@ module stage_model (
     // capacitors per side, F
     real c_s      = 460.0e-15;  // Cs without trim
     real c_f      = 510.0e-15;  // Cf
-    real c_bridge = 127.0e-15;  // series bridge capacitor of the trim array
-    real c_unit [0:7];          // trim bits
-    real c_node   = 12.0e-15;   // bridge node to ground
-    real c_sum    = 250.0e-15;  // summing node to ground (OTA input, switches, wiring)
+    real c_trim [0:7];          // trim bits, as they reach the summing node
+    real c_sum    = 350.0e-15;  // rest of the summing node (OTA input, trim array, switches, wiring)
     real c_couple = 0.15e-15;   // output to summing node
 
     // OTA, differential: output against the input it needs, in rising output
@@ -101,16 +99,14 @@ module stage_model (
             "vref":          vref          = value;
             "c_s":           c_s           = value;
             "c_f":           c_f           = value;
-            "c_bridge":      c_bridge      = value;
-            "c_unit0":       c_unit[0]     = value;
-            "c_unit1":       c_unit[1]     = value;
-            "c_unit2":       c_unit[2]     = value;
-            "c_unit3":       c_unit[3]     = value;
-            "c_unit4":       c_unit[4]     = value;
-            "c_unit5":       c_unit[5]     = value;
-            "c_unit6":       c_unit[6]     = value;
-            "c_unit7":       c_unit[7]     = value;
-            "c_node":        c_node        = value;
+            "c_trim0":       c_trim[0]     = value;
+            "c_trim1":       c_trim[1]     = value;
+            "c_trim2":       c_trim[2]     = value;
+            "c_trim3":       c_trim[3]     = value;
+            "c_trim4":       c_trim[4]     = value;
+            "c_trim5":       c_trim[5]     = value;
+            "c_trim6":       c_trim[6]     = value;
+            "c_trim7":       c_trim[7]     = value;
             "c_sum":         c_sum         = value;
             "c_couple":      c_couple      = value;
             "ota_gain":      ota_gain      = value;
@@ -138,7 +134,7 @@ module stage_model (
 
     initial begin
         reg [8*256:1] path;
-        for (int k = 0; k < 8; k++) c_unit[k] = 2.13e-15 * (1 << k);
+        for (int k = 0; k < 8; k++) c_trim[k] = 0.4e-15 * (1 << k);
         if ($value$plusargs("params=%s", path)) load(path);
         if ($value$plusargs("seed=%d", seed)) ;
         if ($value$plusargs("trials=%d", trials)) ;
@@ -155,24 +151,6 @@ module stage_model (
         u1 = (($random(seed) & 32'h7fffffff) + 1.0) / 2147483649.0;
         u2 = ($random(seed) & 32'h7fffffff) / 2147483648.0;
         return sigma * $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
-    endfunction
-
-    // The trim array reaches the summing node through the bridge, so a bit
-    // moves the node's charge by c_bridge c_unit / (c_bridge + array + node).
-    function automatic real array_total();
-        real total = 0.0;
-        for (int k = 0; k < 8; k++) total += c_unit[k];
-        return total;
-    endfunction
-
-    function automatic real trim_weight(input int k);
-        return c_bridge * c_unit[k] / (c_bridge + array_total() + c_node);
-    endfunction
-
-    // what the bridge adds to the summing node's capacitance to ground
-    function automatic real bridge_load();
-        real below = array_total() + c_node;
-        return c_bridge * below / (c_bridge + below);
     endfunction
 
     // Differential input the OTA needs for a differential output out, from
@@ -196,9 +174,11 @@ module stage_model (
 
     // Charge balance of the summing node between the end of sampling and
     // amplify, with every voltage differential:
-    //   (Cf + Cc) out = Cf vf - Cs dvs - sum(w_k dv_k) + Ctotal x(out)
-    // where vf is what Cf sampled, dvs and dv_k the steps of the Cs and trim
-    // bottom plates, and x(out) the OTA input. Solved by fixed-point
+    //   (Cf + Cc) out = Cf vf - Cs dvs - sum(Ck dvk) + Ctotal x(out)
+    // where vf is what Cf sampled, dvs and dvk the steps of the Cs and trim
+    // bottom plates, Ck the trim bits' capacitances at the summing node, and
+    // x(out) the OTA input. Every trim capacitor stays connected whatever
+    // the code, so Ctotal does not depend on it. Solved by fixed-point
     // iteration, which converges because Ctotal / (A Cf) is small.
     function automatic real settle_final(input real charge, input real c_total);
         real out = charge / (c_f + c_couple);
@@ -271,9 +251,9 @@ module stage_model (
         charge = c_f * v_f - c_s * (dac - v_s);
         for (int k = 0; k < 8; k++) begin
             step = (trim[k] ? dac : 0.0) - v_bit[k];
-            charge -= trim_weight(k) * step;
+            charge -= c_trim[k] * step;
         end
-        c_total = c_s + c_f + c_sum + bridge_load() + c_couple;
+        c_total = c_s + c_f + c_sum + c_couple;
 
         // What the boost loops still owe at t_amp goes with the DAC step,
         // not with the residue, so it moves the fit's DAC term, not its gain.

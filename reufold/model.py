@@ -5,7 +5,6 @@
 import argparse
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -31,71 +30,75 @@ class ModelError(RuntimeError):
 
 
 # ------------------------------------------------------------------------------
-# Geometry read from the netlists
+# capdac and the wiring between blocks
 # ------------------------------------------------------------------------------
-INSTANCE = re.compile(r"^(x\w+)\s+(.*?)\s+(cap_cmim|cparasitic|tgate)\s*(.*)$", re.IGNORECASE)
-SIZE     = re.compile(r"(\w+)\s*=\s*([0-9.]+)([fpnu]?)", re.IGNORECASE)
-SCALE    = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+SWITCHES = ("track", "ph1e", "ph2", "selp", "seln", "selz", "calz", "calp", "caln")
+MID_CODE = 128
 
 
-def instances(text, subckt):
-    """Capacitor, wire-load and switch instances of one subcircuit."""
-    found = {}
-    inside = False
-    lines = text.replace("\n+", " ").splitlines()
-    for line in lines:
+def ports(text, subckt):
+    """Port names of one subcircuit, in order."""
+    for line in text.replace("\n+", " ").splitlines():
         words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == subckt
-            continue
-        if words[0].lower() == ".ends":
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == subckt:
+            return [word.lower() for word in words[2:] if "=" not in word]
+    raise ModelError(f"no subcircuit {subckt} in the netlist")
+
+
+def instance(name, subckt, pins, nets):
+    """An instance line that connects each port by its name."""
+    missing = [pin for pin in pins if pin not in nets]
+    if missing:
+        raise ModelError(f"the deck gives no net to port {missing[0]} of {subckt}")
+    return f"{name} {' '.join(nets[pin] for pin in pins)} {subckt}"
+
+
+def controls(closed, code=MID_CODE):
+    """capdac's switch controls with the named pairs closed, and a trim code.
+
+    Without a code, each control and trim pin is its own net, driven by the
+    deck between its runs.
+    """
+    nets = {}
+    for name in SWITCHES:
+        if code is None:
+            nets[name], nets[f"{name}b"] = name, f"{name}b"
+        else:
+            nets[name], nets[f"{name}b"] = ("on", "off") if name in closed else ("off", "on")
+    for bit in range(8):
+        nets[f"trim{bit}"] = f"trim{bit}" if code is None else ("on" if code >> bit & 1 else "off")
+    return nets
+
+
+def bridges(text):
+    """Bridge nodes of capdac's trim arrays, as paths below a capdac instance.
+
+    They float in amplify, and with no DC path the operating point falls
+    back to a transient one on every run. The stage resets them to vcm in
+    ph1e.
+    """
+    found, inside = [], False
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "capdac"
+        elif words[:1] and words[0].lower() == ".ends":
             inside = False
-            continue
-        match = INSTANCE.match(line.split("$")[0].strip())
-        if inside and match:
-            sizes = {key.lower(): float(value) * SCALE[unit.lower()]
-                     for key, value, unit in SIZE.findall(match.group(4))}
-            found[match.group(1).lower()] = (match.group(3).lower(), sizes)
-    if not found:
-        raise ModelError(f"no subcircuit {subckt} with capacitors in the netlist")
+        elif inside and words[-1:] and words[-1].lower() == "trim_array":
+            found.append(f"{words[0].lower()}.bridge")
     return found
 
 
-def geometry(netlist):
-    """The stage's and capdac's capacitors and switches, and the trim array's."""
-    stage = instances((ROOT / "spice/stage.spice").read_text(), "stage")
-    stage.update(instances((ROOT / "spice/capdac.spice").read_text(), "capdac"))
-    text = Path(netlist).read_text()
-    if ".subckt trim_array" not in text.lower():
-        raise ModelError(f"{netlist}: no trim_array")
-    trim = instances(text, "trim_array")
-    wanted = {"stage": ["xcsp", "xcfp", "xwsp", "xwop", "xcop", "xrsp", "xshort", "xfbp", "xdzp"],
-              "trim": ["xcb", "xwire", "xrst"] + [f"xc{bit}" for bit in range(8)]}
-    for name in wanted["stage"]:
-        if name not in stage:
-            raise ModelError(f"spice/stage.spice and spice/capdac.spice: no {name}")
-    for name in wanted["trim"]:
-        if name not in trim:
-            raise ModelError(f"{netlist}: trim_array has no {name}")
-    return stage, trim
+def held(name, paths):
+    """1 Gohm from each bridge node below instance name to vcm."""
+    return "\n".join(f"rbr{name}{number} {name}.{path} vcm 1g" for number, path in enumerate(paths))
 
 
-def cap(entry):
-    kind, sizes = entry
-    if kind == "cap_cmim":
-        return f"cap_cmim w={sizes['w'] * 1e6:.4f}u l={sizes['l'] * 1e6:.4f}u"
-    if kind == "cparasitic":
-        return f"cparasitic c={sizes['c'] * 1e15:.4f}f"
-    raise ModelError(f"{kind} is not a capacitor")
-
-
-def switch(entry):
-    kind, sizes = entry
-    if kind != "tgate":
-        raise ModelError(f"{kind} is not a switch")
-    return f"tgate wn={sizes.get('wn', 2e-6) * 1e6:.3f}u wp={sizes.get('wp', 4e-6) * 1e6:.3f}u"
+def wires(name, pins, nets, switched):
+    """The stage's wire loads, with every phase and select on its control net."""
+    joined = dict(switched, ph1="off", ph1b="on", vss="0")
+    joined.update(nets)
+    return instance(name, "stage_wires", pins, joined)
 
 
 # ------------------------------------------------------------------------------
@@ -111,79 +114,141 @@ voff    off   0  0
 """
 
 
-def caps_deck(stage, trim):
-    """Each capacitor alone, and what hangs on the summing and bridge nodes."""
-    lone = ["xcsp", "xcfp", "xcop"]
-    bits = [f"xc{bit}" for bit in range(8)]
-    lines = [SUPPLIES, "* lone capacitors from 1 V at 1 MHz"]
-    for name in lone:
-        lines.append(f"x{name} n{name} 0 {cap(stage[name])}")
-        lines.append(f"v{name} n{name} 0 dc 0 ac 1")
-    for name in ["xcb"] + bits:
-        lines.append(f"x{name} n{name} 0 {cap(trim[name])}")
-        lines.append(f"v{name} n{name} 0 dc 0 ac 1")
+def caps_deck(pins):
+    """The summing node's capacitance, and what reaches it from each pin.
+
+    Two copies of capdac share the switch states. The first sits on the
+    core, its summing nodes driven by a current, and gives the node's whole
+    capacitance. The second has its summing nodes held at vcmi, and the
+    current from its references (Cs, and each trim bit in turn) and from
+    its outputs (Cf and the coupling in amplify) is read there. The trim
+    capacitors stay connected whatever the code, so one run for each bit
+    gives its weight.
+    """
+    switched = controls((), code=None)
+    lines = [SUPPLIES, "* switch states and trim code, set between the runs"]
+    for name in SWITCHES:
+        lines.append(f"vs{name:<6} s{name} 0 dc 0")
+        lines.append(f"b{name:<7} {name} 0 v = v(vdd) * v(s{name})")
+        lines.append(f"b{name}b {name}b 0 v = v(vdd) * (1 - v(s{name}))")
+    for bit in range(8):
+        lines.append(f"vstrim{bit} strim{bit} 0 dc 0")
+        lines.append(f"btrim{bit}  trim{bit} 0 v = v(vdd) * v(strim{bit})")
+
     lines.append("""
-* summing nodes in amplify: OTA inputs, open reset switches and wiring
-* The outputs are shorted so that the OTA holds its operating point.
-xcore   vdd 0 iref en vcm kp kn kon kop kcmi kbn kcmfb kcmfb core""")
-    lines.append(f"xrskp   vdd 0 kp kcmi off on {switch(stage['xrsp'])}")
-    lines.append(f"xrskn   vdd 0 kn kcmi off on {switch(stage['xrsp'])}")
-    lines.append(f"xshk    vdd 0 kop kon on off {switch(stage['xshort'])}")
-    lines.append(f"xwkp    kp 0 {cap(stage['xwsp'])}")
-    lines.append(f"xwkn    kn 0 {cap(stage['xwsp'])}")
+* summing nodes on the core, outputs shorted so that the OTA holds its
+* operating point
+xcore   vdd 0 iref en vcm kp kn kon kop kcmi kbn kcmfb kcmfb core
+xshk    vdd 0 kop kon on off tgate wn=4u wp=8u
+vkrp    krp 0 0.75
+vkrn    krn 0 0.35""")
+    lines.append(instance("xcapk", "capdac", pins["capdac"], dict(
+        switched, vdd="vdd", vss="0", vinp="vcm", vinn="vcm", vrefp="krp", vrefn="krn", vcm="vcm", vcmi="kcmi",
+        sump="kp", sumn="kn", voutp="vcm", voutn="vcm")))
+    lines.append(wires("xwirek", pins["stage_wires"], dict(
+        sump="kp", sumn="kn", voutp="vcm", voutn="vcm", vcmi="kcmi", vbn="kbn", cmfb="kcmfb"), switched))
+    lines.append(held("xcapk", pins["bridges"]))
     lines.append("""rdckp   kp kcmi 1g noisy=0
 rdckn   kn kcmi 1g noisy=0
 ikp     0 kp dc 0 ac 1
 ikn     0 kn dc 0 ac -1
 
-* bridge node: wiring and its open reset switch""")
-    lines.append(f"xrbr    vdd 0 kb vcm off on {switch(trim['xrst'])}")
-    lines.append(f"xwbr    kb 0 {cap(trim['xwire'])}")
-    lines.append("""rdckb   kb vcm 1g noisy=0
-ikb     0 kb dc 0 ac 1
+* Summing nodes held at vcmi, each through a 0 V source that reads its
+* current. vcmi is taken through a filter, because the current into the
+* first copy moves it.
+rvcmi   kcmi hflt 1g
+cvcmi   hflt 0 1
+ehcmi   hcmi 0 hflt 0 1
+ehp     hpd  0 hflt 0 1
+ehn     hnd  0 hflt 0 1
+vhp     hpd  hp 0
+vhn     hnd  hn 0
+vhrp    hrp  0 dc 0.75 ac 0.5
+vhrn    hrn  0 dc 0.35 ac -0.5
+vhop    hop  0 dc 0.55 ac 0
+vhon    hon  0 dc 0.55 ac 0""")
+    lines.append(instance("xcaph", "capdac", pins["capdac"], dict(
+        switched, vdd="vdd", vss="0", vinp="vcm", vinn="vcm", vrefp="hrp", vrefn="hrn", vcm="vcm", vcmi="hcmi",
+        sump="hp", sumn="hn", voutp="hop", voutn="hon")))
+    lines.append(wires("xwireh", pins["stage_wires"], dict(
+        sump="hp", sumn="hn", voutp="hop", voutn="hon", vcmi="hcmi", vbn="vcm", cmfb="vcm"), switched))
+    lines.append(held("xcaph", pins["bridges"]))
 
+    lines.append("""
 .control
+let omega = 2 * pi * 1e6
+
+* amplify with d = +1, trim code 0
+alter vsph2 dc = 1
+alter vsselp dc = 1
 ac lin 1 1meg 1meg
-let omega = 2 * pi * 1e6""")
-    names = {"xcsp": "c_s", "xcfp": "c_f", "xcop": "c_couple", "xcb": "c_bridge"}
-    names.update({f"xc{bit}": f"c_unit{bit}" for bit in range(8)})
-    for name, figure in names.items():
-        lines.append(f"let {figure} = abs(i(v{name})) / omega")
-        lines.append(f'echo "{figure} = $&{figure}"')
-    lines.append("""let c_sum = 2 / (omega * abs(v(kp) - v(kn)))
-let c_node = 1 / (omega * abs(v(kb)))
-echo "c_sum = $&c_sum"
-echo "c_node = $&c_node"
+let c_total = 2 / (omega * abs(v(kp) - v(kn)))
+let y_code0 = abs(i(vhp) - i(vhn)) / omega
+echo "c_total = $&c_total"
+echo "y_code0 = $&y_code0"
+""")
+    for bit in range(8):
+        lines.append(f"""alter vstrim{bit} dc = 1
+ac lin 1 1meg 1meg
+let y_bit{bit} = abs(i(vhp) - i(vhn)) / omega
+echo "y_bit{bit} = $&y_bit{bit}"
+alter vstrim{bit} dc = 0
+""")
+    lines.append("""* outputs in amplify: Cf and the coupling
+alter @vhrp[acmag] = 0
+alter @vhrn[acmag] = 0
+alter @vhop[acmag] = 0.5
+alter @vhon[acmag] = -0.5
+ac lin 1 1meg 1meg
+let y_output = abs(i(vhp) - i(vhn)) / omega
+echo "y_output = $&y_output"
+
+* Cf alone, on the references as calibration samples them
+alter vsph2 dc = 0
+alter vsselp dc = 0
+alter vscalz dc = 1
+alter vscalp dc = 1
+alter @vhop[acmag] = 0
+alter @vhon[acmag] = 0
+alter @vhrp[acmag] = 0.5
+alter @vhrn[acmag] = -0.5
+ac lin 1 1meg 1meg
+let y_feedback = abs(i(vhp) - i(vhn)) / omega
+echo "y_feedback = $&y_feedback"
 .endc
 """)
     return "\n".join(lines)
 
 
-def amplify_side(stage, trim, side, sum_node, out, bottom, feedback, dac):
-    """One side of the stage in amplify, as spice/stage.spice wires it."""
-    return "\n".join([
-        f"xcs{side}  {sum_node} {bottom} {cap(stage['xcsp'])}",
-        f"xcf{side}  {sum_node} {feedback} {cap(stage['xcfp'])}",
-        f"xtrim{side} vdd 0 {sum_node} {bottom} vcm off on on off off off off off off off trim_array",
-        f"xfb{side}  vdd 0 {feedback} {out} on off {switch(stage['xfbp'])}",
-        f"xdac{side} vdd 0 {bottom} {dac} on off {switch(stage['xdzp'])}",
-        f"xws{side}  {sum_node} 0 {cap(stage['xwsp'])}",
-        f"xwo{side}  {out} 0 {cap(stage['xwop'])}",
-        f"xco{side}  {out} {sum_node} {cap(stage['xcop'])}",
-    ])
+CAPS_FIGURES = ["c_total", "y_code0", "y_output", "y_feedback"] + [f"y_bit{bit}" for bit in range(8)]
 
 
-def amplify_loop(stage, trim, inputs, sums, dacs):
-    """The core in amplify with the stage's capacitors, loads and DC levels.
+def capacitances(found):
+    """The model's capacitances from the figures of the caps deck."""
+    c_total, code0, output, feedback, *bits = decks.need(found, CAPS_FIGURES, "caps")
+    values = {"c_s": code0, "c_f": feedback, "c_couple": output - feedback}
+    values.update({f"c_trim{bit}": weight - code0 for bit, weight in enumerate(bits)})
+    values["c_sum"] = c_total - values["c_s"] - values["c_f"] - values["c_couple"]
+    return values
+
+
+def amplify_loop(pins, inputs, sums, references, select):
+    """The core in amplify on capdac, with the stage's wiring, loads and DC levels.
 
     1 Gohm resistors from each output and from 2 vcmi - vcm set the summing
     nodes' DC level at vcmi with the outputs at vcm, so that the OTA's own
     offset cannot rail it. The preamp is off, as it is in amplify outside
     calibration.
     """
+    switched = controls(("ph2", select))
+    dac = instance("xcapdac", "capdac", pins["capdac"], dict(
+        switched, vdd="vdd", vss="0", vinp="vcm", vinn="vcm", vrefp=references[0], vrefn=references[1], vcm="vcm",
+        vcmi="vcmi", sump=sums[0], sumn=sums[1], voutp="outp", voutn="outn"))
+    wiring = wires("xwires", pins["stage_wires"], dict(
+        sump=sums[0], sumn=sums[1], voutp="outp", voutn="outn", vcmi="vcmi", vbn="vbn", cmfb="cmfb"), switched)
     return f"""xcore   vdd 0 iref en vcm {inputs[0]} {inputs[1]} outn outp vcmi vbn cmfb cmfb core
-{amplify_side(stage, trim, "p", sums[0], "outp", "bsp", "bfp", dacs[0])}
-{amplify_side(stage, trim, "n", sums[1], "outn", "bsn", "bfn", dacs[1])}
+{dac}
+{wiring}
 xload   vdd 0 outp outn vcm off on on off next_stage
 xpre    vdd 0 outp outn prp prn vbn off preamp
 xzero   vdd 0 prp prn vcm vcm 0 zq zqb strongarm
@@ -192,16 +257,15 @@ rdcp    {sums[0]} sumdc 1g
 rdcn    {sums[1]} sumdc 1g
 rfbp    outp {sums[0]} 1g
 rfbn    outn {sums[1]} 1g
-rbrp    xtrimp.bridge vcm 1g
-rbrn    xtrimn.bridge vcm 1g"""
+{held("xcapdac", pins["bridges"])}"""
 
 
-def loop_deck(stage, trim):
-    """Amplify loop gain, opened at the OTA inputs."""
+def loop_deck(pins):
+    """Amplify loop gain with d = 0, opened at the OTA inputs."""
     return f"""{SUPPLIES}
 * The inductors close the loop at DC and open it for AC, and the 1 Gohm
 * resistors are far above the capacitors' impedance above 10 kHz.
-{amplify_loop(stage, trim, ("ia", "ib"), ("sa", "sb"), ("vcm", "vcm"))}
+{amplify_loop(pins, ("ia", "ib"), ("sa", "sb"), ("vcm", "vcm"), "selz")}
 lbra    sa ia 1g
 lbrb    sb ib 1g
 cinja   ia inja 1
@@ -227,17 +291,17 @@ echo "loop_dc_db = $&loop_dc"
 """
 
 
-def step_deck(stage, trim):
+def step_deck(pins):
     """The slope of a full-scale step of the closed amplify loop.
 
     Where the step settles linearly, its steepest slope is below the slew
     rate, and the model then never slews, as the transistors do not.
     """
     return f"""{SUPPLIES}
-* The DAC level of both Cs bottoms steps by -+Vref/2 at 5 ns, which moves the
-* residue by about Vref. The 1 Gohm resistors are open over the 30 ns of the
-* run.
-{amplify_loop(stage, trim, ("sp", "sn"), ("sp", "sn"), ("dacp", "dacn"))}
+* d = +1, with the references stepping by -+Vref/2 from vcm at 5 ns, which
+* moves the residue by about Vref. The 1 Gohm resistors are open over the
+* 30 ns of the run.
+{amplify_loop(pins, ("sp", "sn"), ("sp", "sn"), ("dacp", "dacn"), "selp")}
 vdacp   dacps 0 pwl(0 0.55 5n 0.55 5.2n 0.75)
 vdacn   dacns 0 pwl(0 0.55 5n 0.55 5.2n 0.35)
 rdacp   dacps dacp 50
@@ -273,21 +337,22 @@ def ota_table(folder):
 def parameters(folder, header, netlist, noise=True):
     """Every parameter of the model at this corner, from block simulations."""
     folder = Path(folder)
-    stage, trim = geometry(netlist)
+    stage = decks.body(ROOT / "spice/stage.spice", netlist)
+    cells = Path(netlist).read_text()
+    pins = {"capdac": ports(cells, "capdac"), "stage_wires": ports(stage, "stage_wires"), "bridges": bridges(cells)}
     next_stage = decks.body(ROOT / "benches/next_stage.spice", netlist)
     values = {}
 
-    text = decks.compose("model capacitances", header, netlist, caps_deck(stage, trim))
+    text = decks.compose("model capacitances", header, netlist, stage + caps_deck(pins))
     found = decks.run(text, folder / "caps", "caps")
-    names = ["c_s", "c_f", "c_couple", "c_bridge", "c_sum", "c_node"] + [f"c_unit{bit}" for bit in range(8)]
-    values.update(zip(names, decks.need(found, names, "caps")))
+    values.update(capacitances(found))
 
-    text = decks.compose("model amplify loop", header, netlist, next_stage + loop_deck(stage, trim))
+    text = decks.compose("model amplify loop", header, netlist, stage + next_stage + loop_deck(pins))
     found = decks.run(text, folder / "loop", "loop")
     values["tau_ns"], = decks.need(found, ["tau_ns"], "loop")
     loop = {name: found.get(name) for name in ("pm_deg", "loop_dc_db")}
 
-    text = decks.compose("model step", header, netlist, next_stage + step_deck(stage, trim))
+    text = decks.compose("model step", header, netlist, stage + next_stage + step_deck(pins))
     found = decks.run(text, folder / "step", "step")
     values["slew"], = decks.need(found, ["slew"], "step")
 
@@ -562,8 +627,9 @@ def gap(arguments):
 
 def report(values, loop):
     """The parameters that the model took, for the datasheet."""
-    for name in ("c_s", "c_f", "c_sum", "c_bridge", "c_node", "c_couple"):
+    for name in ("c_s", "c_f", "c_sum", "c_couple", "c_trim0", "c_trim7"):
         print(f"param_{name}_ff = {values[name] * 1e15:.6g}")
+    print(f"param_c_trim_ff = {sum(values[f'c_trim{bit}'] for bit in range(8)) * 1e15:.6g}")
     print(f"param_ota_gain_db = {20 * math.log10(values['ota_gain']):.6g}")
     print(f"param_tau_ns = {values['tau_ns']:.6g}")
     print(f"param_slew_v_per_ns = {values['slew']:.6g}")

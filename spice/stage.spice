@@ -101,9 +101,20 @@ xprstb  prstb prst              vdd vss sg13g2_inv_1
 xpshort vdd vss prep pren prst prstb tgate wn=4u wp=8u          $ nmos carries the short at ss, where the pmos is near off
 
 * ------------------------------------------------------------------------------
-* Estimated wire loads
+* Wiring between blocks
 * ------------------------------------------------------------------------------
 
+xwires  vss sump sumn voutp voutn vcmi vbn cmfb
++ ph1 ph1b ph1e ph1eb ph2 ph2b track trackb selp selpb seln selnb selz selzb
++ calz calzb calp calpb caln calnb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 stage_wires
+.ends stage
+
+* The estimated loads of the nets between leaf blocks, apart from the stage,
+* so that the model's decks and the noise bench load capdac and the core as
+* the stage does.
+.subckt stage_wires vss sump sumn voutp voutn vcmi vbn cmfb
++ ph1 ph1b ph1e ph1eb ph2 ph2b track trackb selp selpb seln selnb selz selzb
++ calz calzb calp calpb caln calnb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 xwsp    sump  vss               cparasitic c=15f
 xwsn    sumn  vss               cparasitic c=15f
 xwop    voutp vss               cparasitic c=30f
@@ -113,4 +124,4 @@ xwcmi   vcmi  vss               cparasitic c=20f
 * in amplify only, so the search cannot see it.
 xcop    voutp sump              cparasitic c=0.15f
 xcon    voutn sumn              cparasitic c=0.15f
-.ends stage
+.ends stage_wires

@@ -106,22 +106,71 @@ def test_wake_results_missing_points():
 
 
 # ------------------------------------------------------------------------------
-# Netlist geometry
+# capdac and the wiring in the parameter decks
 # ------------------------------------------------------------------------------
 
-def test_geometry_of_the_stage():
-    stage, trim = model.geometry(model.ROOT / "spice/trim_array.spice")
-    assert stage["xcfp"] == ("cap_cmim", pytest.approx({"w": 18.205e-6, "l": 18.205e-6}))
-    assert stage["xcop"][1]["c"] == pytest.approx(0.15e-15)
-    assert trim["xc7"][1]["w"] == pytest.approx(13.435e-6)
-    assert model.switch(trim["xrst"]) == "tgate wn=1.000u wp=2.000u"
+def block_pins():
+    capdac = (model.ROOT / "spice/capdac.spice").read_text()
+    stage = (model.ROOT / "spice/stage.spice").read_text()
+    return {"capdac": model.ports(capdac, "capdac"), "stage_wires": model.ports(stage, "stage_wires"),
+            "bridges": model.bridges(capdac)}
 
 
-def test_geometry_needs_the_trim_array(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* no trim array\n.subckt tgate a b\n.ends tgate\n")
+def test_bridges_of_the_trim_arrays():
+    assert block_pins()["bridges"] == ["xtrimp.bridge", "xtrimn.bridge"]
+    assert model.held("xcapk", ["xtrimp.bridge"]) == "rbrxcapk0 xcapk.xtrimp.bridge vcm 1g"
+    assert model.bridges(".subckt capdac a b\nc1 a b 1p\n.ends capdac\n") == []
+
+
+def test_ports_by_name():
+    text = ".subckt blk a B\n+ c d=1\nr1 a c 1\n.ends blk\n"
+    assert model.ports(text, "blk") == ["a", "b", "c"]
     with pytest.raises(model.ModelError):
-        model.geometry(netlist)
+        model.ports(text, "other")
+
+
+def test_instance_needs_every_port():
+    assert model.instance("x1", "blk", ["a", "b"], {"b": "n2", "a": "n1"}) == "x1 n1 n2 blk"
+    with pytest.raises(model.ModelError):
+        model.instance("x1", "blk", ["a", "b"], {"a": "n1"})
+
+
+def test_controls_close_the_named_pairs():
+    nets = model.controls(("ph2", "selz"), code=5)
+    assert (nets["ph2"], nets["ph2b"], nets["selz"], nets["selzb"]) == ("on", "off", "on", "off")
+    assert (nets["selp"], nets["selpb"], nets["ph1e"], nets["ph1eb"]) == ("off", "on", "off", "on")
+    assert [nets[f"trim{bit}"] for bit in range(8)] == ["on", "off", "on"] + ["off"] * 5
+    assert model.controls((), code=None)["trim3"] == "trim3"
+
+
+def test_decks_instantiate_capdac():
+    pins = block_pins()
+    for deck in (model.caps_deck(pins), model.loop_deck(pins), model.step_deck(pins)):
+        assert "cap_cmim" not in deck
+        blocks = [line.split() for line in deck.splitlines() if line.split()[-1:] == ["capdac"]]
+        assert blocks and all(len(words) == len(pins["capdac"]) + 2 for words in blocks)
+        wiring = [line.split() for line in deck.splitlines() if line.split()[-1:] == ["stage_wires"]]
+        assert wiring and all(len(words) == len(pins["stage_wires"]) + 2 for words in wiring)
+
+
+def test_stage_wires_on_their_own_nets():
+    text = (model.ROOT / "spice/stage.spice").read_text().replace("\n+", " ")
+    line = next(line.split() for line in text.splitlines() if line.split()[:1] == ["xwires"])
+    assert line[1:-1] == model.ports(text, "stage_wires")
+
+
+def test_capacitances_known_answer():
+    found = {"c_total": 1300e-15, "y_code0": 450e-15, "y_output": 510.2e-15, "y_feedback": 510e-15}
+    found.update({f"y_bit{bit}": 450e-15 + 0.4e-15 * 2 ** bit for bit in range(8)})
+    values = model.capacitances(found)
+    assert values["c_s"] == pytest.approx(450e-15)
+    assert values["c_f"] == pytest.approx(510e-15)
+    assert values["c_couple"] == pytest.approx(0.2e-15)
+    assert values["c_trim7"] == pytest.approx(51.2e-15)
+    assert values["c_sum"] == pytest.approx((1300 - 450 - 510.2) * 1e-15)
+    del found["y_bit3"]
+    with pytest.raises(model.decks.DeckError):
+        model.capacitances(found)
 
 
 # ------------------------------------------------------------------------------
@@ -130,15 +179,12 @@ def test_geometry_needs_the_trim_array(tmp_path):
 
 def ideal_parameters(path, crossing, gain=1e9, c_sum=0.0, remainder=0.0):
     """A binary trim array and a Cs that puts the null at code crossing."""
-    c_f, c_bridge, c_node, unit = 500e-15, 100e-15, 10e-15, 2e-15
-    units = [unit * 2 ** bit for bit in range(8)]
-    weight = c_bridge * unit / (c_bridge + sum(units) + c_node)
+    c_f, weight = 500e-15, 0.32e-15
     values = {
-        "c_s": c_f - crossing * weight, "c_f": c_f, "c_bridge": c_bridge, "c_node": c_node,
-        "c_sum": c_sum, "c_couple": 0.0, "ota_gain": gain, "tau_ns": 1.0, "slew": 10.0, "remainder": remainder,
-        "t_latch": 48.0, "remainder_latch": remainder,
+        "c_s": c_f - crossing * weight, "c_f": c_f, "c_sum": c_sum, "c_couple": 0.0, "ota_gain": gain,
+        "tau_ns": 1.0, "slew": 10.0, "remainder": remainder, "t_latch": 48.0, "remainder_latch": remainder,
     }
-    values.update({f"c_unit{bit}": units[bit] for bit in range(8)})
+    values.update({f"c_trim{bit}": weight * 2 ** bit for bit in range(8)})
     path.write_text("".join(f"{name} {value:.15g}\n" for name, value in values.items()))
     return values, weight
 
@@ -166,9 +212,7 @@ def test_model_finite_gain(tmp_path):
     code, error = run_wake(tmp_path, params)
     assert code == 128
     c_s = values["c_s"] + code * weight
-    units = sum(values[f"c_unit{bit}"] for bit in range(8)) + values["c_node"]
-    bridge = values["c_bridge"] * units / (values["c_bridge"] + units)
-    c_total = c_s - code * weight + values["c_f"] + values["c_sum"] + bridge
+    c_total = values["c_s"] + values["c_f"] + values["c_sum"]
     expected = 100 * ((c_s + values["c_f"]) / (values["c_f"] + c_total / 1000.0) / 2 - 1)
     assert error == pytest.approx(expected, abs=2e-4)
     assert error < -0.2

@@ -11,10 +11,8 @@ module logic_bench;
     // stage parameters, written into the model so that the reference knows them
     localparam real VREF     = 0.4;
     localparam real C_F      = 510.0e-15;
-    localparam real C_BRIDGE = 127.0e-15;
-    localparam real C_UNIT   = 2.13e-15;
-    localparam real C_NODE   = 12.0e-15;
-    localparam real C_SUM    = 250.0e-15;
+    localparam real C_TRIM   = 0.3966e-15;
+    localparam real C_SUM    = 353.4e-15;
     localparam real C_COUPLE = 0.15e-15;
     localparam real OTA_GAIN = 1.0e4;
     localparam real TAU_NS   = 2.0;
@@ -204,28 +202,17 @@ module logic_bench;
     // Stage model set-up
     // -------------------------------------------------------------------------
 
-    function automatic real array_total();
-        return 255.0 * C_UNIT;
-    endfunction
-
-    function automatic real unit_weight();
-        return C_BRIDGE * C_UNIT / (C_BRIDGE + array_total() + C_NODE);
-    endfunction
-
     // Residue per trim step in calibration, from the charge balance with
     // the flat OTA gain and linear settling
     function automatic real step_volts(input real c_s);
-        real below   = array_total() + C_NODE;
-        real c_total = c_s + C_F + C_SUM + C_BRIDGE * below / (C_BRIDGE + below) + C_COUPLE;
-        return VREF * unit_weight() / (C_F + C_COUPLE + c_total / OTA_GAIN) * (1.0 - $exp(-T_AMP / TAU_NS));
+        real c_total = c_s + C_F + C_SUM + C_COUPLE;
+        return VREF * C_TRIM / (C_F + C_COUPLE + c_total / OTA_GAIN) * (1.0 - $exp(-T_AMP / TAU_NS));
     endfunction
 
     task automatic stage_defaults();
-        for (int k = 0; k < 8; k++) stage.c_unit[k] = C_UNIT * (1 << k);
+        for (int k = 0; k < 8; k++) stage.c_trim[k] = C_TRIM * (1 << k);
         stage.vref        = VREF;
         stage.c_f         = C_F;
-        stage.c_bridge    = C_BRIDGE;
-        stage.c_node      = C_NODE;
         stage.c_sum       = C_SUM;
         stage.c_couple    = C_COUPLE;
         stage.ota_gain    = OTA_GAIN;
@@ -241,7 +228,7 @@ module logic_bench;
     // Cs sets the crossing, the zero comparator's offset shifts it, and the
     // latch noise is given in trim steps.
     task automatic use_stage(input int crossing_milli, input int offset_milli, input real noise_steps);
-        real c_s = C_F - crossing_milli / 1000.0 * unit_weight();
+        real c_s = C_F - crossing_milli / 1000.0 * C_TRIM;
         real step = step_volts(c_s);
         crossing = crossing_milli;
         offset   = offset_milli;
