@@ -109,19 +109,84 @@ xwires  vss sump sumn voutp voutn vcmi vbn cmfb
 + calz calzb calp calpb caln calnb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 stage_wires
 .ends stage
 
-* The estimated loads of the nets between leaf blocks, apart from the stage,
-* so that the model's decks and the noise bench load capdac and the core as
-* the stage does.
+* Loads of the nets between leaf blocks, in a subcircuit of their own so that
+* the model's decks and the noise bench load capdac and the core as the stage
+* does. The lengths run between the blocks' edges, because each block brings
+* its own wiring with its extraction. They follow the floorplan: the halves
+* mirrored about a horizontal axis, capdac (up to 160 um square) on the
+* summing-node side of the core (160 um square) with the input pair on the
+* axis, and the comparators and clocks on the far side, the preamp next to
+* the outputs.
 .subckt stage_wires vss sump sumn voutp voutn vcmi vbn cmfb
 + ph1 ph1b ph1e ph1eb ph2 ph2b track trackb selp selpb seln selnb selz selzb
 + calz calzb calp calpb caln calnb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
-xwsp    sump  vss               cparasitic c=15f
-xwsn    sumn  vss               cparasitic c=15f
-xwop    voutp vss               cparasitic c=30f
-xwon    voutn vss               cparasitic c=30f
-xwcmi   vcmi  vss               cparasitic c=20f
-* Output-to-summing coupling of shielded routing, 0.15 fF. It adds to Cf
-* in amplify only, so the search cannot see it.
+
+* Capacitance per um from Magic's extraction of 100 um wires with the kit's
+* nominal rules (ihp-sg13g2-extract.tech). A line beside another signal
+* counts that coupling as load.
+.param shielded_per_um = 0.252f  $ metal4 0.2 um, vss lines 0.4 um away on both sides
+.param bus_per_um      = 0.252f  $ metal4 0.2 um in a bus at 0.6 um pitch
+.param trunk_per_um    = 0.031f  $ metal5 0.3 um, to substrate
+.param pair_per_um     = 0.166f  $ metal5 0.3 um, to the other trunk 0.3 um away
+
+* Lengths, um, with the line each runs as
+.param sum_length    = 20    $ shielded, across the gap where capdac meets the core at the axis, with a jog between pins
+.param out_length    = 200   $ pair, across the core from capdac's feedback switches to the preamp
+.param vcmi_length   = 40    $ shielded, from the core's edge to the summing-node resets of both halves
+.param vbn_length    = 200   $ shielded, across the core from the bias to the preamp and the ramp sink
+.param cmfb_length   = 40    $ shielded, between two pins on the same edge of the core
+.param short_length  = 100   $ bus, from the clocks to the output short, halfway across the core
+.param switch_length = 200   $ bus, from the clocks and the trim pins across the core to capdac
+
+* summing nodes, shielded
+xwsp    sump  vss               cparasitic c={sum_length * shielded_per_um}
+xwsn    sumn  vss               cparasitic c={sum_length * shielded_per_um}
+
+* outputs, run as a pair
+xwop    voutp vss               cparasitic c={out_length * trunk_per_um}
+xwon    voutn vss               cparasitic c={out_length * trunk_per_um}
+xwoo    voutp voutn             cparasitic c={out_length * pair_per_um}
+* Output-to-summing coupling, 0.15 fF for a few crossings of shielded lines.
+* It adds to Cf in amplify only, so the search cannot see it.
 xcop    voutp sump              cparasitic c=0.15f
 xcon    voutn sumn              cparasitic c=0.15f
+
+* bias and common-mode nets, shielded
+xwcmi   vcmi  vss               cparasitic c={vcmi_length * shielded_per_um}
+xwbn    vbn   vss               cparasitic c={vbn_length * shielded_per_um}
+xwcmfb  cmfb  vss               cparasitic c={cmfb_length * shielded_per_um}
+
+* phases
+xwph1   ph1   vss               cparasitic c={short_length * bus_per_um}
+xwph1b  ph1b  vss               cparasitic c={short_length * bus_per_um}
+xwph1e  ph1e  vss               cparasitic c={switch_length * bus_per_um}
+xwph1eb ph1eb vss               cparasitic c={switch_length * bus_per_um}
+xwph2   ph2   vss               cparasitic c={switch_length * bus_per_um}
+xwph2b  ph2b  vss               cparasitic c={switch_length * bus_per_um}
+xwtr    track vss               cparasitic c={switch_length * bus_per_um}
+xwtrb   trackb vss              cparasitic c={switch_length * bus_per_um}
+
+* DAC and calibration selects
+xwselp  selp  vss               cparasitic c={switch_length * bus_per_um}
+xwselpb selpb vss               cparasitic c={switch_length * bus_per_um}
+xwseln  seln  vss               cparasitic c={switch_length * bus_per_um}
+xwselnb selnb vss               cparasitic c={switch_length * bus_per_um}
+xwselz  selz  vss               cparasitic c={switch_length * bus_per_um}
+xwselzb selzb vss               cparasitic c={switch_length * bus_per_um}
+xwcalz  calz  vss               cparasitic c={switch_length * bus_per_um}
+xwcalzb calzb vss               cparasitic c={switch_length * bus_per_um}
+xwcalp  calp  vss               cparasitic c={switch_length * bus_per_um}
+xwcalpb calpb vss               cparasitic c={switch_length * bus_per_um}
+xwcaln  caln  vss               cparasitic c={switch_length * bus_per_um}
+xwcalnb calnb vss               cparasitic c={switch_length * bus_per_um}
+
+* trim code
+xwt7    trim7 vss               cparasitic c={switch_length * bus_per_um}
+xwt6    trim6 vss               cparasitic c={switch_length * bus_per_um}
+xwt5    trim5 vss               cparasitic c={switch_length * bus_per_um}
+xwt4    trim4 vss               cparasitic c={switch_length * bus_per_um}
+xwt3    trim3 vss               cparasitic c={switch_length * bus_per_um}
+xwt2    trim2 vss               cparasitic c={switch_length * bus_per_um}
+xwt1    trim1 vss               cparasitic c={switch_length * bus_per_um}
+xwt0    trim0 vss               cparasitic c={switch_length * bus_per_um}
 .ends stage_wires
