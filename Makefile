@@ -13,14 +13,15 @@ BUILD   := build
 RTL     := rtl/calibration.sv rtl/calibration_cosim.sv
 COSIM   := $(BUILD)/calibration_cosim.so
 LAYOUT  := $(BUILD)/layout/core.gds
+CAPDAC  := $(BUILD)/layout/capdac.gds
 MERGED  := $(BUILD)/extracted/core_merged.spice
 
 CROSSING_CORNERS := ss_1v32_cold ff_1v14_hot ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := ota common_mode stability startup noise settling offset
 
-.PHONY: build layout extracted test ramp flow crossings signoff check clean
+.PHONY: build layout capdac extracted test ramp flow crossings signoff check clean
 
-build: $(COSIM) $(LAYOUT) $(MERGED)
+build: $(COSIM) $(LAYOUT) $(MERGED) $(CAPDAC)
 
 layout: $(LAYOUT)
 
@@ -34,6 +35,19 @@ $(LAYOUT): layout/*.tcl
 	cd $(BUILD)/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
 		../../layout/core.tcl > magic.log 2>&1 || { tail -30 magic.log; exit 1; }
 	test -f $(LAYOUT) || { tail -30 $(BUILD)/layout/magic.log; exit 1; }
+
+# capdac is drawn in a folder of its own, so that its generated cells never
+# meet the core's, and its GDS is copied beside the core's once the core is
+# drawn, because the core's rule empties build/layout.
+capdac: $(CAPDAC)
+
+$(CAPDAC): layout/capdac.tcl layout/draw.tcl | $(LAYOUT)
+	rm -rf $(BUILD)/capdac
+	mkdir -p $(BUILD)/capdac
+	cd $(BUILD)/capdac && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+		../../layout/capdac.tcl > magic.log 2>&1 || { tail -30 magic.log; exit 1; }
+	test -f $(BUILD)/capdac/capdac.gds || { tail -30 $(BUILD)/capdac/magic.log; exit 1; }
+	cp $(BUILD)/capdac/capdac.gds $@
 
 # The stage simulates Magic's extraction of the core with its parallel fingers
 # merged, which runs the stage's transients in less than half the time. The

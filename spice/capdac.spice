@@ -10,11 +10,15 @@
 * Capacitors
 * ------------------------------------------------------------------------------
 
-* Cs is 0.5 pF less the mid-code trim of 51 fF
-xcsp    sump bsp                cap_cmim w=17.245u l=17.245u
-xcsn    sumn bsn                cap_cmim w=17.245u l=17.245u
-xcfp    sump bfp                cap_cmim w=18.205u l=18.205u
-xcfn    sumn bfn                cap_cmim w=18.205u l=18.205u
+* Cs and Cf are 9 and 10 units of 5.72 um (50.0 fF), interleaved in one
+* array a side with a ring of dummies. Each is written as one plate with the
+* units' summed area and perimeter, which gives the same capacitance and
+* mismatch and is what LVS compares after merging the parallel units. The
+* trim's mid-code share is one unit, so Cs + 128 steps equals Cf.
+xcsp    sump bsp                cap_cmim w=100.0158u l=2.9442u  $ 9 units
+xcsn    sumn bsn                cap_cmim w=100.0158u l=2.9442u  $ 9 units
+xcfp    sump bfp                cap_cmim w=111.4647u l=2.9353u  $ 10 units
+xcfn    sumn bfn                cap_cmim w=111.4647u l=2.9353u  $ 10 units
 xtrimp  vdd vss sump bsp vcm ph1e ph1eb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim_array
 xtrimn  vdd vss sumn bsn vcm ph1e ph1eb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim_array
 
@@ -52,12 +56,4 @@ xdnn    vdd vss bsn vrefp seln selnb tgate wn=8u wp=16u
 xdzp    vdd vss bsp vcm selz selzb tgate wn=8u wp=16u
 xdzn    vdd vss bsn vcm selz selzb tgate wn=8u wp=16u
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads of the bottom plates
-* ------------------------------------------------------------------------------
-
-xwbsp   bsp   vss               cparasitic c=15f
-xwbsn   bsn   vss               cparasitic c=15f
-xwbfp   bfp   vss               cparasitic c=10f
-xwbfn   bfn   vss               cparasitic c=10f
 .ends capdac

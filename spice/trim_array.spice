@@ -5,23 +5,23 @@
 .subckt trim_array vdd vss sum bot vcm ph1e ph1eb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 
 * bridge
-* Step is cb cu / (cb + 255 cu + cpar) = 0.40 fF with cu = 2.13 fF and
-* about 12 fF on the bridge node, so 256 codes span 102 fF.
-xcb     sum  bridge        cap_cmim w=9.195u  l=9.195u
-xwire   bridge vss         cparasitic c=10f
+* Step is cb cu / (cb + 255 cu + cpar) = 0.391 fF (Cf / 1280) with cu = 2.168 fF
+* and about 12 fF on the bridge node (its wiring and the reset switch), so
+* 128 steps are one unit of Cs and Cf.
+xcb     sum  bridge        cap_cmim w=9.04u   l=9.04u
 xrst    vdd vss bridge vcm ph1e ph1eb tgate wn=1u wp=2u
 
-* binary array, bit i is 2^i units
-* Sides are solved for 2^i x 2.13 fF with the 40 aF/um edge term included,
-* so the weights stay binary although only bit 0 is a true unit.
-xc0     bridge b0          cap_cmim w=1.14u   l=1.14u
-xc1     bridge b1          cap_cmim w=1.635u  l=1.635u
-xc2     bridge b2          cap_cmim w=2.33u   l=2.33u
-xc3     bridge b3          cap_cmim w=3.32u   l=3.32u
-xc4     bridge b4          cap_cmim w=4.715u  l=4.715u
-xc5     bridge b5          cap_cmim w=6.69u   l=6.69u
-xc6     bridge b6          cap_cmim w=9.485u  l=9.485u
-xc7     bridge b7          cap_cmim w=13.435u l=13.435u
+* binary array, bit i is 2^i units of 1.15 um (MIM.f: 1.3 um2 at least)
+* Each bit is written as one plate with its units' summed area and
+* perimeter, which LVS compares after merging the units drawn in parallel.
+xc0     bridge b0          cap_cmim w=1.15u     l=1.15u
+xc1     bridge b1          cap_cmim w=3.9263u   l=0.6737u
+xc2     bridge b2          cap_cmim w=8.5837u   l=0.6163u
+xc3     bridge b3          cap_cmim w=17.8058u  l=0.5942u
+xc4     bridge b4          cap_cmim w=36.2157u  l=0.5843u
+xc5     bridge b5          cap_cmim w=73.0204u  l=0.5796u
+xc6     bridge b6          cap_cmim w=146.6227u l=0.5773u
+xc7     bridge b7          cap_cmim w=293.8239u l=0.5761u
 
 * code buffers
 xi0a    t0b  trim0         vdd vss sg13g2_inv_1
