@@ -38,15 +38,17 @@ $(LAYOUT): layout/*.tcl
 
 # capdac is drawn in a folder of its own, so that its generated cells never
 # meet the core's, and its GDS is copied beside the core's once the core is
-# drawn, because the core's rule empties build/layout.
+# drawn, because the core's rule empties build/layout. Magic writes rhigh
+# without nSD, which layout/nsd.py adds.
 capdac: $(CAPDAC)
 
-$(CAPDAC): layout/capdac.tcl layout/draw.tcl | $(LAYOUT)
+$(CAPDAC): layout/capdac.tcl layout/draw.tcl layout/nsd.py | $(LAYOUT)
 	rm -rf $(BUILD)/capdac
 	mkdir -p $(BUILD)/capdac
 	cd $(BUILD)/capdac && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
 		../../layout/capdac.tcl > magic.log 2>&1 || { tail -30 magic.log; exit 1; }
 	test -f $(BUILD)/capdac/capdac.gds || { tail -30 $(BUILD)/capdac/magic.log; exit 1; }
+	$(PYTHON) layout/nsd.py $(BUILD)/capdac/capdac.gds
 	cp $(BUILD)/capdac/capdac.gds $@
 
 # The stage simulates Magic's extraction of the core with its parallel fingers

@@ -22,9 +22,9 @@ proc place {name generator parameters x y} {
 # ---- narrow transistors -----------------------------------------------------------
 # One finger narrower than 2 um. The generator's own vias would put the
 # drain and source metal2 within 0.21 um of the gate's, so its vias are left
-# out: the drain and source take a via1 0.05 um below the centre line and
-# run out on metal2 to bars left and right of the guard ring, and the gate
-# takes one on its upper contact with a pad up to its bar. The returned box
+# out: the drain and source take a via1 on the centre line and run out on
+# metal2 to bars left and right of the guard ring, and the gate takes one on
+# its upper contact with a pad up to its bar. The returned box
 # includes the bars.
 proc small {name type w l x y} {
     set parameters [list w $w l $l nf 1 guard 1 viasrc 0 viadrn 0 viagate 0 conn_gates 0]
@@ -35,11 +35,11 @@ proc small {name type w l x y} {
     set tied [tie $bars]
 
     # drain and source
-    set ys [expr {$y - 0.05}]
+    set ys $y
     foreach {term sign} {d -1 s 1} {
         set xk [expr {$xc + $sign * $pitch / 2.0}]
         set xe [expr {$sign < 0 ? $x1 - 0.3 : $x2 + 0.3}]
-        rect via1 [expr {$xk - 0.095}] [expr {$ys - 0.095}] [expr {$xk + 0.095}] [expr {$ys + 0.095}]
+        rect via1 [expr {$xk - 0.1}] [expr {$ys - 0.1}] [expr {$xk + 0.1}] [expr {$ys + 0.1}]
         rect metal2 [expr {$xk - $sign * 0.145}] [expr {$ys - 0.1}] [expr {$xe + $sign * 0.15}] [expr {$ys + 0.1}]
         rect via2 [expr {$xe - 0.1}] [expr {$ys - 0.1}] [expr {$xe + 0.1}] [expr {$ys + 0.1}]
         set xa [expr {$sign < 0 ? $x1 - 1.5 : $x2 + 0.1}]
@@ -55,7 +55,7 @@ proc small {name type w l x y} {
     foreach yc [list $yg [expr {2 * $y - $yg}]] {
         rect metal1 [expr {$xc - 0.3}] [expr {$yc - 0.105}] [expr {$xc + 0.3}] [expr {$yc + 0.105}]
     }
-    rect via1 [expr {$xc - 0.095}] [expr {$yg - 0.095}] [expr {$xc + 0.095}] [expr {$yg + 0.095}]
+    rect via1 [expr {$xc - 0.1}] [expr {$yg - 0.1}] [expr {$xc + 0.1}] [expr {$yg + 0.1}]
     rect metal2 [expr {$xc - 0.15}] [expr {$yg - 0.1}] [expr {$xc + 0.15}] [expr {$yg + 0.45}]
     rect via2 [expr {$xc - 0.1}] [expr {$yg + 0.2}] [expr {$xc + 0.1}] [expr {$yg + 0.4}]
     set ga [expr {$yg + 0.15}]
@@ -219,10 +219,13 @@ proc tv2 {x y} {
 # Unit capacitors
 # ------------------------------------------------------------------------------
 
-# one cap_cmim of side a in a cell of its own, centred on the origin
+# One cap_cmim of side a in a cell of its own, centred on the origin. The
+# generator's own minimum of 2 um is lowered to the rules' (MIM.a, MIM.f),
+# and its via region is drawn to the plate's edge, because inset by 0.2 um
+# it holds no via cut below 1.54 um (MIM.h).
 proc unitcell {cell a} {
     load $cell -silent
-    place unit cap_cmim [list w $a l $a] [expr {-($a + 1.2) / 2.0}] 0
+    place unit cap_cmim [list w $a l $a wmin 1.14 lmin 1.14 cap_surround 0] [expr {-($a + 1.2) / 2.0}] 0
     finish
 }
 
