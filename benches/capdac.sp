@@ -26,7 +26,7 @@ voutn  voutn  0  0.55
 von    on     0  {vdd}
 voff   off    0  0
 xdut   vdd 0 vinp vinn vrefp vrefn vcm vcmi sump sumn voutp voutn
-+ off on off on on off on off off on off on off on off on off on off on
++ off on off on on off on off off on off on off on off on off on
 + trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 capdac
 
 vt0    trim0  0  0
@@ -49,19 +49,21 @@ let w = 2 * pi * 1e6
 alter @vrefp[acmag] = 0
 alter @voutp[acmag] = 1
 ac lin 1 1e6 1e6
-let now = abs(imag(i(vsump))) / w
+let now = abs(imag(i(vsump))) / const.w
+set value = "$&now"
 set plot = $curplot
 setplot const
-let cf = $plot.now
+let cf = $value
 destroy $plot
 alter @voutp[acmag] = 0
 alter @vrefp[acmag] = 1
 
 * ---- Cs and the trim at every code -----------------------------------------------------
 let code = 0
-let steps = 0
 let high_step = 0
 let low_step = 1
+let high_code = 0
+let low_code = 0
 let previous = 0
 let first = 0
 while code < 256
@@ -82,10 +84,11 @@ while code < 256
   let level = (floor(code / 128) - 2 * floor(code / 256)) * hi
   alter vt7 dc = $&level
   ac lin 1 1e6 1e6
-  let now = abs(imag(i(vsump))) / w
+  let now = abs(imag(i(vsump))) / const.w
+  set value = "$&now"
   set plot = $curplot
   setplot const
-  let cs = $plot.now
+  let cs = $value
   destroy $plot
   if code = 0
     let first = cs
@@ -93,9 +96,11 @@ while code < 256
     let step = cs - previous
     if step > high_step
       let high_step = step
+      let high_code = code
     end
     if step < low_step
       let low_step = step
+      let low_code = code
     end
   end
   let previous = cs
@@ -109,8 +114,10 @@ let max_step_pct = 100 * high_step / cf
 let min_step_pct = 100 * low_step / cf
 * the step farthest from the nominal, with its sign
 let worst_step_pct = max_step_pct
+let worst_code = high_code
 if (nominal - low_step) > (high_step - nominal)
   let worst_step_pct = min_step_pct
+  let worst_code = low_code
 end
 let cf_ff = cf * 1e15
 let cs_ff = first * 1e15
@@ -122,5 +129,6 @@ echo "step_pct = $&step_pct"
 echo "max_step_pct = $&max_step_pct"
 echo "min_step_pct = $&min_step_pct"
 echo "worst_step_pct = $&worst_step_pct"
+echo "worst_code = $&worst_code"
 .endc
 .end

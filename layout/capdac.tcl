@@ -91,6 +91,7 @@ proc rhi {name w l x y} {
 # ---- rows ----------------------------------------------------------------------------
 # Places devices left to right on the centre line y from x, each item one of
 #   mos NAME W L NF   small NAME W L   rhi NAME W L   gap X
+# or pmos NAME W L NF for a PMOS in an NMOS row
 # 1.4 um apart, which leaves room for the drops of both rows, and returns the
 # x where the next one would go.
 proc line {type y x items} {
@@ -100,6 +101,7 @@ proc line {type y x items} {
         lassign $item kind name w l nf
         switch -- $kind {
             mos   {set dev($name) [mos $name $type $w $l $nf $x $y]}
+            pmos  {set dev($name) [mos $name pmos $w $l $nf $x $y]}
             small {set dev($name) [small $name $type $w $l $x $y]}
             rhi   {set dev($name) [rhi $name $w $l [expr {$x + 0.3}] $y]}
             gap   {set x [expr {$x + $name}]; continue}
@@ -108,8 +110,8 @@ proc line {type y x items} {
         # Bars and the tie's pad are drawn out along the device, so that
         # their drops have columns to choose from.
         lassign [dict get $dev($name) bbox] b1 b2 b3 b4
-        set terms [expr {$kind eq "mos" ? {d s g} : $kind eq "small" ? {g} : {}}]
-        set inset [expr {$kind eq "mos" ? 0.35 : 1.55 + 0.35}]
+        set terms [expr {$kind in {mos pmos} ? {d s g} : $kind eq "small" ? {g} : {}}]
+        set inset [expr {$kind in {mos pmos} ? 0.35 : 1.55 + 0.35}]
         foreach term $terms {
             lassign [dict get $dev($name) $term] t1 t2 t3 t4
             set t1 [min $t1 [expr {$b1 + $inset}]]
@@ -429,13 +431,16 @@ foreach b {1 2} {
         [list mos mcu$b 4 0.13 1]
 }
 # switches of the side
-foreach {name nw nf pw pf} {rs 4 2 4 4  cz 4 2 4 4  cfa 4 1 4 2  cfb 4 1 4 2
+# Both halves of the summing-node and bridge resets sit in the NMOS row, so
+# that no drop of those two nets crosses the main channel: each crossing of a
+# trim bit's trunk couples that bit straight to the summing node, about
+# 0.03 fF, a tenth of a step at the summing node.
+lappend nrow [list mos rsn 4 0.13 2] [list pmos rsp 4 0.13 4] [list small rstn 1 0.13] [list pmos rstp 2 0.13 1]
+foreach {name nw nf pw pf} {cz 4 2 4 4  cfa 4 1 4 2  cfb 4 1 4 2
                             fb 4 2 4 4  dp 4 2 4 4  dn 4 2 4 4  dz 4 2 4 4} {
     lappend nrow [list mos ${name}n $nw 0.13 $nf]
     lappend prow [list mos ${name}p $pw 0.13 $pf]
 }
-lappend nrow [list small rstn 1 0.13]
-lappend prow [list mos rstp 2 0.13 1]
 # trim bits: code buffers and switches
 for {set i 0} {$i < 8} {incr i} {
     lappend nrow [list small ian$i 0.74 0.13] [list small ibn$i 0.74 0.13] \
