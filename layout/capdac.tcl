@@ -96,7 +96,7 @@ proc rhi {name w l x y} {
 # x where the next one would go.
 proc line {type y x items} {
     upvar #0 dev dev
-    set gap 1.4
+    set gap 1.1
     foreach item $items {
         lassign $item kind name w l nf
         switch -- $kind {
