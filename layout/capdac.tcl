@@ -24,8 +24,8 @@ proc place {name generator parameters x y} {
 # drain and source metal2 within 0.21 um of the gate's, so its vias are left
 # out: the drain and source take a via1 on the centre line and run out on
 # metal2 to bars left and right of the guard ring, and the gate takes one on
-# its upper contact with a pad up to its bar. The returned box
-# includes the bars.
+# its upper contact with a pad up to its bar. The returned box includes the
+# bars.
 proc small {name type w l x y} {
     set parameters [list w $w l $l nf 1 guard 1 viasrc 0 viadrn 0 viagate 0 conn_gates 0]
     lassign [place $name sg13_lv_$type $parameters [expr {$x + 1.5}] $y] x1 y1 x2 y2
@@ -209,8 +209,7 @@ proc wire {name y items {extra {}} {port 0}} {
     return $xs
 }
 
-# TopMetal1 pad at (x, y) down to metal5 through TopVia1, and up to
-# TopMetal2 through a TopVia2 at (x, y + rise) when rise is given.
+# TopMetal1 up to TopMetal2 through a TopVia2 at (x, y), on 2 um pads
 proc tv2 {x y} {
     rect metal6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
     rect via6   [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
@@ -255,7 +254,6 @@ unitcell unit_trim 1.15
 # edge, which faces the core.
 load half -silent
 set left  -3.0
-set right 0.0
 
 # ---- trim array -----------------------------------------------------------------------
 # 255 units of 1.15 um at a pitch of 2.95 um on a 16 x 16 grid, a column a
@@ -343,7 +341,6 @@ set ly {vssa 50.0 bridge 51.0 vssb 52.0 sum 53.0 vssc 54.0 vssd 61.6}
 set low {bs 55.2 bf 55.8 b0 56.4 b1 57.0 b2 57.6 b3 58.2 b4 58.8 b5 59.4 b6 60.0 b7 60.6}
 
 # trim columns up to their trunks
-set trimx {}
 foreach {net name} {0 b0 1 b1 2 b2 3 b3 4 b4 5 b5 6 b6 7 b7} {
     set xs {}
     foreach end $trimcol($net) {lappend xs [lindex $end 0]}
@@ -599,7 +596,6 @@ foreach net [concat $both $upper] {
     dict set lyp $net $y
     set y [expr {$y + 0.6}]
 }
-puts "main channel ends at $y, PMOS row at $yp"
 if {$y > $yp - 4.0} {
     puts stderr "main channel ($y) runs into the PMOS row ($yp)"
     exit 1
