@@ -403,8 +403,10 @@ set ::current ""
 # Rows
 # ------------------------------------------------------------------------------
 
-set yn 67.0
-set yp 149.0
+set yn    {67.0 126.0}
+set yp    {103.5 154.5}
+set ycap  108.5
+set fold  180.0
 
 # bit switch sizes (n width, p width, as fingers of mos or small)
 set bitn {0 {small 0.5} 1 {small 0.5} 2 {small 0.5} 3 {small 0.5}
@@ -417,46 +419,75 @@ proc sized {kind name spec} {
     return [list mos $name $w 0.13 $nf]
 }
 
-set nrow {}
-set prow {}
+# Devices are placed in groups, the NMOS and PMOS devices of a group from
+# one x, so that the nets of a group stay short in the channel.
+set groups {}
+set resistors {}
 # bootstraps: one for Cs (b1) and one for Cf (b2)
 foreach b {1 2} {
-    lappend nrow [list mos msw$b 2 0.13 3] [list mos mbot$b 4 0.13 6] [list small msd$b 0.5 0.13] \
-        [list mos mdc$b 3 0.13 2] [list small mdd$b 0.5 0.4] [list small mdum$b 1.4 0.13] \
-        [list mos min$b 2 0.13 1] [list small mcd$b 0.5 0.13] [list rhi rslow$b 0.5 16] [list rhi rphd$b 0.5 8]
-    lappend prow [list small mch$b 1 0.13] [list small mcdum$b 0.5 0.13] [list small mtg$b 1 0.13] \
-        [list mos mcu$b 4 0.13 1]
+    lappend groups [list \
+        [list [list mos msw$b 2 0.13 3] [list mos mbot$b 4 0.13 6] [list small msd$b 0.5 0.13] \
+              [list mos mdc$b 3 0.13 2] [list small mdd$b 0.5 0.4] [list small mdum$b 1.4 0.13] \
+              [list mos min$b 2 0.13 1] [list small mcd$b 0.5 0.13]] \
+        [list [list small mch$b 1 0.13] [list small mcdum$b 0.5 0.13] [list small mtg$b 1 0.13] \
+              [list mos mcu$b 4 0.13 1]]]
+    lappend resistors [list rhi rslow$b 0.5 16] [list rhi rphd$b 0.5 8]
 }
 # switches of the side
 # Both halves of the summing-node and bridge resets sit in the NMOS row, so
 # that no drop of those two nets crosses the main channel: each crossing of a
 # trim bit's trunk couples that bit straight to the summing node, about
 # 0.03 fF, a tenth of a step at the summing node.
-lappend nrow [list mos rsn 4 0.13 2] [list pmos rsp 4 0.13 4] [list small rstn 1 0.13] [list pmos rstp 2 0.13 1]
+lappend groups [list [list [list mos rsn 4 0.13 2] [list pmos rsp 4 0.13 4] [list small rstn 1 0.13] [list pmos rstp 2 0.13 1]] {}]
 foreach {name nw nf pw pf} {cz 4 2 4 4  cfa 4 1 4 2  cfb 4 1 4 2
                             fb 4 2 4 4  dp 4 2 4 4  dn 4 2 4 4  dz 4 2 4 4} {
-    lappend nrow [list mos ${name}n $nw 0.13 $nf]
-    lappend prow [list mos ${name}p $pw 0.13 $pf]
+    lappend groups [list [list [list mos ${name}n $nw 0.13 $nf]] [list [list mos ${name}p $pw 0.13 $pf]]]
 }
 # trim bits: code buffers and switches
 for {set i 0} {$i < 8} {incr i} {
-    lappend nrow [list small ian$i 0.74 0.13] [list small ibn$i 0.74 0.13] \
-        [sized n s${i}n [dict get $bitn $i]] [sized n z${i}n [dict get $bitn $i]]
-    lappend prow [list small iap$i 1.12 0.13] [list small ibp$i 1.12 0.13] \
-        [sized p s${i}p [dict get $bitp $i]] [sized p z${i}p [dict get $bitp $i]]
+    lappend groups [list \
+        [list [list small ian$i 0.74 0.13] [list small ibn$i 0.74 0.13] \
+              [sized n s${i}n [dict get $bitn $i]] [sized n z${i}n [dict get $bitn $i]]] \
+        [list [list small iap$i 1.12 0.13] [list small ibp$i 1.12 0.13] \
+              [sized p s${i}p [dict get $bitp $i]] [sized p z${i}p [dict get $bitp $i]]]]
 }
-set xn [line nmos $yn 4.0 $nrow]
-set xp [line pmos $yp 4.0 $prow]
 
-# bootstrap capacitors above the PMOS row
-set x 4.0
+# The side's devices are folded into two bands, each an NMOS row, a
+# channel and a PMOS row as in one long row, the second above the first, so
+# that the rows are little longer than the arrays are wide. No drop crosses
+# the other band. The rhigh resistors stand at the start of the first NMOS
+# row.
+set start [line nmos [lindex $yn 0] 4.0 $resistors]
+foreach item $resistors {set bandof([lindex $item 1]) 0}
+set x $start
+set band 0
+set ends {}
+foreach group $groups {
+    lassign $group nitems pitems
+    if {$band == 0 && $x > $fold} {
+        lappend ends $x
+        set band 1
+        set x 4.0
+    }
+    set xa [line nmos [lindex $yn $band] $x $nitems]
+    set xb [line pmos [lindex $yp $band] $x $pitems]
+    foreach item [concat $nitems $pitems] {set bandof([lindex $item 1]) $band}
+    set x [max $xa $xb]
+}
+lappend ends $x
+
+# bootstrap capacitors above the first PMOS row
+set x $start
 foreach b {1 2} {
-    set dev(cbt$b) [mim cbt$b 10 10 $x 157.0]
+    set dev(cbt$b) [mim cbt$b 10 10 $x $ycap]
     set x [expr {[lindex [dict get $dev(cbt$b) bbox] 2] + 10.0}]
-    set dev(cct$b) [mim cct$b 3 3 $x 157.0]
+    set dev(cct$b) [mim cct$b 3 3 $x [expr {$ycap + 3.5}]]
     set x [expr {[lindex [dict get $dev(cct$b) bbox] 2] + 10.0}]
 }
+set xn [max [max {*}$ends] $x]
+set xp $xn
 hints
+puts stderr "rows: $ends, capacitors to $x"
 
 set right [expr {max($xn, $xp, [mx 8] + 3.46) + 2.0}]
 
@@ -515,9 +546,12 @@ for {set i 0} {$i < 8} {incr i} {
     pin vdd iap$i s ibp$i s iap$i tie ibp$i tie s${i}p tie z${i}p tie
 }
 
+# items lists the terminals in the band being wired.
+set band 0
 proc items {net} {
     set list {}
     foreach {device term} $::terminals($net) {
+        if {[info exists ::bandof($device)] && $::bandof($device) != $::band} continue
         set bars $::dev($device)
         if {$term eq "tie"} {
             set k t
@@ -549,7 +583,7 @@ wire bridge [dict get $ly bridge] [items bridge] $reach(bridge)
 wire sum    [dict get $ly sum]    [items sum]    $reach(sum) 1
 set edge ""
 
-# ---- main channel -------------------------------------------------------------------
+# ---- main channels ------------------------------------------------------------------
 # Nets of the NMOS row run in the lower half of the channel and nets of the
 # PMOS row in the upper half, so that no drop crosses the channel. A net of
 # both rows has a trunk in each half, joined by a riser where a column is
@@ -564,11 +598,11 @@ set main {
     t0b -  t1b -  t2b -  t3b -  t4b -  t5b -  t6b -  t7b -
     t0 -  t1 -  t2 -  t3 -  t4 -  t5 -  t6 -  t7 -
     top1 -  top2 -  ph1eb left  ph2b left  selpb left  selnb left  selzb left
-    calzb left  calpb left  calnb left  vdd left
+    calzb left  calpb left  calnb left  vdd left  vss left
 }
 proc rows_of {net} {
     set found {}
-    foreach {device term} $::terminals($net) {
+    foreach {device term k} [items $net] {
         if {$::rowof($device) ni $found} {lappend found $::rowof($device)}
     }
     return [lsort -unique $found]
@@ -580,30 +614,81 @@ proc items_in {net type} {
     }
     return $list
 }
+set lylow $ly
+foreach band {0 1} {
 set lower {}
 set upper {}
 set both {}
 foreach {net side} $main {
+    if {[items $net] eq "" || ($net eq "vss" && $band == 0)} continue
     set rows [rows_of $net]
     if {$rows eq "nmos"} {lappend lower $net} elseif {$rows eq "pmos"} {lappend upper $net} else {lappend both $net}
 }
-set y 71.0
-foreach net [concat $lower $both] {
-    dict set ly $net $y
-    set y [expr {$y + 0.6}]
+# Trunks share a track wherever their spans leave 1 um between them. A
+# net's span covers the bars it drops from, the risers that already reach
+# it, its edge if it is a port, and for a net of both rows the other half's
+# span too, because the riser between the two may land anywhere in it.
+proc bars_span {net type} {
+    set xs {}
+    foreach {device term k} [items $net] {
+        if {$type ne "" && $::rowof($device) ne $type} continue
+        lassign [dict get $::dev($device) $term] x1 y1 x2 y2
+        lappend xs $x1 $x2
+    }
+    return $xs
 }
-foreach net [concat $both $upper] {
-    dict set lyp $net $y
-    set y [expr {$y + 0.6}]
+foreach {net side} $main {
+    if {$net ni [concat $lower $both $upper]} continue
+    set xs [concat [bars_span $net ""] [expr {[info exists reach($net)] ? $reach($net) : {}}]]
+    if {$side eq "left" || $net in {bs bf b0 b1 b2 b3 b4 b5 b6 b7}} {lappend xs $left}
+    if {$side eq "right"} {lappend xs $right}
+    set xs [lsort -real $xs]
+    set spans($net) [list [expr {[lindex $xs 0] - 0.5}] [expr {[lindex $xs end] + 0.5}]]
 }
-if {$y > $yp - 4.0} {
-    puts stderr "main channel ($y) runs into the PMOS row ($yp)"
+foreach b [expr {$band == 0 ? {1 2} : {}}] {
+    foreach {cap net} [list cbt$b top$b cct$b ctl$b cbt$b bot$b cct$b bot$b] {
+        lassign [dict get $dev($cap) top] xt yt
+        lassign [dict get $dev($cap) bbox] x1 y1 x2 y2
+        lassign $spans($net) a b
+        set spans($net) [list [min $a [expr {$xt - 3.5}]] [max $b [expr {$x2 + 0.5}]]]
+    }
+}
+proc pack {nets y0} {
+    set order [lsort -real -index 1 [lmap net $nets {list $net [lindex $::spans($net) 0]}]]
+    set ends {}
+    set placed {}
+    foreach pair $order {
+        set net [lindex $pair 0]
+        lassign $::spans($net) a b
+        set track -1
+        for {set k 0} {$k < [llength $ends]} {incr k} {
+            if {[lindex $ends $k] + 1.0 < $a} {set track $k; break}
+        }
+        if {$track < 0} {
+            set track [llength $ends]
+            lappend ends $b
+        } else {
+            lset ends $track $b
+        }
+        lappend placed $net [expr {$y0 + $track * 0.6}]
+    }
+    return [list $placed [expr {$y0 + [llength $ends] * 0.6}]]
+}
+set y0 [expr {[lindex $yn $band] + 4.0}]
+lassign [pack [concat $lower $both] $y0] ly_main y
+set ly [dict merge $lylow $ly_main]
+puts stderr "lower half to $y: [llength $lower] lower, [llength $both] both: $both"
+lassign [pack [concat $both $upper] $y] lyp y
+puts stderr "main channel $band: $y0 to $y"
+if {$y > [lindex $yp $band] - 4.0} {
+    puts stderr "main channel ($y) runs into the PMOS row ([lindex $yp $band])"
     exit 1
 }
 
 # bottom-plate trunks up from the lower channel, left of the rows
 set k 0
 foreach net {bs bf b0 b1 b2 b3 b4 b5 b6 b7} {
+    if {![dict exists $ly $net]} {incr k; continue}
     set ::current $net
     set x [expr {$left + 1.0 + $k * 0.5}]
     lappend reach($net) [riser $x [dict get $low $net] [dict get $ly $net]]
@@ -612,6 +697,7 @@ foreach net {bs bf b0 b1 b2 b3 b4 b5 b6 b7} {
 }
 
 foreach {net side} $main {
+    if {$net ni [concat $lower $both $upper]} continue
     set edge [expr {$side eq "left" ? $left : $side eq "right" ? $right : ""}]
     set extra [expr {[info exists reach($net)] ? $reach($net) : {}}]
     set upextra [expr {[info exists upreach($net)] ? $upreach($net) : {}}]
@@ -638,7 +724,8 @@ foreach net $both {
     for {set step 0} {$step < 2000 && $chosen eq ""} {incr step} {
         foreach sign {1 -1} {
             set x [expr {$centre + $sign * $step * 0.21}]
-            if {$chosen eq "" && $x > $left + 5.0 && $x < $right - 1.0 && [free $x $ya $yb]} {set chosen $x}
+            lassign $spans($net) a b
+            if {$chosen eq "" && $x > max($a + 0.6, $left + 5.0) && $x < min($b - 0.6, $right - 1.0) && [free $x $ya $yb]} {set chosen $x}
         }
     }
     if {$chosen eq ""} {
@@ -669,7 +756,7 @@ proc down {net xa xb y} {
     puts stderr "no free column for $net"
     exit 1
 }
-foreach b {1 2} {
+foreach b [expr {$band == 0 ? {1 2} : {}}] {
     foreach {cap top} [list cbt$b top$b cct$b ctl$b] {
         lassign [dict get $dev($cap) top] xt yt
         lassign [dict get $dev($cap) bbox] x1 y1 x2 y2
@@ -679,6 +766,9 @@ foreach b {1 2} {
         down bot$b [expr {$x1 + 0.8}] [expr {$x2 - 0.8}] [expr {($y1 + $y2) / 2.0}]
     }
 }
+
+}
+set band 0
 
 finish
 
