@@ -403,10 +403,10 @@ set ::current ""
 # Rows
 # ------------------------------------------------------------------------------
 
-set yn    {67.0 126.0}
-set yp    {103.5 154.5}
-set ycap  108.5
-set fold  180.0
+set yn    {67.0 108.6 142.8}
+set yp    {88.2 135.2 162.8}
+set ycap  92.8
+set fold  115.0
 
 # bit switch sizes (n width, p width, as fingers of mos or small)
 set bitn {0 {small 0.5} 1 {small 0.5} 2 {small 0.5} 3 {small 0.5}
@@ -452,10 +452,10 @@ for {set i 0} {$i < 8} {incr i} {
               [sized p s${i}p [dict get $bitp $i]] [sized p z${i}p [dict get $bitp $i]]]]
 }
 
-# The side's devices are folded into two bands, each an NMOS row, a
+# The side's devices are folded into three bands, each an NMOS row, a
 # channel and a PMOS row as in one long row, the second above the first, so
-# that the rows are little longer than the arrays are wide. No drop crosses
-# the other band. The rhigh resistors stand at the start of the first NMOS
+# that the rows are no longer than the arrays are wide. No drop crosses
+# another band. The rhigh resistors stand at the start of the first NMOS
 # row.
 set start [line nmos [lindex $yn 0] 4.0 $resistors]
 foreach item $resistors {set bandof([lindex $item 1]) 0}
@@ -464,9 +464,9 @@ set band 0
 set ends {}
 foreach group $groups {
     lassign $group nitems pitems
-    if {$band == 0 && $x > $fold} {
+    if {$band < [llength $yn] - 1 && $x > $fold} {
         lappend ends $x
-        set band 1
+        incr band
         set x 4.0
     }
     set xa [line nmos [lindex $yn $band] $x $nitems]
@@ -484,7 +484,7 @@ foreach b {1 2} {
     set dev(cct$b) [mim cct$b 3 3 $x [expr {$ycap + 3.5}]]
     set x [expr {[lindex [dict get $dev(cct$b) bbox] 2] + 10.0}]
 }
-set xn [max [max {*}$ends] $x]
+set xn [lindex [lsort -real [concat $ends $x]] end]
 set xp $xn
 hints
 puts stderr "rows: $ends, capacitors to $x"
@@ -615,7 +615,7 @@ proc items_in {net type} {
     return $list
 }
 set lylow $ly
-foreach band {0 1} {
+foreach band [lsearch -all $yn *] {
 set lower {}
 set upper {}
 set both {}
@@ -625,41 +625,57 @@ foreach {net side} $main {
     if {$rows eq "nmos"} {lappend lower $net} elseif {$rows eq "pmos"} {lappend upper $net} else {lappend both $net}
 }
 # Trunks share a track wherever their spans leave 1 um between them. A
-# net's span covers the bars it drops from, the risers that already reach
-# it, its edge if it is a port, and for a net of both rows the other half's
-# span too, because the riser between the two may land anywhere in it.
-proc bars_span {net type} {
+# trunk spans the bars that drop to it, the capacitors that reach it, and,
+# where it has them, its edge and the risers from the lower channel. The
+# riser between the two trunks of a net of both rows lands within the bars
+# and capacitors, so both trunks cover those.
+proc bars_span {net} {
     set xs {}
     foreach {device term k} [items $net] {
-        if {$type ne "" && $::rowof($device) ne $type} continue
         lassign [dict get $::dev($device) $term] x1 y1 x2 y2
         lappend xs $x1 $x2
     }
     return $xs
 }
+set core {}
 foreach {net side} $main {
     if {$net ni [concat $lower $both $upper]} continue
-    set xs [concat [bars_span $net ""] [expr {[info exists reach($net)] ? $reach($net) : {}}]]
-    if {$side eq "left" || $net in {bs bf b0 b1 b2 b3 b4 b5 b6 b7}} {lappend xs $left}
-    if {$side eq "right"} {lappend xs $right}
-    set xs [lsort -real $xs]
-    set spans($net) [list [expr {[lindex $xs 0] - 0.5}] [expr {[lindex $xs end] + 0.5}]]
+    set xs [lsort -real [bars_span $net]]
+    dict set core $net [list [expr {[lindex $xs 0] - 0.5}] [expr {[lindex $xs end] + 0.5}]]
 }
 foreach b [expr {$band == 0 ? {1 2} : {}}] {
     foreach {cap net} [list cbt$b top$b cct$b ctl$b cbt$b bot$b cct$b bot$b] {
         lassign [dict get $dev($cap) top] xt yt
         lassign [dict get $dev($cap) bbox] x1 y1 x2 y2
-        lassign $spans($net) a b
-        set spans($net) [list [min $a [expr {$xt - 3.5}]] [max $b [expr {$x2 + 0.5}]]]
+        lassign [dict get $core $net] a b
+        dict set core $net [list [min $a [expr {$xt - 3.5}]] [max $b [expr {$x2 + 0.5}]]]
     }
 }
-proc pack {nets y0} {
-    set order [lsort -real -index 1 [lmap net $nets {list $net [lindex $::spans($net) 0]}]]
+proc widen {span xs} {
+    lassign $span a b
+    foreach x $xs {
+        set a [min $a [expr {$x - 0.5}]]
+        set b [max $b [expr {$x + 0.5}]]
+    }
+    return [list $a $b]
+}
+set lowspan {}
+set upspan {}
+foreach {net side} $main {
+    if {![dict exists $core $net]} continue
+    set edge [expr {$side eq "left" ? $left : $side eq "right" ? $right : {}}]
+    set extra [expr {[info exists reach($net)] ? $reach($net) : {}}]
+    if {$net in {bs bf b0 b1 b2 b3 b4 b5 b6 b7}} {lappend extra $left}
+    dict set lowspan $net [widen [dict get $core $net] [concat $extra $edge]]
+    dict set upspan $net [widen [dict get $core $net] [expr {$net in $upper ? $edge : {}}]]
+}
+proc pack {nets y0 spans} {
+    set order [lsort -real -index 1 [lmap net $nets {list $net [lindex [dict get $spans $net] 0]}]]
     set ends {}
     set placed {}
     foreach pair $order {
         set net [lindex $pair 0]
-        lassign $::spans($net) a b
+        lassign [dict get $spans $net] a b
         set track -1
         for {set k 0} {$k < [llength $ends]} {incr k} {
             if {[lindex $ends $k] + 1.0 < $a} {set track $k; break}
@@ -675,10 +691,9 @@ proc pack {nets y0} {
     return [list $placed [expr {$y0 + [llength $ends] * 0.6}]]
 }
 set y0 [expr {[lindex $yn $band] + 4.0}]
-lassign [pack [concat $lower $both] $y0] ly_main y
+lassign [pack [concat $lower $both] $y0 $lowspan] ly_main y
 set ly [dict merge $lylow $ly_main]
-puts stderr "lower half to $y: [llength $lower] lower, [llength $both] both: $both"
-lassign [pack [concat $both $upper] $y] lyp y
+lassign [pack [concat $both $upper] $y $upspan] lyp y
 puts stderr "main channel $band: $y0 to $y"
 if {$y > [lindex $yp $band] - 4.0} {
     puts stderr "main channel ($y) runs into the PMOS row ([lindex $yp $band])"
@@ -724,7 +739,7 @@ foreach net $both {
     for {set step 0} {$step < 2000 && $chosen eq ""} {incr step} {
         foreach sign {1 -1} {
             set x [expr {$centre + $sign * $step * 0.21}]
-            lassign $spans($net) a b
+            lassign [dict get $core $net] a b
             if {$chosen eq "" && $x > max($a + 0.6, $left + 5.0) && $x < min($b - 0.6, $right - 1.0) && [free $x $ya $yb]} {set chosen $x}
         }
     }
