@@ -403,9 +403,9 @@ set ::current ""
 # Rows
 # ------------------------------------------------------------------------------
 
-set yn    {67.0 108.6 142.8}
-set yp    {88.2 135.2 162.8}
-set ycap  92.8
+set yn    {67.0 107.4 140.4}
+set yp    {87.0 132.8 159.2}
+set ycap  91.6
 set fold  115.0
 
 # bit switch sizes (n width, p width, as fingers of mos or small)
@@ -690,12 +690,12 @@ proc pack {nets y0 spans} {
     }
     return [list $placed [expr {$y0 + [llength $ends] * 0.6}]]
 }
-set y0 [expr {[lindex $yn $band] + 4.0}]
+set y0 [expr {[lindex $yn $band] + 3.6}]
 lassign [pack [concat $lower $both] $y0 $lowspan] ly_main y
 set ly [dict merge $lylow $ly_main]
 lassign [pack [concat $both $upper] $y $upspan] lyp y
 puts stderr "main channel $band: $y0 to $y"
-if {$y > [lindex $yp $band] - 4.0} {
+if {$y > [lindex $yp $band] - 3.2} {
     puts stderr "main channel ($y) runs into the PMOS row ([lindex $yp $band])"
     exit 1
 }
@@ -842,9 +842,20 @@ set pins {
 }
 set column(left)  [expr {$hx1 - 1.0}]
 set column(right) [expr {$hx2 + 1.0}]
+# A pin of one side shares its column with the next pin of the other side
+# (vinp and vinn, sump and sumn, voutp and voutn).
+set alone(left) ""
+set alone(right) ""
 foreach {side net ends} $pins {
-    set cx $column($side)
-    set column($side) [expr {$side eq "left" ? $cx - 0.6 : $cx + 0.6}]
+    set halves [lsort -unique [lmap {name port} $ends {set name}]]
+    if {[llength $halves] == 1 && $alone($side) ne "" && [lindex $alone($side) 0] ne $halves} {
+        set cx [lindex $alone($side) 1]
+        set alone($side) ""
+    } else {
+        set cx $column($side)
+        set column($side) [expr {$side eq "left" ? $cx - 0.5 : $cx + 0.5}]
+        set alone($side) [expr {[llength $halves] == 1 ? [list $halves $cx] : ""}]
+    }
     set ys {}
     foreach {name port} $ends {
         foreach end $ports($name,$port) {
