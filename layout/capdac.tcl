@@ -403,9 +403,9 @@ set ::current ""
 # Rows
 # ------------------------------------------------------------------------------
 
-set yn    {67.0 107.4 140.4}
-set yp    {87.0 132.8 159.2}
-set ycap  91.6
+set yn    {67.0 106.8 139.2}
+set yp    {86.4 131.6 157.4}
+set ycap  91.0
 set fold  115.0
 
 # bit switch sizes (n width, p width, as fingers of mos or small)
@@ -624,7 +624,7 @@ foreach {net side} $main {
     set rows [rows_of $net]
     if {$rows eq "nmos"} {lappend lower $net} elseif {$rows eq "pmos"} {lappend upper $net} else {lappend both $net}
 }
-# Trunks share a track wherever their spans leave 1 um between them. A
+# Trunks share a track wherever their spans leave 0.3 um between them. A
 # trunk spans the bars that drop to it, the capacitors that reach it, and,
 # where it has them, its edge and the risers from the lower channel. The
 # riser between the two trunks of a net of both rows lands within the bars
@@ -678,7 +678,7 @@ proc pack {nets y0 spans} {
         lassign [dict get $spans $net] a b
         set track -1
         for {set k 0} {$k < [llength $ends]} {incr k} {
-            if {[lindex $ends $k] + 1.0 < $a} {set track $k; break}
+            if {[lindex $ends $k] + 0.3 < $a} {set track $k; break}
         }
         if {$track < 0} {
             set track [llength $ends]
