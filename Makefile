@@ -14,7 +14,8 @@ RTL     := rtl/calibration.sv rtl/calibration_cosim.sv
 COSIM   := $(BUILD)/calibration_cosim.so
 LAYOUT  := $(BUILD)/layout/core.gds
 CAPDAC  := $(BUILD)/layout/capdac.gds
-MERGED  := $(BUILD)/extracted/core_merged.spice
+MERGED  := $(BUILD)/extracted/core_merged.spice $(BUILD)/extracted/capdac_merged.spice
+CORE_TCL := layout/core.tcl layout/draw.tcl layout/bias.tcl layout/ota.tcl layout/cmfb.tcl
 
 CROSSING_CORNERS := ss_1v32_cold ff_1v14_hot ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := ota common_mode stability startup noise settling offset
@@ -29,7 +30,7 @@ extracted: $(MERGED)
 
 # The generators write their cells beside the layout, so Magic runs in the
 # build folder.
-$(LAYOUT): layout/*.tcl
+$(LAYOUT): $(CORE_TCL)
 	rm -rf $(BUILD)/layout
 	mkdir -p $(BUILD)/layout
 	cd $(BUILD)/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
@@ -51,13 +52,18 @@ $(CAPDAC): layout/capdac.tcl layout/draw.tcl layout/nsd.py | $(LAYOUT)
 	$(PYTHON) layout/nsd.py $(BUILD)/capdac/capdac.gds
 	cp $(BUILD)/capdac/capdac.gds $@
 
-# The stage simulates Magic's extraction of the core with its parallel fingers
-# merged, which runs the stage's transients in less than half the time. The
-# core's own configuration signs off on Magic's netlist as it is.
-$(MERGED): $(LAYOUT) reufold/parallel.py
-	rm -rf $(BUILD)/extracted
-	signoff extract signoff/core.toml core --to $(BUILD)/extracted
-	$(PYTHON) -m reufold.parallel $(BUILD)/extracted/core.spice $@
+# The stage simulates Magic's extraction of each drawn block with its parallel
+# fingers merged, which runs the stage's transients in less than half the
+# time. The blocks' own configurations sign off on Magic's netlists as they are.
+$(BUILD)/extracted/core_merged.spice: $(LAYOUT) reufold/parallel.py
+	rm -rf $(BUILD)/extracted/core
+	signoff extract signoff/core.toml core --to $(BUILD)/extracted/core
+	$(PYTHON) -m reufold.parallel $(BUILD)/extracted/core/core.spice $@
+
+$(BUILD)/extracted/capdac_merged.spice: $(CAPDAC) reufold/parallel.py
+	rm -rf $(BUILD)/extracted/capdac
+	signoff extract signoff/capdac.toml capdac --to $(BUILD)/extracted/capdac
+	$(PYTHON) -m reufold.parallel $(BUILD)/extracted/capdac/capdac.spice $@
 
 # vlnggen names its library after the first argument ending in .v, so the
 # wrapper is linked in under that name. Verilator reads it as SystemVerilog.

@@ -5,6 +5,7 @@
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -70,6 +71,9 @@ def controls(closed, code=MID_CODE):
     return nets
 
 
+BRIDGE_NET = re.compile(r"^x\w+_bridge$", re.IGNORECASE)
+
+
 def bridges(text):
     """Bridge nodes of capdac's trim arrays, as paths below a capdac instance.
 
@@ -77,7 +81,7 @@ def bridges(text):
     back to a transient one on every run. The stage resets them to vcm in
     ph1e.
     """
-    found, inside = [], False
+    found, flat, inside = [], set(), False
     for line in text.replace("\n+", " ").splitlines():
         words = line.split()
         if words[:1] and words[0].lower() == ".subckt":
@@ -86,7 +90,10 @@ def bridges(text):
             inside = False
         elif inside and words[-1:] and words[-1].lower() == "trim_array":
             found.append(f"{words[0].lower()}.bridge")
-    return found
+        elif inside:
+            # an extraction is flat, and names the node after its schematic path
+            flat.update(word.lower() for word in words[1:] if BRIDGE_NET.match(word))
+    return found or sorted(flat)
 
 
 def held(name, paths):
