@@ -20,7 +20,7 @@ vdiff   dif   0     0.4
 * joins or opens them.
 .subckt loop vdd vss vcm en dif nsense sinkn psense foldn
 iref    vdd   iref  20u
-xcore   vdd vss iref en vcm inp inn outp outn vcmi vbn cmfb cmfb nsense sinkn psense foldn core_open
+xcore   vdd vss iref en vcm inp inn outp outn vcmi vbn cmfb cmfb vss vdd nsense sinkn psense foldn core_open
 
 * Amplify-phase load: Cf back to the input, Cs, trim array and wiring as one
 * capacitor to vcm, and the next stage with the preamp on each output. The

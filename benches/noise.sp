@@ -38,7 +38,7 @@ voff    off   0  0
 * Amplify loop, ph2 switches closed, d = 0
 * ------------------------------------------------------------------------------
 
-xcore   vdd 0 iref en vcm sump sumn voutn voutp vcmi vbn cmfb cmfb core
+xcore   vdd 0 iref en vcm sump sumn voutn voutp vcmi vbn cmfb cmfb off on core
 xcsp    sump bsp   cap_cmim w=17.245u l=17.245u
 xcsn    sumn bsn   cap_cmim w=17.245u l=17.245u
 xcfp    sump bfp   cap_cmim w=18.205u l=18.205u
@@ -121,7 +121,7 @@ cslown  slown 0 160u
 
 * own reference, so the amplify loop keeps its full 20 uA
 irefk   vdd   irefk 20u
-xcorek  vdd 0 irefk en vcm kp kn kon kop kcmi kbn kcmfb kcmfb core
+xcorek  vdd 0 irefk en vcm kp kn kon kop kcmi kbn kcmfb kcmfb on off core
 xcskp   kp kbsp    cap_cmim w=17.245u l=17.245u
 xcskn   kn kbsn    cap_cmim w=17.245u l=17.245u
 xcfkp   kp kbfp    cap_cmim w=18.205u l=18.205u
@@ -134,7 +134,6 @@ xbkp2   vdd 0 kbfp vcm on off tgate wn=8u wp=16u
 xbkn2   vdd 0 kbfn vcm on off tgate wn=8u wp=16u
 xrskp   vdd 0 kp kcmi off on tgate wn=8u wp=16u
 xrskn   vdd 0 kn kcmi off on tgate wn=8u wp=16u
-xshk    vdd 0 kop kon on off tgate wn=4u wp=8u
 xwkp    kp 0 cparasitic c=15f
 xwkn    kn 0 cparasitic c=15f
 rdckp   kp kcmi 1g noisy=0

@@ -12,7 +12,7 @@ ven    en    0     {vdd}
 iref   vdd   iref  20u
 
 * ---- core ----------------------------------------------------------------------------
-xcore  vdd 0 iref en vcm inp inn outp outn vcmi vbn cmfb cmfb core
+xcore  vdd 0 iref en vcm inp inn outp outn vcmi vbn cmfb cmfb 0 vdd core
 
 * ---- inverting unity-gain feedback -------------------------------------------------
 * Each input is the mean of its source and the opposite output, as it would

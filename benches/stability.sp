@@ -34,7 +34,7 @@ xcwire out   vss             cap_cmim w=10u l=10u
 * nodes take vcmi through inductors too, because with 1 Gohm the gate
 * leakage of the input pair could pull the OTA inputs down to 0.32 V.
 iref1  vdd   iref1 20u
-xcore1 vdd vss iref1 en vcm ia inb oa ob vcmi1 vbn1 cmfb1 cmfb1 core
+xcore1 vdd vss iref1 en vcm ia inb oa ob vcmi1 vbn1 cmfb1 cmfb1 vss vdd core
 xamp1p vdd vss vcm sa ob ob ph2 ph2b amplify
 xamp1n vdd vss vcm sb oa oa ph2 ph2b amplify
 lbra   sa    ia    1g
@@ -55,7 +55,7 @@ ldcb   vcmi1 sb    1g
 
 * ph2: amplify configuration, about 0.95 pF per output
 iref2  vdd   iref2 20u
-xcore2 vdd vss iref2 en vcm sc2 sd2 oc2 od2 vcmi2 vbn2 y2 x2 core
+xcore2 vdd vss iref2 en vcm sc2 sd2 oc2 od2 vcmi2 vbn2 y2 x2 vss vdd core
 xamp2p vdd vss vcm sc2 od2 od2 ph2 ph2b amplify
 xamp2n vdd vss vcm sd2 oc2 oc2 ph2 ph2b amplify
 ldc2a  vcmi2 sc2   1g
@@ -66,10 +66,9 @@ vsx2   m2    x2    0
 
 * ph1: summing nodes reset to vcmi, outputs shorted, 0.2 pF per output
 iref3  vdd   iref3 20u
-xcore3 vdd vss iref3 en vcm se3 sf3 oe3 of3 vcmi3 vbn3 y3 x3 core
+xcore3 vdd vss iref3 en vcm se3 sf3 oe3 of3 vcmi3 vbn3 y3 x3 ph2 ph2b core
 xswr3a vdd vss se3 vcmi3 ph2 ph2b tgate wn=8u wp=16u
 xswr3b vdd vss sf3 vcmi3 ph2 ph2b tgate wn=8u wp=16u
-xsho3  vdd vss oe3 of3 ph2 ph2b tgate wn=4u wp=8u
 xcl3a  oe3   vss             cap_cmim w=11u l=11u
 xcl3b  of3   vss             cap_cmim w=11u l=11u
 vti3   m3    y3    dc 0 ac 1

@@ -35,7 +35,7 @@ xcwire out   vss             cap_cmim w=10u l=10u
 * the clocked stage resets the summing nodes every ph1, so the wake is run
 * with the reset and output-short switches closed and the ph2 load in place
 iref   vdd   iref  20u
-xcore  vdd vss iref en vcm sa sb oa ob vcmi vbn cmfb cmfb core
+xcore  vdd vss iref en vcm sa sb oa ob vcmi vbn cmfb cmfb vss vdd core
 xampp  vdd vss vcm sa ob ob ph2 ph2b amplify
 xampn  vdd vss vcm sb oa oa ph2 ph2b amplify
 xrsta  vdd vss sa vcmi ph2 ph2b tgate wn=8u wp=16u

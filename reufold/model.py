@@ -67,6 +67,7 @@ def geometry(netlist):
     """The stage's and capdac's capacitors and switches, and the trim array's."""
     stage = instances((ROOT / "spice/stage.spice").read_text(), "stage")
     stage.update(instances((ROOT / "spice/capdac.spice").read_text(), "capdac"))
+    stage.update(instances((ROOT / "spice/core.spice").read_text(), "core"))
     text = Path(netlist).read_text()
     if ".subckt trim_array" not in text.lower():
         raise ModelError(f"{netlist}: no trim_array")
@@ -75,7 +76,7 @@ def geometry(netlist):
               "trim": ["xcb", "xwire", "xrst"] + [f"xc{bit}" for bit in range(8)]}
     for name in wanted["stage"]:
         if name not in stage:
-            raise ModelError(f"spice/stage.spice and spice/capdac.spice: no {name}")
+            raise ModelError(f"spice/stage.spice, capdac.spice and core.spice: no {name}")
     for name in wanted["trim"]:
         if name not in trim:
             raise ModelError(f"{netlist}: trim_array has no {name}")
@@ -125,10 +126,9 @@ def caps_deck(stage, trim):
     lines.append("""
 * summing nodes in amplify: OTA inputs, open reset switches and wiring
 * The outputs are shorted so that the OTA holds its operating point.
-xcore   vdd 0 iref en vcm kp kn kon kop kcmi kbn kcmfb kcmfb core""")
+xcore   vdd 0 iref en vcm kp kn kon kop kcmi kbn kcmfb kcmfb on off core""")
     lines.append(f"xrskp   vdd 0 kp kcmi off on {switch(stage['xrsp'])}")
     lines.append(f"xrskn   vdd 0 kn kcmi off on {switch(stage['xrsp'])}")
-    lines.append(f"xshk    vdd 0 kop kon on off {switch(stage['xshort'])}")
     lines.append(f"xwkp    kp 0 {cap(stage['xwsp'])}")
     lines.append(f"xwkn    kn 0 {cap(stage['xwsp'])}")
     lines.append("""rdckp   kp kcmi 1g noisy=0
@@ -181,7 +181,7 @@ def amplify_loop(stage, trim, inputs, sums, dacs):
     offset cannot rail it. The preamp is off, as it is in amplify outside
     calibration.
     """
-    return f"""xcore   vdd 0 iref en vcm {inputs[0]} {inputs[1]} outn outp vcmi vbn cmfb cmfb core
+    return f"""xcore   vdd 0 iref en vcm {inputs[0]} {inputs[1]} outn outp vcmi vbn cmfb cmfb off on core
 {amplify_side(stage, trim, "p", sums[0], "outp", "bsp", "bfp", dacs[0])}
 {amplify_side(stage, trim, "n", sums[1], "outn", "bsn", "bfn", dacs[1])}
 xload   vdd 0 outp outn vcm off on on off next_stage

@@ -55,7 +55,7 @@ xdecode vdd vss dhi dhib dlo dlob cal pol ph2 selp selpb selz selzb seln selnb d
 * ------------------------------------------------------------------------------
 
 * Cf of the positive side feeds the OTA input that inverts voutp
-xcore   vdd vss iref en vcm sump sumn voutn voutp vcmi vbn cmfb cmfb core
+xcore   vdd vss iref en vcm sump sumn voutn voutp vcmi vbn cmfb cmfb ph1 ph1b core
 
 * ------------------------------------------------------------------------------
 * Capacitors and bottom-plate switches
@@ -65,7 +65,6 @@ xcapdac vdd vss vinp vinn vrefp vrefn vcm vcmi sump sumn voutp voutn
 + track trackb ph1e ph1eb ph2 ph2b selp selpb seln selnb selz selzb
 + calz calzb calp calpb caln calnb trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 capdac
 
-xshort  vdd vss voutp voutn ph1 ph1b tgate wn=4u wp=8u
 
 * ------------------------------------------------------------------------------
 * Zero comparison

@@ -21,7 +21,7 @@ iref   vdd   iref  20u
 
 * The loop holds the inputs apart by the input-referred offset, which takes
 * in the CMFB and boost amplifier mismatch as the stage sees it.
-xcore  vdd 0 iref en vcm inp inn outp outn vcmi vbn cmfb cmfb core
+xcore  vdd 0 iref en vcm inp inn outp outn vcmi vbn cmfb cmfb 0 vdd core
 esrcp  srcp  0     vol='2*v(vcmi) - v(vcm)'
 esrcn  srcn  0     vol='2*v(vcmi) - v(vcm)'
 rinp   srcp  inp   1g
