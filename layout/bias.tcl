@@ -51,16 +51,21 @@ set dev(rp)  [res rp  0.5 19 [expr {$xr + 6}] 9]
 hints
 
 # Two cap_cmim of 25.46 um stand for a 36 um square, beyond the kit's 30 um
-# limit. Their bottom plates sit on the vss trunk and are bridged, and the
-# top plates come down to vcmi at the left.
-set vss -7.0
+# limit. They sit side by side on the vss trunk with their bottom plates
+# bridged, and their top plates meet above them and come down to vcmi at
+# the left. The second is far enough out that the first's top plate keeps
+# the TopMetal1 spacing from the drop between them.
+set vss -7.45
 set xc [expr {$xr + 12.5}]
 set dev(cd1) [mim cd1 25.46 25.46 $xc [expr {$vss - 0.15}]]
-set dev(cd2) [mim cd2 25.46 25.46 $xc [expr {$vss - 0.15 + 27.0}]]
-rect metal5 $xc [expr {$vss + 25.85}] [expr {$xc + 26.66}] [expr {$vss + 27.85}]
+set dev(cd2) [mim cd2 25.46 25.46 [expr {$xc + 31.1}] [expr {$vss - 0.15}]]
+rect metal5 [expr {$xc + 26.1}] [expr {$vss + 2.0}] [expr {$xc + 31.65}] [expr {$vss + 22.0}]
+set strip [expr {$vss + 28.6}]
 lassign [dict get $dev(cd1) top] xt y1
-lassign [dict get $dev(cd2) top] xt y2
-rect metal6 [expr {$xt - 0.85}] $y1 [expr {$xt + 0.85}] $y2
+lassign [dict get $dev(cd2) top] xs y2
+rect metal6 [expr {$xt - 0.85}] $y1 [expr {$xt + 0.85}] [expr {$strip + 0.85}]
+rect metal6 [expr {$xs - 0.85}] $y2 [expr {$xs + 0.85}] [expr {$strip + 0.85}]
+rect metal6 [expr {$xt - 0.85}] [expr {$strip - 0.85}] [expr {$xs + 0.85}] [expr {$strip + 0.85}]
 topvia $xt 11.8
 
 # ------------------------------------------------------------------------------
@@ -71,8 +76,8 @@ set drops [net vss $vss {
     mtail s 1  mn s l  meni s 1  moffi s 1  moffn s 1  moffc s 1
     mtail tie t  mrep tie t  mn tie t  mnc1 tie t  mnc2 tie t
     meni tie t  moffi tie t  moffn tie t  moffc tie t
-} 1]
-trunk $vss [list [lindex $drops 0] [expr {$xc + 1.0}]]
+} 1 1.2]
+trunk $vss [list [lindex $drops 0] [expr {$xc + 1.0}]] "" 1.2
 
 net tail  7.0 {mtail d 0  mtail g -1  mrep s 1}
 net nmid  7.6 {mn da f  mnc1 s 1}
@@ -88,9 +93,9 @@ net vbpc 12.4 {mnc2 d 0  mpc1 g -1  mpc3 g -1  moffq d 0  rp n c} 1
 net vbp  25.6 {mp ga f  mp gb l  mpc1 d 0  moffp d 0  rp p c} 1
 net pmid 26.2 {mp da f  mpc1 s 1}
 net pcm  26.8 {mp db f  mpc3 s 1}
-net vdd  27.6 {
+net vdd  28.05 {
     mp s l  menip s 1  moffp s 1  moffq s 1
     mp tie t  mpc1 tie t  mpc3 tie t  menip tie t  moffp tie t  moffq tie t
-} 1
+} 1 1.2
 
 finish

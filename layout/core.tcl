@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# core.tcl   layout of the analog core: bias, OTA and CMFB
+# core.tcl   layout of the analog core: bias, OTA, CMFB and output short
 # ------------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
@@ -12,38 +12,59 @@ source $here/cmfb.tcl
 # Floorplan
 # ------------------------------------------------------------------------------
 
-# The blocks are stacked with their left edges at x = 0, and every port runs
-# out to that edge, so that all wiring between them lies in one channel on
-# the left.
+# The OTA is mirrored about x = 0: the main amplifier on the axis, each
+# boost amplifier beside its own half, the PMOS ones above and the NMOS ones
+# below, with their ports facing out. The CMFB (with the ph1 short) is
+# centred below them, and the bias and the boost references below it. The
+# core is meant to sit a quarter turn round in the stage, so that the axis
+# is the stage's own and the bottom edge faces capdac.
 load core -silent
-set y 0
-foreach {cell name} {
-    bias     xbias
-    otaref   xref
-    nboost   xbn1
-    nboost   xbn2
-    ota_main xmain
-    pboost   xbp1
-    pboost   xbp2
-    cmfb     xcmfb
-} {
-    lassign [inst $cell $name 0 $y] x1 y1 x2 y2
-    set y [expr {$y2 + 2.0}]
+foreach cell {bias otaref nboost pboost ota_main cmfb} {
+    lassign $bbox($cell) x1 y1 x2 y2
+    set wide($cell) [expr {$x2 - $x1}]
+    set tall($cell) [expr {$y2 - $y1}]
 }
+set half [expr {$wide(cmfb) / 2.0}]
+set gap 2.0
+set buses {refn refp vbnc vbpc}
+
+set y 0
+inst bias xbias [expr {-$half}] $y
+inst otaref xref [expr {$half - $wide(otaref)}] $y flip
+set y [expr {$y + max($tall(bias), $tall(otaref)) + $gap}]
+set bus_y {}
+foreach net $buses {
+    lappend bus_y [expr {$y + 0.3}]
+    set y [expr {$y + 0.6}]
+}
+set y [expr {$y + $gap}]
+inst cmfb xcmfb [expr {-$half}] $y
+set y [expr {$y + $tall(cmfb) + $gap}]
+inst nboost xbn1 [expr {-1.0 - $wide(nboost)}] $y
+inst nboost xbn2 1.0 $y flip
+set y [expr {$y + $tall(nboost) + $gap}]
+inst ota_main xmain [expr {-$wide(ota_main) / 2.0}] $y
+set y [expr {$y + $tall(ota_main) + $gap}]
+inst pboost xbp1 [expr {-1.0 - $wide(pboost)}] $y
+inst pboost xbp2 1.0 $y flip
+set top [expr {$y + $tall(pboost)}]
 
 # ------------------------------------------------------------------------------
-# Channel
+# Channels
 # ------------------------------------------------------------------------------
 
-# Columns from the blocks outward, 0.6 um apart. The summing-node inputs
-# run between vss columns, on the far side of the channel from the outputs.
-set nets {
-    vbn      {xbias vbn xref vbn xbn1 vbn xbn2 vbn xmain vbn xbp1 vbn xbp2 vbn}
-    vbnc     {xbias vbnc xbn1 vbnc xbn2 vbnc}
-    vbp      {xbias vbp xref vbp xbn1 vbp xbn2 vbp xmain vbp xbp1 vbp xbp2 vbp xcmfb vbp}
-    vbpc     {xbias vbpc xbp1 vbpc xbp2 vbpc xcmfb vbpc}
-    refn     {xref refn xbn1 ref xbn2 ref}
-    refp     {xref refp xbp1 ref xbp2 ref}
+# One channel on each side, columns 0.6 um apart from the blocks outward.
+# A pair of the OTA's halves takes the same column on both sides, first.
+# Nets that both halves need run in both channels and cross on buses below
+# the CMFB or on the main amplifier's own trunks.
+set pairs {
+    outn outp  inp inn  sinkn sinkp  gnn gnp  foldn foldp  gpn gpp
+}
+set sides {
+    outn     {xmain outn xcmfb outn}
+    outp     {xmain outp xcmfb outp}
+    inp      {xmain inp}
+    inn      {xmain inn}
     sinkn    {xmain sinkn xbn1 sense}
     sinkp    {xmain sinkp xbn2 sense}
     gnn      {xmain gnn xbn1 out}
@@ -52,68 +73,239 @@ set nets {
     foldp    {xmain foldp xbp2 sense}
     gpn      {xmain gpn xbp1 out}
     gpp      {xmain gpp xbp2 out}
-    outp     {xmain outp xcmfb outp}
-    outn     {xmain outn xcmfb outn}
+    vbn      {xbias vbn xmain vbn xbn1 vbn xbn2 vbn xbp1 vbn xbp2 vbn xref vbn}
+    vbp      {xbias vbp xmain vbp xbn1 vbp xbn2 vbp xbp1 vbp xbp2 vbp xref vbp xcmfb vbp}
+    vbnc     {xbias vbnc xbn1 vbnc xbn2 vbnc}
+    vbpc     {xbias vbpc xbp1 vbpc xbp2 vbpc xcmfb vbpc}
+    refn     {xref refn xbn1 ref xbn2 ref}
+    refp     {xref refp xbp1 ref xbp2 ref}
     cmfb_in  {xmain cmfb}
     cmfb_out {xcmfb cmfb}
     vcm      {xcmfb vcm}
     vcmi     {xbias vcmi}
     en       {xbias en}
     iref     {xbias iref}
-    vdd      {xbias vdd xref vdd xbn1 vdd xbn2 vdd xmain vdd xbp1 vdd xbp2 vdd xcmfb vdd}
-    vss      {xbias vss xref vss xbn1 vss xbn2 vss xmain vss xbp1 vss xbp2 vss xcmfb vss}
-    shield1  {}
-    inp      {xmain inp}
-    shield2  {}
-    inn      {xmain inn}
-    shield3  {}
+    ph1      {xcmfb ph1}
+    ph1b     {xcmfb ph1b}
+    sa1      {xcmfb sa1}
+    sa2      {xcmfb sa2}
+    sb1      {xcmfb sb1}
+    sb2      {xcmfb sb2}
 }
-set pins {vdd vss iref en vcm inp inn outp outn vcmi vbn cmfb_out cmfb_in}
+set pins {iref en vcm inp inn outp outn vcmi vbn cmfb_out cmfb_in ph1 ph1b}
 
-set x -1.0
-foreach {net ends} $nets {
-    set column($net) $x
-    set x [expr {$x - 0.6}]
-}
-set shields [list $column(vss) $column(shield1) $column(shield2) $column(shield3)]
-
-# stubs from each port end out to its column, through every vss column
-foreach {net ends} $nets {
-    set ys {}
-    foreach {name port} $ends {
+# port ends of each net on each side
+foreach {net items} $sides {
+    foreach side {left right} {set ends($net,$side) {}}
+    foreach {name port} $items {
         foreach end $::ports($name,$port) {
             lassign $end px py
-            set stops [expr {$net eq "vss" ? $shields : [list $column($net)]}]
-            set far [lindex [lsort -real $stops] 0]
-            # A vss stub is as tall as the pads it runs through, or each gap
-            # between two pads is a notch.
-            set h [expr {$net eq "vss" ? 0.2 : 0.15}]
-            rect metal5 $far [expr {$py - $h}] $px [expr {$py + $h}]
-            foreach cx $stops {
-                rect metal5 [expr {$cx - 0.2}] [expr {$py - $h}] [expr {$cx + 0.2}] [expr {$py + $h}]
-                rect via4 [expr {$cx - 0.1}] [expr {$py - 0.1}] [expr {$cx + 0.1}] [expr {$py + 0.1}]
-            }
-            lappend ys $py
+            lappend ends($net,[expr {$px < 0 ? "left" : "right"}]) [list $px $py]
         }
     }
-    set span($net) [lsort -real $ys]
 }
 
-# the columns; the shields run the length of the inputs and meet every vss stub
-set low  [lindex $span(vss) 0]
-set high [lindex $span(vss) end]
-foreach net {shield1 shield2 shield3} {set span($net) [list $low $high]}
-foreach {net ends} $nets {
-    set cx $column($net)
-    # at least 1 um long, for the metal4 area rule
-    set ya [expr {min([lindex $span($net) 0] - 0.2, [lindex $span($net) end] - 0.8)}]
-    set yb [expr {[lindex $span($net) end] + 0.2}]
-    rect metal4 [expr {$cx - 0.1}] $ya [expr {$cx + 0.1}] $yb
-    if {$net in $pins} {
-        label $net c metal4
-        port make
+# columns: pairs first, mirrored, then the rest on each side outward
+set inner [expr {$half + 1.0}]
+set count(left) 0
+set count(right) 0
+foreach {n p} $pairs {
+    set column($n,left) [expr {-$inner - 0.6 * $count(left)}]
+    set column($p,right) [expr {$inner + 0.6 * $count(right)}]
+    incr count(left)
+    incr count(right)
+}
+foreach {net items} $sides {
+    foreach side {left right} {
+        if {[info exists column($net,$side)]} continue
+        if {$ends($net,$side) eq "" && !($net in $buses)} continue
+        set sign [expr {$side eq "left" ? -1 : 1}]
+        set column($net,$side) [expr {$sign * ($inner + 0.6 * $count($side))}]
+        incr count($side)
     }
 }
+
+# Stubs on metal5 from each end out to its column. Two stubs of one side
+# closer than 0.55 um in y would short, so the script stops there.
+set stubs {}
+proc stub {net side px py} {
+    set cx $::column($net,$side)
+    foreach other $::stubs {
+        lassign $other onet oside oy
+        if {$oside eq $side && $onet ne $net && abs($oy - $py) < 0.55} {
+            puts stderr "stubs of $net and $onet at y = $py and $oy run into each other"
+            exit 1
+        }
+    }
+    lappend ::stubs [list $net $side $py]
+    rect metal5 $cx [expr {$py - 0.15}] $px [expr {$py + 0.15}]
+    rect metal5 [expr {$cx - 0.2}] [expr {$py - 0.2}] [expr {$cx + 0.2}] [expr {$py + 0.2}]
+    rect via4 [expr {$cx - 0.1}] [expr {$py - 0.1}] [expr {$cx + 0.1}] [expr {$py + 0.1}]
+}
+
+# buses across, each with a pad on both of its columns
+foreach net $buses by $bus_y {
+    set xa $column($net,left)
+    set xb $column($net,right)
+    rect metal5 [expr {$xa - 0.2}] [expr {$by - 0.15}] [expr {$xb + 0.2}] [expr {$by + 0.15}]
+    foreach cx [list $xa $xb] {
+        rect metal5 [expr {$cx - 0.2}] [expr {$by - 0.2}] [expr {$cx + 0.2}] [expr {$by + 0.2}]
+        rect via4 [expr {$cx - 0.1}] [expr {$by - 0.1}] [expr {$cx + 0.1}] [expr {$by + 0.1}]
+    }
+    lappend ends($net,left) [list $xa $by]
+    lappend ends($net,right) [list $xb $by]
+}
+
+# The columns of a pair both span the ends of either, so that they match.
+set bottom -1.0
+set ceiling [expr {$top + 1.0}]
+foreach {net items} $sides {
+    foreach side {left right} {
+        set span($net,$side) [lsort -real [lmap end $ends($net,$side) {lindex $end 1}]]
+    }
+}
+foreach {n p} $pairs {
+    set both [lsort -real [concat $span($n,left) $span($p,right)]]
+    set span($n,left) $both
+    set span($p,right) $both
+}
+foreach {net items} $sides {
+    foreach side {left right} {
+        if {![info exists column($net,$side)]} continue
+        foreach end $ends($net,$side) {
+            lassign $end px py
+            if {abs($px - $column($net,$side)) > 1e-6} {stub $net $side $px $py}
+        }
+        set ys $span($net,$side)
+        set ya [expr {[lindex $ys 0] - 0.2}]
+        set yb [expr {[lindex $ys end] + 0.2}]
+        # capdac's nets reach the bottom edge, the comparators' the top
+        if {$net in {outp outn vcmi vcm}} {set ya $bottom}
+        if {$net in {outp outn vbn ph1 ph1b}} {set yb $ceiling}
+        if {$yb - $ya < 1.0} {set yb [expr {$ya + 1.0}]}
+        set cx $column($net,$side)
+        rect metal4 [expr {$cx - 0.1}] $ya [expr {$cx + 0.1}] $yb
+        if {$net in $pins && ($side eq "left" || $ends($net,left) eq "")} {
+            set labelled [expr {$net in {vbn ph1 ph1b} ? $yb - 0.2 : $ya}]
+            box [r [expr {$cx - 0.1}]] [r $labelled] [r [expr {$cx + 0.1}]] [r [expr {$labelled + 0.2}]]
+            label $net c metal4
+            port make
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Supplies
+# ------------------------------------------------------------------------------
+
+# vdd and vss are straps of TopMetal1, 4 um wide and 2 um apart, down both
+# sides: vdd inside, joined across the top, where its port is, and vss
+# outside, joined across the bottom, where its port is. Every supply trunk
+# of a block runs on metal5 under the straps to its own, up through TopVia1
+# cuts.
+set ring 4.0
+set space 2.0
+foreach side {left right} {
+    set edge_x($side) [expr {$inner + 0.6 * $count($side) + 1.0}]
+}
+set rings(vdd) [list [expr {-$edge_x(left)}] [expr {$edge_x(right)}] [expr {$bottom - 1.0}] [expr {$ceiling + 1.0}]]
+set rings(vss) [list [expr {-$edge_x(left) - $ring - $space}] [expr {$edge_x(right) + $ring + $space}] \
+    [expr {$bottom - 1.0 - $ring - $space}] [expr {$ceiling + 1.0}]]
+foreach net {vdd vss} {
+    lassign $rings($net) xl xr yb yt
+    set low [expr {$net eq "vdd" ? $yb : $yb - $ring}]
+    rect metal6 [expr {$xl - $ring}] $low $xl [expr {$yt + $ring}]
+    rect metal6 $xr $low [expr {$xr + $ring}] [expr {$yt + $ring}]
+    if {$net eq "vdd"} {
+        rect metal6 [expr {$xl - $ring}] $yt [expr {$xr + $ring}] [expr {$yt + $ring}]
+        box [r -1.0] [r $yt] [r 1.0] [r [expr {$yt + $ring}]]
+    } else {
+        rect metal6 [expr {$xl - $ring}] [expr {$yb - $ring}] [expr {$xr + $ring}] $yb
+        box [r -1.0] [r [expr {$yb - $ring}]] [r 1.0] [r $yb]
+    }
+    label $net c metal6
+    port make
+}
+
+# TopVia1 cuts are 0.42 um at 0.84 um pitch, 0.42 um inside TopMetal1.
+proc cuts {length width} {
+    set along [expr {int(($length - 0.84 - 0.42) / 0.84) + 1}]
+    set across [expr {int(($width - 0.2 - 0.42) / 0.84) + 1}]
+    return [expr {max(1, $along) * max(1, $across)}]
+}
+
+set blocks {xbias bias xref ref xbn1 nboost1 xbn2 nboost2 xmain ota
+            xbp1 pboost1 xbp2 pboost2 xcmfb cmfb}
+set table {}
+foreach net {vdd vss} {
+    lassign $rings($net) xl xr yb yt
+    set feeds(left) {}
+    set feeds(right) {}
+    foreach {name block} $blocks {
+        set supply $::ports($name,$net)
+        set where {}
+        foreach end $supply {lappend where [expr {[lindex $end 0] < 0 ? "left" : "right"}]}
+        set both [expr {"left" in $where && "right" in $where}]
+        # Of several trunks the widest alone counts, with the whole current.
+        set widest [lindex [lsort -real -decreasing -index 2 $supply] 0 2]
+        set counted 0
+        set order [lsort -real -index 1 [lmap end $supply side $where {concat $end $side}]]
+        set supply [lmap item $order {lrange $item 0 end-1}]
+        set where [lmap item $order {lindex $item end}]
+        foreach end $supply side $where {
+            lassign $end px py width length
+            set far [expr {$side eq "left" ? $xl - $ring : $xr + $ring}]
+            set near [expr {$side eq "left" ? $xl : $xr}]
+            set pad [max $width 1.0]
+            rect metal5 $far [expr {$py - $width / 2.0}] $px [expr {$py + $width / 2.0}]
+            # A trunk within 1.2 um of one already taken up is joined to it
+            # inside its block, and its pad would make a notch.
+            set near_pad 0
+            foreach taken [array names padded $net,$side,*] {
+                if {abs([lindex [split $taken ,] 2] - $py) < 1.21} {set near_pad 1}
+            }
+            if {$near_pad} continue
+            set padded($net,$side,$py) 1
+            rect metal5 $far [expr {$py - $pad / 2.0}] $near [expr {$py + $pad / 2.0}]
+            rect via5 [expr {min($far, $near) + 0.5}] [expr {$py - $pad / 2.0 + 0.1}] \
+                [expr {max($far, $near) - 0.5}] [expr {$py + $pad / 2.0 - 0.1}]
+            # A block fed at both ends counts its left feed alone, with its
+            # whole current drawn at the middle of its trunk.
+            if {($both && $side eq "right") || $width < $widest || $counted} continue
+            set counted 1
+            lappend feeds($side) [list $py $block]
+            lappend table [list $net via5 [cuts $ring $pad] 0 $block]
+            lappend table [list $net metal5 [expr {abs($px - $near)}] $width $block]
+            lappend table [list $net metal5 [expr {$both ? $length / 4.0 : $length}] $width $block]
+        }
+    }
+    # from the port across to the corner of each side, then along the side,
+    # each run carrying every block fed beyond it
+    foreach side {left right} {
+        set order [expr {$net eq "vdd" ? "-decreasing" : "-increasing"}]
+        set fed [lsort -real $order -index 0 $feeds($side)]
+        set all [lmap feed $fed {lindex $feed 1}]
+        if {$all eq ""} continue
+        set corner [expr {$side eq "left" ? abs($xl) : abs($xr)}]
+        lappend table [list $net metal6 [expr {$corner + $ring}] $ring {*}$all]
+        set from [expr {$net eq "vdd" ? $yt + $ring / 2.0 : $yb - $ring / 2.0}]
+        set below $all
+        foreach feed $fed {
+            lassign $feed py block
+            lappend table [list $net metal6 [expr {abs($from - $py)}] $ring {*}$below]
+            set below [lrange $below 1 end]
+            set from $py
+        }
+    }
+}
+
+# Static drop table for python3 -m reufold.core. It leaves out the metal4
+# drops and via stacks inside the blocks, from their supply trunks down to
+# the device bars, and the bars themselves.
+set file [open core_straps.txt w]
+puts $file "# net layer length_or_cuts width blocks"
+foreach row $table {puts $file [join $row " "]}
+close $file
 
 finish
 gds write core.gds

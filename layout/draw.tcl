@@ -94,8 +94,12 @@ proc mos {name type w l nf x y} {
 # bottom pads. With common set, the transistors share their gate too, and
 # the gates of every letter are strapped along the top pads on one bar (g),
 # so that more than two letters may share the diffusion. A dummy has its
-# gate and drain on the source.
-proc matched {name type w l pattern x y {common 0}} {
+# gate and drain on the source. With split set, the sources are strapped at
+# the top of the stripes as well (bar st), and the drains of two letters lie
+# between the source bars, the first's under the top bar and the second's
+# over the bottom one, and both gate bars run the whole array, so that the
+# two letters see the same neighbours.
+proc matched {name type w l pattern x y {common 0} {split 0}} {
     set nf [expr {2 * [llength $pattern]}]
     lassign [place $name sg13_lv_$type [list w $w l $l nf $nf guard 1] $x $y] x1 y1 x2 y2
     set xc [expr {($x1 + $x2) / 2.0}]
@@ -127,11 +131,35 @@ proc matched {name type w l pattern x y {common 0}} {
     dict set bars s [list $xa $ya $xb $yb]
     dict set bars sf [lindex $stripes 0]
     dict set bars sl [lindex $stripes end]
+    set top $hs
+    if {$split} {
+        set ya [expr {$y + $hs - $hb}]
+        set yb [expr {$y + $hs}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set unit [lindex $pattern [expr {$k / 2}]]
+            if {$k % 2 == 0 || $unit eq "x"} {
+                set xk [lindex $stripes $k]
+                rect via2 [expr {$xk - 0.1}] $ya [expr {$xk + 0.1}] $yb
+            }
+        }
+        rect metal3 $xa $ya $xb $yb
+        dict set bars st [list $xa $ya $xb $yb]
+        dict set bars stf [lindex $stripes 0]
+        dict set bars stl [lindex $stripes end]
+        set top [expr {$hs - $hb - 0.25}]
+    }
 
     # drains, one band a letter, down from the top of the stripes
     set band 0
+    set drains {}
+    set u 0
+    foreach unit $pattern {
+        if {$unit ne "x"} {lappend drains [lindex $stripes [expr {2 * $u + 1}]]}
+        incr u
+    }
     foreach letter $letters {
-        set ya [expr {$y + $hs - ($band + 1) * $hb - $band * 0.25}]
+        set ya [expr {$y + $top - ($band + 1) * $hb - $band * 0.25}]
+        if {$split && $band == 1} {set ya [expr {$y - $hs + $hb + 0.25}]}
         set yb [expr {$ya + $hb}]
         set xs {}
         set u 0
@@ -146,6 +174,10 @@ proc matched {name type w l pattern x y {common 0}} {
         set grow [max 0.15 [expr {(0.75 - ([lindex $xs end] - [lindex $xs 0])) / 2.0}]]
         set xa [expr {[lindex $xs 0] - $grow}]
         set xb [expr {[lindex $xs end] + $grow}]
+        if {$split} {
+            set xa [expr {[lindex $drains 0] - 0.15}]
+            set xb [expr {[lindex $drains end] + 0.15}]
+        }
         rect metal3 $xa $ya $xb $yb
         dict set bars d$letter [list $xa $ya $xb $yb]
         dict set bars d${letter}f [lindex $xs 0]
@@ -190,6 +222,12 @@ proc matched {name type w l pattern x y {common 0}} {
         }
         set xa [expr {[lindex $xs 0] - $pad / 2 - 0.05}]
         set xb [expr {[lindex $xs end] + $pad / 2 + 0.05}]
+        if {$split} {
+            set first [lsearch -not $pattern x]
+            set last [lsearch -not -all $pattern x]
+            set xa [expr {$xc + (2 * $first + 0.5 - $nf / 2.0) * $pitch - $pad / 2 - 0.05}]
+            set xb [expr {$xc + (2 * [lindex $last end] + 1.5 - $nf / 2.0) * $pitch + $pad / 2 + 0.05}]
+        }
         rect metal3 $xa $ga $xb $gb
         dict set bars g$letter [list $xa $ga $xb $gb]
         dict set bars g${letter}f [lindex $xs 0]
@@ -376,20 +414,20 @@ proc drop {bars term x y} {
 
 # A metal5 trunk at y over the drops at xs. A named trunk is a port: it is
 # labelled, runs on to the cell's edge at x = edge, and its end is kept in
-# ports(CELL,NAME) for the level above.
+# ports(CELL,NAME) for the level above, with the trunk's width and length.
 set edge ""
-proc trunk {y xs {name ""}} {
+proc trunk {y xs {name ""} {width 0.3}} {
     if {$name ne "" && $::edge ne ""} {lappend xs $::edge}
     set xs [lsort -real $xs]
     set x1 [expr {[lindex $xs 0] - 0.25}]
     set x2 [expr {[lindex $xs end] + 0.25}]
-    rect metal5 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    rect metal5 $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
     if {$name ne ""} {
         label $name c metal5
         port make
         set cell [cellname list self]
         set end [expr {$::edge ne "" && abs($::edge - [lindex $xs 0]) < 1e-6 ? $x1 : $x2}]
-        lappend ::ports($cell,$name) [list $end $y]
+        lappend ::ports($cell,$name) [list $end $y $width [expr {$x2 - $x1}]]
     }
 }
 
@@ -410,15 +448,16 @@ proc column {bars term k} {
     }
 }
 
-# a net: drops from {device terminal column ...} to a trunk at y
-proc net {name y items {port 0}} {
+# a net: drops from {device terminal column ...} to a trunk at y, 0.3 um
+# wide unless given
+proc net {name y items {port 0} {width 0.3}} {
     set ::current $name
     set xs {}
     foreach {device term k} $items {
         upvar #0 dev($device) bars
         lappend xs [drop $bars $term [column $bars $term $k] $y]
     }
-    trunk $y $xs [expr {$port ? $name : ""}]
+    trunk $y $xs [expr {$port ? $name : ""}] $width
     set ::current ""
     return $xs
 }
@@ -486,9 +525,10 @@ proc inst {cell name x y {flip ""}} {
         set port [lindex [split $key ,] 1]
         set ::ports($name,$port) {}
         foreach end $::ports($key) {
-            lassign $end px py
+            set px [lindex $end 0]
+            set py [lindex $end 1]
             set gx [expr {$flip eq "flip" ? $x2 - ($px - $lx1) : $x1 + ($px - $lx1)}]
-            lappend ::ports($name,$port) [list $gx [expr {$y1 + ($py - $ly1)}]]
+            lappend ::ports($name,$port) [concat [list $gx [expr {$y1 + ($py - $ly1)}]] [lrange $end 2 end]]
         }
     }
     return [list $x1 $y1 $x2 $y2]
