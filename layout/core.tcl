@@ -258,6 +258,13 @@ foreach net {vdd vss} {
             set near [expr {$side eq "left" ? $xl : $xr}]
             set pad [max $width 1.0]
             rect metal5 $far [expr {$py - $width / 2.0}] $px [expr {$py + $width / 2.0}]
+            # The main amplifier's supply stubs widen upward into the clear
+            # space beside its trunks, vss by 3 um and vdd by 2 um.
+            set stub_width $width
+            if {$name eq "xmain" && $width > 1.0} {
+                set stub_width [expr {$width + ($net eq "vss" ? 3.0 : 2.0)}]
+                rect metal5 $far [expr {$py - $width / 2.0}] $px [expr {$py - $width / 2.0 + $stub_width}]
+            }
             # A trunk within 1.2 um of one already taken up is joined to it
             # inside its block, and its pad would make a notch.
             set near_pad 0
@@ -275,7 +282,7 @@ foreach net {vdd vss} {
             set counted 1
             lappend feeds($side) [list $py $block]
             lappend table [list $net via5 [cuts $ring $pad] 0 $block]
-            lappend table [list $net metal5 [expr {abs($px - $near)}] $width $block]
+            lappend table [list $net metal5 [expr {abs($px - $near)}] $stub_width $block]
             lappend table [list $net metal5 [expr {$both ? $length / 4.0 : $length}] $width $block]
         }
     }
