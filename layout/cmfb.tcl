@@ -96,27 +96,28 @@ net sb2 6.9 {tl dd f  mb2a s 1  mb2b s 1} 1
 set edge -1.5
 
 # The outputs run the block's width, outp to the right edge, each between
-# the other and a vcm trunk.
+# two vcm trunks.
 net vcm 14.35 {ma2a g -1  ma2b g -1  mb2a g -1  mb2b g -1} 1
 trunk 14.35 [list $edge $redge]
 set edge $redge
 net outp 14.95 {ma1a g -1  ma1b g -1  shn d 0  shp d 0} 1
 set edge -1.5
 trunk 14.95 [list $edge $redge]
-net outn 15.55 {mb1a g -1  mb1b g -1  shn s 1  shp s 1} 1
-trunk 15.55 [list $edge $redge]
-trunk 16.15 [list $edge $redge] vcm
-net pf    16.75 {ma2a d 0  ma2b d 0  mb2a d 0  mb2b d 0  mp da f  mcf s 1}
-net pg    17.35 {ma1a d 0  ma1b d 0  mb1a d 0  mb1b d 0  mp db f  mcg s 1}
-net sense 17.95 {mm da f  mm ga f  mm gb l  mcg d 0}
-net cmfb  18.55 {mm db f  mcf d 0} 1
-net vbpc  19.15 {mcf g -1  mcg g -1  mct g -1} 1
-net pt    19.75 {mpt d 0  mct s 1}
+trunk 15.55 [list $edge $redge] vcm
+net outn 16.15 {mb1a g -1  mb1b g -1  shn s 1  shp s 1} 1
+trunk 16.15 [list $edge $redge]
+trunk 16.75 [list $edge $redge] vcm
+net pf    17.35 {ma2a d 0  ma2b d 0  mb2a d 0  mb2b d 0  mp da f  mcf s 1}
+net pg    17.95 {ma1a d 0  ma1b d 0  mb1a d 0  mb1b d 0  mp db f  mcg s 1}
+net sense 18.55 {mm da f  mm ga f  mm gb l  mcg d 0}
+net cmfb  19.15 {mm db f  mcf d 0} 1
+net vbpc  19.75 {mcf g -1  mcg g -1  mct g -1} 1
+net pt    20.35 {mpt d 0  mct s 1}
 set edge $redge
-net ph1   20.35 {shn g -1} 1
-net ph1b  20.95 {shp g -1} 1
+net ph1   20.95 {shn g -1} 1
+net ph1b  21.55 {shp g -1} 1
 set edge -1.5
-net vss   21.55 {shn tie t} 1
+net vss   22.15 {shn tie t} 1
 net vbp   28.4 {mp ga f  mp gb l  mpt g -1} 1
 net vdd   29.45 {mp s f  mp s l  mpt s 1  mp tie t  mcf tie t  mcg tie t  mpt tie t  mct tie t  shp tie t} 1 1.2
 trunk 29.45 [list $edge $redge] "" 1.2
