@@ -54,11 +54,14 @@ set top [expr {$y + $tall(pboost)}]
 # ------------------------------------------------------------------------------
 
 # One channel on each side, columns 0.6 um apart from the blocks outward.
-# A pair of the OTA's halves takes the same column on both sides, first.
+# A pair of the OTA's halves takes the same column on both sides, first,
+# the inputs innermost with a vss column between them and the outputs: in
+# amplify any coupling from a summing node to the output that it feeds
+# back from adds to Cf, where the calibration cannot see it.
 # Nets that both halves need run in both channels and cross on buses below
 # the CMFB or on the main amplifier's own trunks.
 set pairs {
-    outn outp  inp inn  sinkn sinkp  gnn gnp  foldn foldp  gpn gpp
+    inp inn  shield shield  outn outp  sinkn sinkp  gnn gnp  foldn foldp  gpn gpp
 }
 set sides {
     outn     {xmain outn xcmfb outn}
@@ -165,6 +168,7 @@ foreach {net items} $sides {
     }
 }
 foreach {n p} $pairs {
+    if {$n eq "shield"} continue
     set both [lsort -real [concat $span($n,left) $span($p,right)]]
     set span($n,left) $both
     set span($p,right) $both
@@ -303,6 +307,25 @@ foreach net {vdd vss} {
             set below [lrange $below 1 end]
             set from $py
         }
+    }
+}
+
+# The vss columns between the inputs and the outputs, taken up by the main
+# amplifier's vss stubs that cross them beside the inputs.
+foreach side {left right} {
+    set cx $column(shield,$side)
+    set lo [expr {[lindex $span(inp,left) 0] - 1.0}]
+    set hi [expr {[lindex $span(inp,left) end] + 1.0}]
+    set ys {}
+    foreach end $::ports(xmain,vss) {
+        lassign $end px py
+        if {($px < 0) == ($side eq "left") && $py > $lo && $py < $hi} {lappend ys $py}
+    }
+    set ys [lsort -real $ys]
+    rect metal4 [expr {$cx - 0.1}] [expr {[lindex $ys 0] - 0.2}] [expr {$cx + 0.1}] [expr {[lindex $ys end] + 0.2}]
+    foreach py $ys {
+        rect metal5 [expr {$cx - 0.2}] [expr {$py - 0.2}] [expr {$cx + 0.2}] [expr {$py + 0.2}]
+        rect via4 [expr {$cx - 0.1}] [expr {$py - 0.1}] [expr {$cx + 0.1}] [expr {$py + 0.1}]
     }
 }
 
