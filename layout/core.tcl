@@ -17,7 +17,8 @@ source $here/cmfb.tcl
 # below, with their ports facing out. The CMFB (with the ph1 short) is
 # centred below them, and the bias and the boost references below it. The
 # core is meant to sit a quarter turn round in the stage, so that the axis
-# is the stage's own and the bottom edge faces capdac.
+# is the stage's own, with the top edge, nearest the inputs, facing capdac
+# and the bottom edge facing the comparators.
 load core -silent
 foreach cell {bias otaref nboost pboost ota_main cmfb} {
     lassign $bbox($cell) x1 y1 x2 y2
@@ -183,14 +184,14 @@ foreach {net items} $sides {
         set ys $span($net,$side)
         set ya [expr {[lindex $ys 0] - 0.2}]
         set yb [expr {[lindex $ys end] + 0.2}]
-        # capdac's nets reach the bottom edge, the comparators' the top
-        if {$net in {outp outn vcmi vcm}} {set ya $bottom}
-        if {$net in {outp outn vbn ph1 ph1b}} {set yb $ceiling}
+        # capdac's nets reach the top edge, the comparators' the bottom
+        if {$net in {inp inn outp outn vcmi vcm}} {set yb $ceiling}
+        if {$net in {outp outn vbn ph1 ph1b}} {set ya $bottom}
         if {$yb - $ya < 1.0} {set yb [expr {$ya + 1.0}]}
         set cx $column($net,$side)
         rect metal4 [expr {$cx - 0.1}] $ya [expr {$cx + 0.1}] $yb
         if {$net in $pins && ($side eq "left" || $ends($net,left) eq "")} {
-            set labelled [expr {$net in {vbn ph1 ph1b} ? $yb - 0.2 : $ya}]
+            set labelled [expr {$net in {vbn ph1 ph1b} ? $ya : $yb - 0.2}]
             box [r [expr {$cx - 0.1}]] [r $labelled] [r [expr {$cx + 0.1}]] [r [expr {$labelled + 0.2}]]
             label $net c metal4
             port make
@@ -310,19 +311,20 @@ foreach net {vdd vss} {
     }
 }
 
-# The vss columns between the inputs and the outputs, taken up by the main
-# amplifier's vss stubs that cross them beside the inputs.
+# The vss columns between the inputs and the outputs, from beside the
+# inputs up to the top edge, taken up by every vss stub that crosses them.
 foreach side {left right} {
     set cx $column(shield,$side)
     set lo [expr {[lindex $span(inp,left) 0] - 1.0}]
-    set hi [expr {[lindex $span(inp,left) end] + 1.0}]
     set ys {}
-    foreach end $::ports(xmain,vss) {
-        lassign $end px py
-        if {($px < 0) == ($side eq "left") && $py > $lo && $py < $hi} {lappend ys $py}
+    foreach name {xmain xbp1 xbp2} {
+        foreach end $::ports($name,vss) {
+            lassign $end px py
+            if {($px < 0) == ($side eq "left") && $py > $lo} {lappend ys $py}
+        }
     }
     set ys [lsort -real $ys]
-    rect metal4 [expr {$cx - 0.1}] [expr {[lindex $ys 0] - 0.2}] [expr {$cx + 0.1}] [expr {[lindex $ys end] + 0.2}]
+    rect metal4 [expr {$cx - 0.1}] [expr {[lindex $ys 0] - 0.2}] [expr {$cx + 0.1}] $ceiling
     foreach py $ys {
         rect metal5 [expr {$cx - 0.2}] [expr {$py - 0.2}] [expr {$cx + 0.2}] [expr {$py + 0.2}]
         rect via4 [expr {$cx - 0.1}] [expr {$py - 0.1}] [expr {$cx + 0.1}] [expr {$py + 0.1}]
