@@ -47,9 +47,11 @@ set x [row pmos 23.9 0 [list \
 ]]
 
 # The core's ph1 short between the outputs, beside the tail bias on the
-# output trunks. The NMOS well ties sit 2.5 um from the PMOS well.
-set x [row nmos 23.9 [expr {$x + 1.8}] {{mos shn 4 0.13 1}}]
-set x [row pmos 23.9 [expr {$x + 2.1}] {{mos shp 8 0.13 1}}]
+# output trunks, each device as two halves with their drains on opposite
+# outputs, so that the gate bar beside each drain couples its clock to both
+# outputs alike. The NMOS well ties sit 2.5 um from the PMOS well.
+set x [row nmos 23.9 [expr {$x + 1.8}] {{mos shn 2 0.13 1} {mos shm 2 0.13 1}}]
+set x [row pmos 23.9 [expr {$x + 2.1}] {{mos shp 4 0.13 1} {mos shq 4 0.13 1}}]
 
 # ------------------------------------------------------------------------------
 # Degeneration resistors and compensation
@@ -100,11 +102,11 @@ set edge -1.5
 net vcm 14.35 {ma2a g -1  ma2b g -1  mb2a g -1  mb2b g -1} 1
 trunk 14.35 [list $edge $redge]
 set edge $redge
-net outp 14.95 {ma1a g -1  ma1b g -1  shn d 0  shp d 0} 1
+net outp 14.95 {ma1a g -1  ma1b g -1  shn d 0  shm s 1  shp d 0  shq s 1} 1
 set edge -1.5
 trunk 14.95 [list $edge $redge]
 trunk 15.55 [list $edge $redge] vcm
-net outn 16.15 {mb1a g -1  mb1b g -1  shn s 1  shp s 1} 1
+net outn 16.15 {mb1a g -1  mb1b g -1  shn s 1  shm d 0  shp s 1  shq d 0} 1
 trunk 16.15 [list $edge $redge]
 trunk 16.75 [list $edge $redge] vcm
 net pf    17.35 {ma2a d 0  ma2b d 0  mb2a d 0  mb2b d 0  mp da f  mcf s 1}
@@ -114,12 +116,12 @@ net cmfb  19.15 {mm db f  mcf d 0} 1
 net vbpc  19.75 {mcf g -1  mcg g -1  mct g -1} 1
 net pt    20.35 {mpt d 0  mct s 1}
 set edge $redge
-net ph1   20.95 {shn g -1} 1
-net ph1b  21.55 {shp g -1} 1
+net ph1   20.95 {shn g -1  shm g -1} 1
+net ph1b  22.15 {shp g -1  shq g -1} 1
 set edge -1.5
-net vss   22.15 {shn tie t} 1
+net vss   21.55 {shn tie t  shm tie t} 1
 net vbp   28.4 {mp ga f  mp gb l  mpt g -1} 1
-net vdd   29.45 {mp s f  mp s l  mpt s 1  mp tie t  mcf tie t  mcg tie t  mpt tie t  mct tie t  shp tie t} 1 1.2
+net vdd   29.45 {mp s f  mp s l  mpt s 1  mp tie t  mcf tie t  mcg tie t  mpt tie t  mct tie t  shp tie t  shq tie t} 1 1.2
 trunk 29.45 [list $edge $redge] "" 1.2
 
 # The capacitors' trunks run between the vdd trunk and a vss shield, the

@@ -184,8 +184,10 @@ foreach {net items} $sides {
         set ys $span($net,$side)
         set ya [expr {[lindex $ys 0] - 0.2}]
         set yb [expr {[lindex $ys end] + 0.2}]
-        # capdac's nets reach the top edge, the comparators' the bottom
-        if {$net in {inp inn outp outn vcmi vcm}} {set yb $ceiling}
+        # capdac's nets reach the top edge, the comparators' the bottom. The
+        # inputs stay beside the main amplifier, because every crossing on the
+        # way up would add to their coupling to the outputs.
+        if {$net in {outp outn vcmi vcm}} {set yb $ceiling}
         if {$net in {outp outn vbn ph1 ph1b}} {set ya $bottom}
         if {$yb - $ya < 1.0} {set yb [expr {$ya + 1.0}]}
         set cx $column($net,$side)
@@ -311,20 +313,19 @@ foreach net {vdd vss} {
     }
 }
 
-# The vss columns between the inputs and the outputs, from beside the
-# inputs up to the top edge, taken up by every vss stub that crosses them.
+# The vss columns between the inputs and the outputs, taken up by the main
+# amplifier's vss stubs that cross them beside the inputs.
 foreach side {left right} {
     set cx $column(shield,$side)
     set lo [expr {[lindex $span(inp,left) 0] - 1.0}]
+    set hi [expr {[lindex $span(inp,left) end] + 1.0}]
     set ys {}
-    foreach name {xmain xbp1 xbp2} {
-        foreach end $::ports($name,vss) {
-            lassign $end px py
-            if {($px < 0) == ($side eq "left") && $py > $lo} {lappend ys $py}
-        }
+    foreach end $::ports(xmain,vss) {
+        lassign $end px py
+        if {($px < 0) == ($side eq "left") && $py > $lo && $py < $hi} {lappend ys $py}
     }
     set ys [lsort -real $ys]
-    rect metal4 [expr {$cx - 0.1}] [expr {[lindex $ys 0] - 0.2}] [expr {$cx + 0.1}] $ceiling
+    rect metal4 [expr {$cx - 0.1}] [expr {[lindex $ys 0] - 0.2}] [expr {$cx + 0.1}] [expr {[lindex $ys end] + 0.2}]
     foreach py $ys {
         rect metal5 [expr {$cx - 0.2}] [expr {$py - 0.2}] [expr {$cx + 0.2}] [expr {$py + 0.2}]
         rect via4 [expr {$cx - 0.1}] [expr {$py - 0.1}] [expr {$cx + 0.1}] [expr {$py + 0.1}]
