@@ -265,12 +265,14 @@ foreach net {vdd vss} {
             set near [expr {$side eq "left" ? $xl : $xr}]
             set pad [max $width 1.0]
             rect metal5 $far [expr {$py - $width / 2.0}] $px [expr {$py + $width / 2.0}]
-            # The main amplifier's supply stubs widen upward into the clear
-            # space beside its trunks, vss by 3 um and vdd by 2 um.
+            # The main amplifier's supply stubs widen into the gaps above and
+            # below it, vss down by 1.7 um and vdd up by 2 um.
             set stub_width $width
             if {$name eq "xmain" && $width > 1.0} {
-                set stub_width [expr {$width + ($net eq "vss" ? 3.0 : 2.0)}]
-                rect metal5 $far [expr {$py - $width / 2.0}] $px [expr {$py - $width / 2.0 + $stub_width}]
+                set down [expr {$net eq "vss" ? 1.7 : 0.0}]
+                set up [expr {$net eq "vdd" ? 2.0 : 0.0}]
+                set stub_width [expr {$width + $down + $up}]
+                rect metal5 $far [expr {$py - $width / 2.0 - $down}] $px [expr {$py + $width / 2.0 + $up}]
             }
             # A trunk within 1.2 um of one already taken up is joined to it
             # inside its block, and its pad would make a notch.

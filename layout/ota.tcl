@@ -59,6 +59,10 @@ proc at {offset} {expr {$::xc + $offset}}
 shared vss -7.55 [list mns s [at -5.0]  mns s [at 0]  mns s [at 5.0] \
     mns tie t  mnc1 tie t  mnc2 tie t] 1 2.0
 
+# The NMOS cascodes' drains take the outputs down, below the sinks, so that
+# no output drop passes under an input trunk: there a crossing of an input's
+# own output adds to Cf in amplify, where the calibration cannot see it.
+mirrored out -5.95 n [list [list mnc1 d 0] outp [list mnc2 d 0]]
 shared cmfb 6.58 [list mns ga [at -1.2]  mns gb [at 1.2]] 1
 mirrored sink 7.18 n [list [list mns da [at -0.63]  mnc1 s 1] sinkp [list mns db [at 0.63]  mnc2 s -1]]
 mirrored gn   7.78 n [list [list mnc1 g -1] gnp [list mnc2 g 1]]
@@ -84,7 +88,7 @@ foreach y {8.98 18.62 19.82} {
 shared vbn 20.42 [list tail1 g -1  tail2 g 1] 1
 mirrored fold 21.02 n [list [list pair da [at -4.0]  mps da [at -10.0]  mpc1 s 1] \
     foldp [list pair db [at 4.0]  mps db [at 10.0]  mpc2 s -1]]
-mirrored out 21.62 n [list [list mnc1 d 0  mpc1 d 0] outp [list mnc2 d 0  mpc2 d 0]]
+mirrored out 21.62 n [list [list mpc1 d 0] outp [list mpc2 d 0]]
 
 mirrored gp 36.35 n [list [list mpc1 g -1] gpp [list mpc2 g 1]]
 shared vbp  36.95 [list mps ga [at -1.2]  mps gb [at 1.2]] 1
