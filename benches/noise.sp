@@ -31,7 +31,7 @@ voff    off   0  0
 * Amplify loop, ph2 switches closed, d = 0, mid-code
 * ------------------------------------------------------------------------------
 
-xcore   vdd 0 iref en vcm sump sumn voutn voutp vcmi vbn cmfb cmfb core
+xcore   vdd 0 iref en vcm sump sumn voutn voutp vcmi vbn cmfb cmfb off on core
 xcapdac vdd 0 vcm vcm vcm vcm vcm vcmi sump sumn voutp voutn
 + off on off on on off off on off on on off off on off on off on
 + on off off off off off off off capdac
@@ -108,13 +108,12 @@ cslown  slown 0 160u
 * second drives the references for Cf's share of it.
 * own reference, so the amplify loop keeps its full 20 uA
 irefk   vdd   irefk 20u
-xcorek  vdd 0 irefk en vcm kp kn kon kop kcmi kbn kcmfb kcmfb core
+xcorek  vdd 0 irefk en vcm kp kn kon kop kcmi kbn kcmfb kcmfb on off core
 xcapk   vdd 0 vcm vcm krefp krefn vcm kcmi kp kn kop kon
 + off on off on off on off on off on off on on off on off off on
 + on off off off off off off off capdac
 xwirek  0 kp kn kop kon kcmi kbn kcmfb on off off on off on off on
 + off on off on off on on off on off off on on off off off off off off off stage_wires
-xshk    vdd 0 kop kon on off tgate wn=4u wp=8u
 vkrp    krefp 0 dc 0.75 ac 0
 vkrn    krefn 0 dc 0.35 ac 0
 rdckp   kp kcmi 1g noisy=0

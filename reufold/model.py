@@ -145,8 +145,7 @@ def caps_deck(pins):
     lines.append("""
 * summing nodes on the core, outputs shorted so that the OTA holds its
 * operating point
-xcore   vdd 0 iref en vcm kp kn kon kop kcmi kbn kcmfb kcmfb core
-xshk    vdd 0 kop kon on off tgate wn=4u wp=8u
+xcore   vdd 0 iref en vcm kp kn kon kop kcmi kbn kcmfb kcmfb on off core
 vkrp    krp 0 0.75
 vkrn    krn 0 0.35""")
     lines.append(instance("xcapk", "capdac", pins["capdac"], dict(
@@ -253,7 +252,7 @@ def amplify_loop(pins, inputs, sums, references, select):
         vcmi="vcmi", sump=sums[0], sumn=sums[1], voutp="outp", voutn="outn"))
     wiring = wires("xwires", pins["stage_wires"], dict(
         sump=sums[0], sumn=sums[1], voutp="outp", voutn="outn", vcmi="vcmi", vbn="vbn", cmfb="cmfb"), switched)
-    return f"""xcore   vdd 0 iref en vcm {inputs[0]} {inputs[1]} outn outp vcmi vbn cmfb cmfb core
+    return f"""xcore   vdd 0 iref en vcm {inputs[0]} {inputs[1]} outn outp vcmi vbn cmfb cmfb off on core
 {dac}
 {wiring}
 xload   vdd 0 outp outn vcm off on on off next_stage
