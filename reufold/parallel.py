@@ -8,6 +8,7 @@ from collections import Counter
 from pathlib import Path
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+MIM_MODELS = {"cap_cmim"}
 JUNCTIONS = ("ad", "pd", "as", "ps")
 SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -79,6 +80,36 @@ def merged_line(fingers):
     return " ".join(words)
 
 
+class Plate:
+    def __init__(self, line):
+        words = line.split()
+        self.name, self.top, self.bottom, self.model = words[:4]
+        self.params = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
+        if set(self.params) != {"w", "l"}:
+            raise ParallelError(f"{self.name}: a MIM plate needs w and l alone")
+        self.line = line
+
+    def key(self):
+        return (self.model, self.top, self.bottom)
+
+
+def merged_plate(plates):
+    """One plate with the units' summed area and perimeter.
+
+    cap_cmim ignores m, and its capacitance and mismatch follow area and
+    perimeter, so the plate whose sides share that sum and product stands
+    for the array.
+    """
+    first = plates[0]
+    if len(plates) == 1:
+        return first.line
+    area = sum(value(plate.params["w"]) * value(plate.params["l"]) for plate in plates)
+    half = sum(value(plate.params["w"]) + value(plate.params["l"]) for plate in plates)
+    root = (half * half - 4 * area) ** 0.5
+    width, length = (half + root) / 2, (half - root) / 2
+    return f"{first.name} {first.top} {first.bottom} {first.model} w={width * 1e6:.6g}u l={length * 1e6:.6g}u"
+
+
 def merge(text):
     """Merged netlist text and counts (fingers read, devices written, dropped)."""
     lines = text.replace("\n+", " ").splitlines()
@@ -87,6 +118,17 @@ def merge(text):
     read = dropped = 0
     for line in lines:
         words = line.split()
+        if words and words[0][0] in "Xx" and len(words) > 3 and words[3] in MIM_MODELS:
+            plate = Plate(line)
+            if plate.top == plate.bottom:
+                continue
+            key = plate.key()
+            if key not in groups:
+                groups[key] = [plate]
+                out.append(groups[key])
+            else:
+                groups[key].append(plate)
+            continue
         if words and words[0][0] in "Xx" and len(words) > 5 and words[5] in MOS_MODELS:
             finger = Finger(line)
             finger.line = line
@@ -107,8 +149,9 @@ def merge(text):
         if words and words[0].lower() == ".ends":
             groups = {}
         out.append(line)
-    written = [merged_line(entry) if isinstance(entry, list) else entry for entry in out]
-    devices = sum(isinstance(entry, list) for entry in out)
+    written = [entry if isinstance(entry, str) else
+               merged_plate(entry) if isinstance(entry[0], Plate) else merged_line(entry) for entry in out]
+    devices = sum(isinstance(entry, list) and isinstance(entry[0], Finger) for entry in out)
     return "\n".join(written) + "\n", (read, devices, dropped)
 
 
@@ -123,7 +166,7 @@ def main(argv=None):
     except (ParallelError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    header = (f"* {source.name} with parallel fingers merged by reufold/parallel.py (generated)\n"
+    header = (f"* {source.name} with parallel fingers and MIM units merged by reufold/parallel.py (generated)\n"
               f"* {read} transistors read, {devices} written, {dropped} shorted dummies dropped\n")
     target.write_text(header + text)
     print(f"{target}: {read} transistors read, {devices} written, {dropped} shorted dummies dropped")

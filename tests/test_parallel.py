@@ -78,3 +78,27 @@ def test_multiplied_finger_is_refused():
 def test_finger_without_junctions_is_refused():
     with pytest.raises(parallel.ParallelError):
         parallel.merge(".subckt c a b\nX0 a b a b sg13_lv_nmos w=1u l=1u\n.ends c\n")
+
+
+MIMS = """.subckt capdac sum bot bridge vss
+X0 sum bot cap_cmim l=5.72u w=5.72u
+X1 sum bot cap_cmim l=5.72u w=5.72u
+X2 bot sum cap_cmim l=5.72u w=5.72u
+X3 vss vss cap_cmim l=5.72u w=5.72u
+X4 bridge bot cap_cmim l=1.15u w=1.15u
+.ends capdac
+"""
+
+
+def test_mim_units_in_parallel_become_one_plate():
+    text, _ = parallel.merge(MIMS)
+    merged = lines_of(text)
+    assert set(merged) == {"X0", "X2", "X4"}
+    plate = dict(word.split("=") for word in merged["X0"].split()[4:])
+    width, length = float(plate["w"][:-1]), float(plate["l"][:-1])
+    # area and perimeter of two units, as the kit's model reads them
+    assert width * length == pytest.approx(2 * 5.72 ** 2, rel=1e-5)
+    assert width + length == pytest.approx(2 * (5.72 + 5.72), rel=1e-5)
+    # the plates are polar, so a unit turned over stays on its own
+    assert merged["X2"] == "X2 bot sum cap_cmim l=5.72u w=5.72u"
+    assert merged["X4"] == "X4 bridge bot cap_cmim l=1.15u w=1.15u"
