@@ -403,9 +403,9 @@ set ::current ""
 # Rows
 # ------------------------------------------------------------------------------
 
-set yn    {67.0 106.8 139.2}
-set yp    {86.4 131.6 157.4}
-set ycap  91.0
+set yn    {67.0 100.1 125.8}
+set yp    {79.7 118.2 137.3}
+set ycap  84.3
 set fold  115.0
 
 # bit switch sizes (n width, p width, as fingers of mos or small)
@@ -452,11 +452,10 @@ for {set i 0} {$i < 8} {incr i} {
               [sized p s${i}p [dict get $bitp $i]] [sized p z${i}p [dict get $bitp $i]]]]
 }
 
-# The side's devices are folded into three bands, each an NMOS row, a
-# channel and a PMOS row as in one long row, the second above the first, so
-# that the rows are no longer than the arrays are wide. No drop crosses
-# another band. The rhigh resistors stand at the start of the first NMOS
-# row.
+# The side's devices are folded into three bands, one above the other, each
+# an NMOS row, a channel and a PMOS row as the single long row had, so that
+# the rows are no longer than the arrays are wide. No drop crosses another
+# band. The rhigh resistors stand at the start of the first NMOS row.
 set start [line nmos [lindex $yn 0] 4.0 $resistors]
 foreach item $resistors {set bandof([lindex $item 1]) 0}
 set x $start
@@ -485,11 +484,9 @@ foreach b {1 2} {
     set x [expr {[lindex [dict get $dev(cct$b) bbox] 2] + 10.0}]
 }
 set xn [lindex [lsort -real [concat $ends $x]] end]
-set xp $xn
 hints
-puts stderr "rows: $ends, capacitors to $x"
 
-set right [expr {max($xn, $xp, [mx 8] + 3.46) + 2.0}]
+set right [expr {max($xn, [mx 8] + 3.46) + 2.0}]
 
 # ------------------------------------------------------------------------------
 # Nets of the side
@@ -587,7 +584,10 @@ set edge ""
 # Nets of the NMOS row run in the lower half of the channel and nets of the
 # PMOS row in the upper half, so that no drop crosses the channel. A net of
 # both rows has a trunk in each half, joined by a riser where a column is
-# free. Ports leave from the lower trunk.
+# free. Ports leave from the lower trunk. A channel runs from the middle of
+# its NMOS row to the middle of its PMOS row, over the devices, which carry
+# nothing above metal3; the ties at the rows' outer corners keep their drops
+# clear of the trunks.
 set main {
     track left  ph1e left  ph2 left  selp left  seln left  selz left
     calz left  calp left  caln left  slow1 -  mid1 -  slow2 -  mid2 -
@@ -614,16 +614,6 @@ proc items_in {net type} {
     }
     return $list
 }
-set lylow $ly
-foreach band [lsearch -all $yn *] {
-set lower {}
-set upper {}
-set both {}
-foreach {net side} $main {
-    if {[items $net] eq "" || ($net eq "vss" && $band == 0)} continue
-    set rows [rows_of $net]
-    if {$rows eq "nmos"} {lappend lower $net} elseif {$rows eq "pmos"} {lappend upper $net} else {lappend both $net}
-}
 # Trunks share a track wherever their spans leave 0.3 um between them. A
 # trunk spans the bars that drop to it, the capacitors that reach it, and,
 # where it has them, its edge and the risers from the lower channel. The
@@ -637,20 +627,7 @@ proc bars_span {net} {
     }
     return $xs
 }
-set core {}
-foreach {net side} $main {
-    if {$net ni [concat $lower $both $upper]} continue
-    set xs [lsort -real [bars_span $net]]
-    dict set core $net [list [expr {[lindex $xs 0] - 0.5}] [expr {[lindex $xs end] + 0.5}]]
-}
-foreach b [expr {$band == 0 ? {1 2} : {}}] {
-    foreach {cap net} [list cbt$b top$b cct$b ctl$b cbt$b bot$b cct$b bot$b] {
-        lassign [dict get $dev($cap) top] xt yt
-        lassign [dict get $dev($cap) bbox] x1 y1 x2 y2
-        lassign [dict get $core $net] a b
-        dict set core $net [list [min $a [expr {$xt - 3.5}]] [max $b [expr {$x2 + 0.5}]]]
-    }
-}
+
 proc widen {span xs} {
     lassign $span a b
     foreach x $xs {
@@ -659,16 +636,7 @@ proc widen {span xs} {
     }
     return [list $a $b]
 }
-set lowspan {}
-set upspan {}
-foreach {net side} $main {
-    if {![dict exists $core $net]} continue
-    set edge [expr {$side eq "left" ? $left : $side eq "right" ? $right : {}}]
-    set extra [expr {[info exists reach($net)] ? $reach($net) : {}}]
-    if {$net in {bs bf b0 b1 b2 b3 b4 b5 b6 b7}} {lappend extra $left}
-    dict set lowspan $net [widen [dict get $core $net] [concat $extra $edge]]
-    dict set upspan $net [widen [dict get $core $net] [expr {$net in $upper ? $edge : {}}]]
-}
+
 proc pack {nets y0 spans} {
     set order [lsort -real -index 1 [lmap net $nets {list $net [lindex [dict get $spans $net] 0]}]]
     set ends {}
@@ -690,68 +658,6 @@ proc pack {nets y0 spans} {
     }
     return [list $placed [expr {$y0 + [llength $ends] * 0.6}]]
 }
-set y0 [expr {[lindex $yn $band] + 3.6}]
-lassign [pack [concat $lower $both] $y0 $lowspan] ly_main y
-set ly [dict merge $lylow $ly_main]
-lassign [pack [concat $both $upper] $y $upspan] lyp y
-puts stderr "main channel $band: $y0 to $y"
-if {$y > [lindex $yp $band] - 3.2} {
-    puts stderr "main channel ($y) runs into the PMOS row ([lindex $yp $band])"
-    exit 1
-}
-
-# bottom-plate trunks up from the lower channel, left of the rows
-set k 0
-foreach net {bs bf b0 b1 b2 b3 b4 b5 b6 b7} {
-    if {![dict exists $ly $net]} {incr k; continue}
-    set ::current $net
-    set x [expr {$left + 1.0 + $k * 0.5}]
-    lappend reach($net) [riser $x [dict get $low $net] [dict get $ly $net]]
-    trunk [dict get $low $net] [concat $lowreach($net) $x]
-    incr k
-}
-
-foreach {net side} $main {
-    if {$net ni [concat $lower $both $upper]} continue
-    set edge [expr {$side eq "left" ? $left : $side eq "right" ? $right : ""}]
-    set extra [expr {[info exists reach($net)] ? $reach($net) : {}}]
-    set upextra [expr {[info exists upreach($net)] ? $upreach($net) : {}}]
-    if {$net in $lower} {
-        set legs($net,n) [wire $net [dict get $ly $net] [items $net] $extra [expr {$side ne "-"}]]
-    } elseif {$net in $upper} {
-        set legs($net,p) [wire $net [dict get $lyp $net] [items $net] $upextra [expr {$side ne "-"}]]
-    } else {
-        set legs($net,n) [wire $net [dict get $ly $net] [items_in $net nmos] $extra [expr {$side ne "-"}]]
-        set edge ""
-        set legs($net,p) [wire $net [dict get $lyp $net] [items_in $net pmos] $upextra]
-    }
-}
-set edge ""
-
-# risers between the two trunks of each net of both rows
-foreach net $both {
-    set ::current $net
-    set all [lsort -real [concat $legs($net,n) $legs($net,p)]]
-    set centre [lindex $all [expr {[llength $all] / 2}]]
-    set ya [expr {[dict get $ly $net] - 0.16}]
-    set yb [expr {[dict get $lyp $net] + 0.16}]
-    set chosen ""
-    for {set step 0} {$step < 2000 && $chosen eq ""} {incr step} {
-        foreach sign {1 -1} {
-            set x [expr {$centre + $sign * $step * 0.21}]
-            lassign [dict get $core $net] a b
-            if {$chosen eq "" && $x > max($a + 0.6, $left + 5.0) && $x < min($b - 0.6, $right - 1.0) && [free $x $ya $yb]} {set chosen $x}
-        }
-    }
-    if {$chosen eq ""} {
-        puts stderr "no free column for the riser of $net"
-        exit 1
-    }
-    riser $chosen [dict get $ly $net] [dict get $lyp $net]
-    trunk [dict get $ly $net] [concat $legs($net,n) $chosen]
-    trunk [dict get $lyp $net] [concat $legs($net,p) $chosen]
-}
-set ::current ""
 
 # bootstrap capacitors down to the upper trunks, each at the first free
 # column: the bottom plate from under the plate, the top plate from its
@@ -771,19 +677,117 @@ proc down {net xa xb y} {
     puts stderr "no free column for $net"
     exit 1
 }
-foreach b [expr {$band == 0 ? {1 2} : {}}] {
-    foreach {cap top} [list cbt$b top$b cct$b ctl$b] {
-        lassign [dict get $dev($cap) top] xt yt
-        lassign [dict get $dev($cap) bbox] x1 y1 x2 y2
-        rect metal6 [expr {$xt - 3.85}] [expr {$yt - 0.85}] $xt [expr {$yt + 0.85}]
-        set x [down $top [expr {$xt - 3.0}] [expr {$x1 - 1.0}] $yt]
-        topvia $x $yt
-        down bot$b [expr {$x1 + 0.8}] [expr {$x2 - 0.8}] [expr {($y1 + $y2) / 2.0}]
+
+# Each band has a channel of its own. The vss terminals of the first band
+# drop to the lower channel, those of the others to a trunk in their band.
+set lylow $ly
+foreach band [lsearch -all $yn *] {
+    set lower {}
+    set upper {}
+    set both {}
+    foreach {net side} $main {
+        if {[items $net] eq "" || ($net eq "vss" && $band == 0)} continue
+        set rows [rows_of $net]
+        if {$rows eq "nmos"} {lappend lower $net} elseif {$rows eq "pmos"} {lappend upper $net} else {lappend both $net}
     }
-}
+    set core {}
+    foreach {net side} $main {
+        if {$net ni [concat $lower $both $upper]} continue
+        set xs [lsort -real [bars_span $net]]
+        dict set core $net [list [expr {[lindex $xs 0] - 0.5}] [expr {[lindex $xs end] + 0.5}]]
+    }
+    foreach b [expr {$band == 0 ? {1 2} : {}}] {
+        foreach {cap net} [list cbt$b top$b cct$b ctl$b cbt$b bot$b cct$b bot$b] {
+            lassign [dict get $dev($cap) top] xt yt
+            lassign [dict get $dev($cap) bbox] x1 y1 x2 y2
+            lassign [dict get $core $net] lo hi
+            dict set core $net [list [min $lo [expr {$xt - 3.5}]] [max $hi [expr {$x2 + 0.5}]]]
+        }
+    }
+    set lowspan {}
+    set upspan {}
+    foreach {net side} $main {
+        if {![dict exists $core $net]} continue
+        set edge [expr {$side eq "left" ? $left : $side eq "right" ? $right : {}}]
+        set extra [expr {[info exists reach($net)] ? $reach($net) : {}}]
+        if {$net in {bs bf b0 b1 b2 b3 b4 b5 b6 b7}} {lappend extra $left}
+        dict set lowspan $net [widen [dict get $core $net] [concat $extra $edge]]
+        dict set upspan $net [widen [dict get $core $net] [expr {$net in $upper ? $edge : {}}]]
+    }
+    set y0 [expr {[lindex $yn $band] + 0.0}]
+    lassign [pack [concat $lower $both] $y0 $lowspan] ly_main y
+    set ly [dict merge $lylow $ly_main]
+    lassign [pack [concat $both $upper] $y $upspan] lyp y
+    if {$y > [lindex $yp $band] + 0.0} {
+        puts stderr "main channel ($y) runs into the PMOS row ([lindex $yp $band])"
+        exit 1
+    }
+
+    # bottom-plate trunks up from the lower channel, left of the rows
+    set k 0
+    foreach net {bs bf b0 b1 b2 b3 b4 b5 b6 b7} {
+        if {![dict exists $ly $net]} {incr k; continue}
+        set ::current $net
+        set x [expr {$left + 1.0 + $k * 0.5}]
+        lappend reach($net) [riser $x [dict get $low $net] [dict get $ly $net]]
+        trunk [dict get $low $net] [concat $lowreach($net) $x]
+        incr k
+    }
+
+    foreach {net side} $main {
+        if {$net ni [concat $lower $both $upper]} continue
+        set edge [expr {$side eq "left" ? $left : $side eq "right" ? $right : ""}]
+        set extra [expr {[info exists reach($net)] ? $reach($net) : {}}]
+        set upextra [expr {[info exists upreach($net)] ? $upreach($net) : {}}]
+        if {$net in $lower} {
+            set legs($net,n) [wire $net [dict get $ly $net] [items $net] $extra [expr {$side ne "-"}]]
+        } elseif {$net in $upper} {
+            set legs($net,p) [wire $net [dict get $lyp $net] [items $net] $upextra [expr {$side ne "-"}]]
+        } else {
+            set legs($net,n) [wire $net [dict get $ly $net] [items_in $net nmos] $extra [expr {$side ne "-"}]]
+            set edge ""
+            set legs($net,p) [wire $net [dict get $lyp $net] [items_in $net pmos] $upextra]
+        }
+    }
+    set edge ""
+
+    # risers between the two trunks of each net of both rows
+    foreach net $both {
+        set ::current $net
+        set all [lsort -real [concat $legs($net,n) $legs($net,p)]]
+        set centre [lindex $all [expr {[llength $all] / 2}]]
+        set ya [expr {[dict get $ly $net] - 0.16}]
+        set yb [expr {[dict get $lyp $net] + 0.16}]
+        set chosen ""
+        for {set step 0} {$step < 2000 && $chosen eq ""} {incr step} {
+            foreach sign {1 -1} {
+                set x [expr {$centre + $sign * $step * 0.21}]
+                lassign [dict get $core $net] lo hi
+                if {$chosen eq "" && $x > max($lo + 0.6, $left + 5.0) && $x < min($hi - 0.6, $right - 1.0) && [free $x $ya $yb]} {set chosen $x}
+            }
+        }
+        if {$chosen eq ""} {
+            puts stderr "no free column for the riser of $net"
+            exit 1
+        }
+        riser $chosen [dict get $ly $net] [dict get $lyp $net]
+        trunk [dict get $ly $net] [concat $legs($net,n) $chosen]
+        trunk [dict get $lyp $net] [concat $legs($net,p) $chosen]
+    }
+    set ::current ""
+
+    foreach b [expr {$band == 0 ? {1 2} : {}}] {
+        foreach {cap top} [list cbt$b top$b cct$b ctl$b] {
+            lassign [dict get $dev($cap) top] xt yt
+            lassign [dict get $dev($cap) bbox] x1 y1 x2 y2
+            rect metal6 [expr {$xt - 3.85}] [expr {$yt - 0.85}] $xt [expr {$yt + 0.85}]
+            set x [down $top [expr {$xt - 3.0}] [expr {$x1 - 1.0}] $yt]
+            topvia $x $yt
+            down bot$b [expr {$x1 + 0.8}] [expr {$x2 - 0.8}] [expr {($y1 + $y2) / 2.0}]
+        }
+    }
 
 }
-set band 0
 
 finish
 
