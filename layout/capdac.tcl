@@ -403,9 +403,9 @@ set ::current ""
 # Rows
 # ------------------------------------------------------------------------------
 
-set yn    {67.0 100.1 125.8}
-set yp    {79.7 118.2 137.3}
-set ycap  84.3
+set yn    {67.0 91.8 117.5}
+set yp    {79.7 109.9 129.1}
+set ycap  80.0
 set fold  115.0
 
 # bit switch sizes (n width, p width, as fingers of mos or small)
@@ -475,7 +475,8 @@ foreach group $groups {
 }
 lappend ends $x
 
-# bootstrap capacitors above the first PMOS row
+# bootstrap capacitors between the middles of the first PMOS row and the
+# second NMOS row, where no trunk runs
 set x $start
 foreach b {1 2} {
     set dev(cbt$b) [mim cbt$b 10 10 $x $ycap]
@@ -586,8 +587,7 @@ set edge ""
 # both rows has a trunk in each half, joined by a riser where a column is
 # free. Ports leave from the lower trunk. A channel runs from the middle of
 # its NMOS row to the middle of its PMOS row, over the devices, which carry
-# nothing above metal3; the ties at the rows' outer corners keep their drops
-# clear of the trunks.
+# nothing above metal3.
 set main {
     track left  ph1e left  ph2 left  selp left  seln left  selz left
     calz left  calp left  caln left  slow1 -  mid1 -  slow2 -  mid2 -
