@@ -248,10 +248,10 @@ unitcell unit_trim 1.15
 # ------------------------------------------------------------------------------
 
 # The positive side, drawn with the mirror axis at y = 0: the capacitor
-# arrays along the axis, a channel of the nets that reach them, the NMOS row,
-# the main channel and the PMOS row. Inputs, references and controls leave
-# at the left edge; the summing node, the output, vcm and vcmi at the right
-# edge, which faces the core.
+# arrays along the axis, a channel of the nets that reach them, then three
+# bands of switches, each an NMOS row, a channel and a PMOS row. Inputs,
+# references and controls leave at the left edge; the summing node, the
+# output, vcm and vcmi at the right edge, which faces the core.
 load half -silent
 set left  -3.0
 
