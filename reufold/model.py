@@ -121,19 +121,9 @@ voff    off   0  0
 """
 
 
-def caps_deck(pins):
-    """The summing node's capacitance, and what reaches it from each pin.
-
-    Two copies of capdac share the switch states. The first sits on the
-    core, its summing nodes driven by a current, and gives the node's whole
-    capacitance. The second has its summing nodes held at vcmi, and the
-    current from its references (Cs, and each trim bit in turn) and from
-    its outputs (Cf and the coupling in amplify) is read there. The trim
-    capacitors stay connected whatever the code, so one run for each bit
-    gives its weight.
-    """
-    switched = controls((), code=None)
-    lines = [SUPPLIES, "* switch states and trim code, set between the runs"]
+def switch_sources():
+    """capdac's switch states and trim code, each set between the runs."""
+    lines = ["* switch states and trim code, set between the runs"]
     for name in SWITCHES:
         lines.append(f"vs{name:<6} s{name} 0 dc 0")
         lines.append(f"b{name:<7} {name} 0 v = v(vdd) * v(s{name})")
@@ -141,7 +131,14 @@ def caps_deck(pins):
     for bit in range(8):
         lines.append(f"vstrim{bit} strim{bit} 0 dc 0")
         lines.append(f"btrim{bit}  trim{bit} 0 v = v(vdd) * v(strim{bit})")
+    return lines
 
+
+def caps_core_deck(pins):
+    """The summing node's whole capacitance on the core, in amplify at code 0,
+    and the level of vcmi."""
+    switched = controls((), code=None)
+    lines = [SUPPLIES] + switch_sources()
     lines.append("""
 * summing nodes on the core, outputs shorted so that the OTA holds its
 * operating point
@@ -159,16 +156,37 @@ rdckn   kn kcmi 1g noisy=0
 ikp     0 kp dc 0 ac 1
 ikn     0 kn dc 0 ac -1
 
-* Summing nodes held at vcmi, each through a 0 V source that reads its
-* current. vcmi is taken through a filter, because the current into the
-* first copy moves it.
-rvcmi   kcmi hflt 1g
-cvcmi   hflt 0 1
-ehcmi   hcmi 0 hflt 0 1
-ehp     hpd  0 hflt 0 1
-ehn     hnd  0 hflt 0 1
-vhp     hpd  hp 0
-vhn     hnd  hn 0
+.control
+let omega = 2 * pi * 1e6
+alter vsph2 dc = 1
+alter vsselp dc = 1
+op
+let vcmi_level = v(kcmi)
+echo "vcmi_level = $&vcmi_level"
+ac lin 1 1meg 1meg
+let c_total = 2 / (omega * abs(v(kp) - v(kn)))
+echo "c_total = $&c_total"
+.endc
+""")
+    return "\n".join(lines)
+
+
+def caps_pins_deck(pins, vcmi_level):
+    """What reaches the summing nodes from each of capdac's pins.
+
+    The summing nodes are held at the level of vcmi, each through a 0 V
+    source that reads its current, and the current from the references (Cs,
+    and each trim bit in turn) and from the outputs (Cf and the coupling in
+    amplify) is read there. The trim capacitors stay connected whatever the
+    code, so one run for each bit gives its weight. No core is needed, so
+    each operating point is quick.
+    """
+    switched = controls((), code=None)
+    lines = [SUPPLIES] + switch_sources()
+    lines.append(f"""
+vhcmi   hcmi 0 {vcmi_level:.6g}
+vhp     hcmi hp 0
+vhn     hcmi hn 0
 vhrp    hrp  0 dc 0.75 ac 0.5
 vhrn    hrn  0 dc 0.35 ac -0.5
 vhop    hop  0 dc 0.55 ac 0
@@ -188,9 +206,7 @@ let omega = 2 * pi * 1e6
 alter vsph2 dc = 1
 alter vsselp dc = 1
 ac lin 1 1meg 1meg
-let c_total = 2 / (omega * abs(v(kp) - v(kn)))
 let y_code0 = abs(i(vhp) - i(vhn)) / omega
-echo "c_total = $&c_total"
 echo "y_code0 = $&y_code0"
 """)
     for bit in range(8):
@@ -349,9 +365,12 @@ def parameters(folder, header, netlist, noise=True):
     next_stage = decks.body(ROOT / "benches/next_stage.spice", netlist)
     values = {}
 
-    text = decks.compose("model capacitances", header, netlist, stage + caps_deck(pins))
-    found = decks.run(text, folder / "caps", "caps")
-    values.update(capacitances(found))
+    text = decks.compose("model summing node", header, netlist, stage + caps_core_deck(pins))
+    found = decks.run(text, folder / "caps_core", "caps")
+    vcmi_level, = decks.need(found, ["vcmi_level"], "caps")
+    text = decks.compose("model capacitances", header, netlist, stage + caps_pins_deck(pins, vcmi_level))
+    pins_found = decks.run(text, folder / "caps", "caps")
+    values.update(capacitances({**found, **pins_found}))
 
     text = decks.compose("model amplify loop", header, netlist, stage + next_stage + loop_deck(pins))
     found = decks.run(text, folder / "loop", "loop")

@@ -23,17 +23,30 @@ class Null:
 
 def crossing(codes, residues):
     """Code at which the residue crosses zero, from the two trials that
-    bracket it most closely, by linear interpolation."""
+    bracket it most closely, by linear interpolation.
+
+    Where the comparison read the trial nearest the null the wrong way, the
+    search ends a step short of the crossing and no two trials bracket it.
+    The crossing is then extrapolated from the two trials nearest to it, if
+    it lies within one step of them.
+    """
     codes = np.asarray(codes, dtype=float)
     residues = np.asarray(residues, dtype=float)
     if codes.size < 2 or codes.size != residues.size:
         raise ResidueError(f"{codes.size} trials, at least two with a residue each are needed")
     order = np.argsort(codes)
     codes, residues = codes[order], residues[order]
-    rising = np.polyfit(codes, residues, 1)[0] > 0
-    low = residues < 0 if rising else residues > 0
+    slope, intercept = np.polyfit(codes, residues, 1)
+    low = residues < 0 if slope > 0 else residues > 0
     if low.all() or not low.any():
-        raise ResidueError("every trial's residue has one sign, so the null lies outside the trials")
+        nearest = np.argsort(np.abs(residues))[:2]
+        first, second = sorted(nearest, key=lambda index: codes[index])
+        if codes[first] == codes[second] or residues[first] == residues[second]:
+            raise ResidueError("every trial's residue has one sign, and the two nearest share a code")
+        estimate = codes[first] - residues[first] * (codes[second] - codes[first]) / (residues[second] - residues[first])
+        if np.min(np.abs(codes - estimate)) > 1:
+            raise ResidueError("every trial's residue has one sign, so the null lies outside the trials")
+        return float(estimate)
     below = np.nonzero(low)[0]
     above = np.nonzero(~low)[0]
     first = below[np.argmax(codes[below])]

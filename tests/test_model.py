@@ -145,7 +145,8 @@ def test_controls_close_the_named_pairs():
 
 def test_decks_instantiate_capdac():
     pins = block_pins()
-    for deck in (model.caps_deck(pins), model.loop_deck(pins), model.step_deck(pins)):
+    for deck in (model.caps_core_deck(pins), model.caps_pins_deck(pins, 0.5), model.loop_deck(pins),
+                 model.step_deck(pins)):
         assert "cap_cmim" not in deck
         blocks = [line.split() for line in deck.splitlines() if line.split()[-1:] == ["capdac"]]
         assert blocks and all(len(words) == len(pins["capdac"]) + 2 for words in blocks)

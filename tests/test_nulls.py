@@ -43,6 +43,13 @@ def test_crossing_order_free():
     assert nulls.crossing(codes[::-1], residues[::-1]) == pytest.approx(nulls.crossing(codes, residues))
 
 
+def test_crossing_a_step_past_the_last_trial():
+    # the comparison read the trial at 128 the wrong way, so the search
+    # went down although the residue crosses at 128.3
+    codes = [128, 64, 96, 112, 120, 124, 126, 127]
+    assert nulls.crossing(codes, line(128.3, codes)) == pytest.approx(128.3)
+
+
 def test_crossing_outside_the_trials():
     codes = [128, 192, 224, 240]
     with pytest.raises(ResidueError):
