@@ -261,10 +261,10 @@ The stage as built was reviewed again from three sides (circuits and
 benches, the drawn core, and the model, logic and datasheet), each case run
 on the landed commit. The table lists the findings that were repaired
 before the rest of the stage is drawn. The findings on the drawn core's
-floorplan and supply (R23 to R25), the wiring between blocks (R27), the
-sleep mode and quick re-trim (R28, R30), the run time on extracted blocks
-(R31) and the reference impedance (R32) belong to the drawing of the stage
-and its modes, and are not in this table yet.
+floorplan and supply (R23 to R25), the wiring between blocks (R27) and the
+run time on extracted blocks (R31) are in section 6. The sleep mode and
+quick re-trim (R28, R30) and the reference impedance (R32) belong to the
+stage's modes, and are not in either table yet.
 
 .. list-table::
    :header-rows: 1
@@ -363,3 +363,79 @@ and its modes, and are not in this table yet.
        PMOS boost amplifiers at twice the size with their rppd at 4.5 um,
        which the boost loop's margin at the cold corners needed.
      - noise at every corner and noise_1v14_hot
+
+6 Review of the drawn core and capdac
+=====================================
+
+The findings on the drawn core's floorplan and supply, the wiring between the
+leaf blocks and the run time on extracted blocks were taken up when the core
+was redrawn and capdac was drawn. The table lists them. Each figure comes
+from the run named in the datasheet's section on the layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R23
+     - vdd reached the OTA's sources through one 0.2 um metal4 column,
+       about 13 mV below the bias block, and the folded current fell by up
+       to 26%. The capacitance-only extraction cannot see it.
+     - serious
+     - vdd and vss run as 4 um TopMetal1 straps down both sides of the
+       core, each source bar is fed at both ends and the middle, and the
+       drop to each block is computed from the drawn straps (listed by
+       layout/core.tcl beside the GDS) and the block currents simulated at
+       the corner.
+     - the core's project row supply_drop_mv at every corner
+   * - R24
+     - The core's box was 89% empty, its outputs ran 200 um with 52 fF
+       between them, every port lay on one edge and the CMFB was not
+       common-centroid.
+     - serious
+     - The core is redrawn with its halves mirrored about one axis, the
+       CMFB's pairs, tails and resistors common-centroid in folded rows,
+       the output short of ph1 inside, capdac's nets at one edge and the
+       comparators' at the other. Its box stays above the 25,000 um2 row,
+       which is in the pending list.
+     - the core's project row core_area; the output coupling printed by
+       the floorplan bench
+   * - R25
+     - The p side's nets were 2 to 18 times longer than the n side's (gpn
+       26.2 against gpp 45.3 fF), and a gate strap sat beside one drain
+       band only.
+     - serious
+     - Each pair of nets shares one track position, mirrored, both drain
+       bands of a matched array lie between two source bars, and the
+       boost amplifiers sit beside their own halves.
+     - the core's project row pair_worst_pct, every OTA pair and every
+       boost-amplifier net against its twin, from the extracted netlist
+   * - R27
+     - No row would see the wiring between the leaf blocks once their
+       estimated loads are gone.
+     - serious
+     - The subcircuit stage_wires in spice/stage.spice puts a wire load on
+       every net between leaf blocks (summing nodes, outputs with their
+       coupling, vcmi, vbn, the cmfb join, phases, selects and trim bits),
+       sized from the floorplan's lengths at the capacitance per um of a
+       Magic extraction of drawn test wires. The model's decks and the
+       noise bench take the same subcircuit. The assembled stage's own
+       configuration is not built yet, and is in the pending list.
+     - every stage row, through stage_wires
+   * - R31
+     - Extraction splits every finger into its own device, and the stage's
+       decks slowed with every drawn block (246 CPU-minutes with only the
+       core drawn).
+     - moderate
+     - The stage simulates each drawn block's extraction with its parallel
+       fingers merged into one device and its parallel MIM units into one
+       plate (reufold/parallel.py), which keeps the drawn junctions,
+       capacitances and mismatch. The model's capacitance deck runs the
+       core only once. The settling deck was not shortened, because its
+       calibration cycles need the whole wake (a run with two cycles less
+       moved the first calibration residue by 1 mV at ss_cold).
+     - the run table of the README, measured in the clean-clone run

@@ -2,7 +2,7 @@
 
 reufold is a self-calibrating, fully differential 1.5-bit MDAC on IHP SG13G2, built from sg13_lv devices only. It is the first stage of a 10-bit, 10 MS/s pipeline ADC. The stage samples on Cs and Cf (0.5 pF each per side) with bootstrapped bottom-plate switches and amplifies by flip-around with a gain-boosted folded-cascode OTA and a differential-difference CMFB. Two StrongARM comparators at plus and minus Vref/4 form the sub-ADC. An 8-bit binary trim array behind a series bridge capacitor adds to Cs, and at every wake a successive-approximation search, run twice with opposite polarity through a preamplifier and a third StrongARM, finds the trim code that makes the residue gain two. The search is synthesisable SystemVerilog, run inside ngspice through d_cosim and Verilator.
 
-Every block is a hand-written SPICE subcircuit in `spice/`, on the kit's devices, resistors (rppd, rhigh), MIM capacitors (cap_cmim) and standard cells. The analog core (bias, OTA and CMFB) is drawn by a short Magic script in `layout/` from the kit's generators, and it is simulated in the stage as extracted (capacitance only) with its parallel fingers merged, while the other blocks are simulated as schematics with estimated wire loads. The OTA is a folded cascode with a folded boost amplifier on each cascode, and the CMFB is a degenerated differential-difference amplifier folded onto an NMOS mirror at the OTA's sink gates. A real-number SystemVerilog model of the stage takes its parameters from block simulations at each corner and carries the 200-wake statistic with noise and the converter's spectrum, which are too long for transistors. The search has its own testbench around that model and is taken through the PDK's stock OpenROAD flow to a routed layout. The datasheet is doc/datasheet.rst, and every open item is listed in `signoff/pending`.
+Every block is a hand-written SPICE subcircuit in `spice/`, on the kit's devices, resistors (rppd, rhigh), MIM capacitors (cap_cmim) and standard cells. Two leaf blocks are drawn by short Magic scripts in `layout/` from the kit's generators: the analog core (bias, OTA and CMFB, with the output short of ph1), and capdac (Cs, Cf and the trim array of both sides with every bottom-plate switch and the summing-node resets). Both are simulated in the stage as extracted (capacitance only), with their parallel fingers and MIM units merged, while the comparators, the preamp and the clock gates are simulated as schematics. Every net between leaf blocks carries a wire load sized from the floorplan. The OTA is a folded cascode with a folded boost amplifier on each cascode, and the CMFB is a degenerated differential-difference amplifier folded onto an NMOS mirror at the OTA's sink gates. A real-number SystemVerilog model of the stage takes its parameters from block simulations at each corner and carries the 200-wake statistic with noise and the converter's spectrum, which are too long for transistors. The search has its own testbench around that model and is taken through the PDK's stock OpenROAD flow to a routed layout. The datasheet is doc/datasheet.rst, and every open item is listed in `signoff/pending`.
 
 ## 1 Block diagram
 
@@ -124,14 +124,14 @@ The tables of the datasheet and of this README (written in place between their m
 
 ## 4 Stage model
 
-`model/stage.sv` is a real-number SystemVerilog model of the stage, written as its equations. At the end of the sample phase it records what each bottom plate sampled (the input, or the reference and vcm in calibration) and the sub-ADC decisions. In amplify it balances the summing node's charge, with Cs, Cf, the bridged trim array (each bit weighs Cb Cu / (Cb + array + bridge node)), the summing-node capacitance, the bridge's load and the output-to-summing coupling. The OTA input it needs for each output comes from the OTA's own DC sweep, so finite gain follows the output swing and the OTA's offset is included. The output then slews and settles with the closed-loop time constant, and what the stage still owes 42 ns into amplify is added in proportion to the DAC step, because it follows the DAC step rather than the residue. The residue handed to the later stages is taken 42 ns into amplify. The zero comparison takes it instead at the instant that the zero latch is clocked (48 to 49 ns in), with what the stage still owes then, and compares it with the residue that the preamp and latch read as zero in that polarity. In calibration a residue that reverses with pol is added, for the charge that the summing-node reset switch leaves, whose share depends on how the reference switches hold the bottom plates. The sampled kT/C noise, the OTA noise in amplify (once in the comparison's band and once in the closed loop's own band for the residue handed on) and the preamp and latch noise are drawn from a seeded generator. `benches/model/stage_bench.sv` runs `rtl/calibration.sv` unchanged around the model, cycle for cycle, with count pin-set, and then fits the gain from the eight known levels that the calibration bench uses.
+`model/stage.sv` is a real-number SystemVerilog model of the stage, written as its equations. At the end of the sample phase it records what each bottom plate sampled (the input, or the reference and vcm in calibration) and the sub-ADC decisions. In amplify it balances the summing node's charge, with Cs, Cf, the weight of each trim bit at the summing node, the rest of the summing node's capacitance and the output-to-summing coupling. The OTA input it needs for each output comes from the OTA's own DC sweep, so finite gain follows the output swing and the OTA's offset is included. The output then slews and settles with the closed-loop time constant, and what the stage still owes 42 ns into amplify is added in proportion to the DAC step, because it follows the DAC step rather than the residue. The residue handed to the later stages is taken 42 ns into amplify. The zero comparison takes it instead at the instant that the zero latch is clocked (48 to 49 ns in), with what the stage still owes then, and compares it with the residue that the preamp and latch read as zero in that polarity. In calibration a residue that reverses with pol is added, for the charge that the summing-node reset switch leaves, whose share depends on how the reference switches hold the bottom plates. The sampled kT/C noise, the OTA noise in amplify (once in the comparison's band and once in the closed loop's own band for the residue handed on) and the preamp and latch noise are drawn from a seeded generator. `benches/model/stage_bench.sv` runs `rtl/calibration.sv` unchanged around the model, cycle for cycle, with count pin-set, and then fits the gain from the eight known levels that the calibration bench uses.
 
-The model takes its parameters at the corner of each run from block simulations, run by `reufold/model.py` through the corner's header and netlist with the extracted core. The table below lists them.
+The model takes its parameters at the corner of each run from block simulations, run by `reufold/model.py` through the corner's header and netlist, with the extracted core and capdac and the stage's wire loads (stage_wires). Its decks instantiate capdac by its ports, so they follow whatever capdac is. The table below lists them.
 
 | Parameter | Simulation |
 |---|---|
-| Cs, Cf, the bridge and every trim capacitor, the output-to-summing coupling | AC current of each capacitor from the stage's and the trim array's netlists |
-| Summing-node and bridge-node capacitance | AC, the extracted core's input with its open reset switch and wiring, and the bridge node with its switch |
+| Cs, Cf, each trim bit's weight, the output-to-summing coupling | AC current into capdac's summing nodes held at vcmi, from its references (code 0, then one run for each bit, since every trim capacitor stays connected whatever the code) and from its outputs, on capdac alone |
+| The rest of the summing node | AC, the summing nodes of a capdac on the extracted core in amplify, with the stage's wiring, less Cs, Cf and the coupling |
 | OTA input against output | the ota bench's DC sweep over +-0.44 V |
 | Closed-loop time constant | AC loop gain of the amplify loop with the stage's capacitors and loads, opened at the OTA inputs |
 | Slewing | steepest slope of a full-scale DAC step of that loop |
@@ -140,7 +140,7 @@ The model takes its parameters at the corner of each run from block simulations,
 | Residue read as zero by the zero comparison, each polarity | the zero bench (`benches/blocks/zero.sp`): the stage's clock generator, preamp reset and zero latch behind a residue source with the corner's closed-loop time constant, bisected to the flip of the decision |
 | Noise | the noise bench (kT/C, OTA in amplify in the comparison's band and in the closed loop's band, preamp and latch, as kT/C plus `.noise` estimates) |
 
-Benches share no results and write no cache, so each bench that needs the model makes its own parameters. The model bench (`python3 -m reufold.model bench`) calibrates 200 times at count 64 with noise, each wake with its own fixed seed, once with the zero comparison's error as measured and once with it reversed, and prints abs(mean) + 3 sigma of the calibrated gain error of each, the worse of the two as the row's figure, and the range of both pass codes. It then converts a coherent sine of 1.023 MHz (419 cycles in 4096 samples) at -1 dBFS through the stage model and ideal later stages that resolve the residue to 9 bits, and prints the SNDR. The calibration bench's post script (`python3 -m reufold.model gap`) fits the transistor run's residues, takes the model's parameters at the same corner, runs the noiseless model's own search at count 1 and prints the difference of the two gain errors. It also prints both nulls in codes, from the residues of the search trials read as the zero latch is clocked: each pass's crossing is interpolated between the two trials that bracket zero most closely, the trial after a change of cal or pol is left out, and the null is the mean of the two crossings, where offsets cancel. The project row null_gap holds the two nulls within a quarter code. On a mismatch sample it fits the transistors only and says so, because the agreement row is judged at the corners and the netlist does not give the sample's capacitors. Both model runs use Icarus Verilog.
+Benches share no results and write no cache, so each bench that needs the model makes its own parameters. The model bench (`python3 -m reufold.model bench`) calibrates 200 times at count 64 with noise, each wake with its own fixed seed, once with the zero comparison's error as measured and once with it reversed, and prints abs(mean) + 3 sigma of the calibrated gain error of each, the worse of the two as the row's figure, and the range of both pass codes. It then converts a coherent sine of 1.023 MHz (419 cycles in 4096 samples) at -1 dBFS through the stage model and ideal later stages that resolve the residue to 9 bits, and prints the SNDR. The calibration bench's post script (`python3 -m reufold.model gap`) fits the transistor run's residues, takes the model's parameters at the same corner, runs the noiseless model's own search at count 1 and prints the difference of the two gain errors. It also prints both nulls in codes, from the residues of the search trials read as the zero latch is clocked: each pass's crossing is interpolated between the two trials that bracket zero most closely, or extrapolated from the two nearest trials where the comparison read the trial nearest the null the wrong way and the crossing lies within a step beyond the trials, the trial after a change of cal or pol is left out, and the null is the mean of the two crossings, where offsets cancel. The project row null_gap holds the two nulls within a quarter code. On a mismatch sample it fits the transistors only and says so, because the agreement and null rows are judged at the corners, the netlist does not give the sample's capacitors, and a sample's comparison offset can hold a whole pass of trials several steps from the residue's zero. Both model runs use Icarus Verilog.
 
 ## 5 Calibration logic
 
@@ -244,12 +244,12 @@ The tree is laid out as follows.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and the stage |
-| layout/ | the Magic script of the core, its drawing procedures, and the layout plot |
+| layout/ | the Magic scripts of the core and of capdac, their drawing procedures, the nSD layer that Magic leaves off rhigh (nsd.py), and the layout plot (plot.py) |
 | benches/ | the sign-off decks, the next-stage load, short block benches in blocks/, the crossing corners in crossings/, the logic testbench and reset test in logic/, and the model's wake and sine testbench in model/ |
 | rtl/ | the calibration logic and its d_cosim wrapper |
 | model/ | the real-number stage model |
-| reufold/ | the residue and gain measurement, the own layout rules (substrate-tie reach, wide-line spacing), the runner of the logic testbench, the model's parameter runs and statistics, the nulls of the search trials, the boost loops opened in the extracted core, the merge of the extraction's parallel fingers, and the composition of decks at a corner |
+| reufold/ | the residue and gain measurement, the own layout rules (substrate-tie reach, wide-line spacing), the runner of the logic testbench, the model's parameter runs and statistics, the nulls of the search trials, the boost loops opened in the extracted core, the core's area, pair balance and supply drop (core.py), the merge of an extraction's parallel fingers and MIM units (parallel.py), and the composition of decks at a corner |
 | tests/ | tests, cases written by the project (cases/), planted faults (faults/) |
 | flow/ | the OpenROAD flow settings, the constraints of the calibration logic, the routed timing script and the script that runs both |
-| signoff/ | the configurations, the locked limits and the pending list |
-| doc/ | the datasheet, the writer of its tables and the README's (tables.py), its plots (plots/, made by plots.py), the design review table, the crossing runs, the core layout plot and a note for each design failure (failures/) |
+| signoff/ | the configurations (the stage's, and the core's and capdac's of kind analog), the locked limits and the pending list |
+| doc/ | the datasheet, the writer of its tables and the README's (tables.py), its plots (plots/, made by plots.py), the design review table, the crossing runs, the layout plots of the core and of capdac, and a note for each design failure (failures/) |
