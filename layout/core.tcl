@@ -18,7 +18,9 @@ source $here/cmfb.tcl
 # centred below them, and the bias and the boost references below it. The
 # core is meant to sit a quarter turn round in the stage, so that the axis
 # is the stage's own, with the top edge, nearest the inputs, facing capdac
-# and the bottom edge facing the comparators.
+# and the bottom edge facing the comparators. Blocks are 1 um apart, except
+# 2 um above and below the main amplifier, whose supply stubs widen into
+# those gaps.
 load core -silent
 foreach cell {bias otaref nboost pboost ota_main cmfb} {
     lassign $bbox($cell) x1 y1 x2 y2
@@ -26,21 +28,22 @@ foreach cell {bias otaref nboost pboost ota_main cmfb} {
     set tall($cell) [expr {$y2 - $y1}]
 }
 set half [expr {$wide(cmfb) / 2.0}]
+set close 1.0
 set gap 2.0
 set buses {refn refp vbnc vbpc}
 
 set y 0
 inst bias xbias [expr {-$half}] $y
 inst otaref xref [expr {$half - $wide(otaref)}] $y flip
-set y [expr {$y + max($tall(bias), $tall(otaref)) + $gap}]
+set y [expr {$y + max($tall(bias), $tall(otaref)) + $close}]
 set bus_y {}
 foreach net $buses {
     lappend bus_y [expr {$y + 0.3}]
     set y [expr {$y + 0.6}]
 }
-set y [expr {$y + $gap}]
+set y [expr {$y + $close}]
 inst cmfb xcmfb [expr {-$half}] $y
-set y [expr {$y + $tall(cmfb) + $gap}]
+set y [expr {$y + $tall(cmfb) + $close}]
 inst nboost xbn1 [expr {-1.0 - $wide(nboost)}] $y
 inst nboost xbn2 1.0 $y flip
 set y [expr {$y + $tall(nboost) + $gap}]
@@ -54,7 +57,7 @@ set top [expr {$y + $tall(pboost)}]
 # Channels
 # ------------------------------------------------------------------------------
 
-# One channel on each side, columns 0.6 um apart from the blocks outward.
+# One channel on each side, columns 0.48 um apart from the blocks outward.
 # A pair of the OTA's halves takes the same column on both sides, first,
 # the inputs innermost with a vss column between them and the outputs: in
 # amplify any coupling from a summing node to the output that it feeds
@@ -111,11 +114,12 @@ foreach {net items} $sides {
 
 # columns: pairs first, mirrored, then the rest on each side outward
 set inner [expr {$half + 1.0}]
+set pitch 0.48
 set count(left) 0
 set count(right) 0
 foreach {n p} $pairs {
-    set column($n,left) [expr {-$inner - 0.6 * $count(left)}]
-    set column($p,right) [expr {$inner + 0.6 * $count(right)}]
+    set column($n,left) [expr {-$inner - $pitch * $count(left)}]
+    set column($p,right) [expr {$inner + $pitch * $count(right)}]
     incr count(left)
     incr count(right)
 }
@@ -124,7 +128,7 @@ foreach {net items} $sides {
         if {[info exists column($net,$side)]} continue
         if {$ends($net,$side) eq "" && !($net in $buses)} continue
         set sign [expr {$side eq "left" ? -1 : 1}]
-        set column($net,$side) [expr {$sign * ($inner + 0.6 * $count($side))}]
+        set column($net,$side) [expr {$sign * ($inner + $pitch * $count($side))}]
         incr count($side)
     }
 }
@@ -162,7 +166,7 @@ foreach net $buses by $bus_y {
 
 # The columns of a pair both span the ends of either, so that they match.
 set bottom -1.0
-set ceiling [expr {$top + 1.0}]
+set ceiling $top
 foreach {net items} $sides {
     foreach side {left right} {
         set span($net,$side) [lsort -real [lmap end $ends($net,$side) {lindex $end 1}]]
@@ -206,18 +210,24 @@ foreach {net items} $sides {
 # ------------------------------------------------------------------------------
 
 # vdd and vss are straps of TopMetal1, 4 um wide and 2 um apart, down both
-# sides: vdd inside, joined across the top, where its port is, and vss
-# outside, joined across the bottom, where its port is. Every supply trunk
-# of a block runs on metal5 under the straps to its own, up through TopVia1
-# cuts.
+# sides over the channels: vdd inside, joined across the top, where its port
+# is, and vss outside, joined across the bottom, where its port is. Every
+# supply trunk of a block runs on metal5 under the straps to its own, up
+# through TopVia1 cuts. The channels' metal4 columns pass under the straps.
+# The strap across the top lies over the PMOS boost amplifiers' top rows and
+# the one across the bottom under the channels' ends, each 2 um from the
+# capacitors' TopMetal1 (the PMOS boost amplifiers' and the bias block's).
 set ring 4.0
 set space 2.0
 foreach side {left right} {
-    set edge_x($side) [expr {$inner + 0.6 * $count($side) + 1.0}]
+    set edge_x($side) [expr {max($inner, $inner + $pitch * $count($side) + 1.0 - 2 * $ring - $space)}]
+    puts "channel $side: $count($side) columns"
 }
-set rings(vdd) [list [expr {-$edge_x(left)}] [expr {$edge_x(right)}] [expr {$bottom - 1.0}] [expr {$ceiling + 1.0}]]
+set across_top [expr {$top + 0.3 - $ring}]
+set across_bottom [expr {$bottom + 0.25}]
+set rings(vdd) [list [expr {-$edge_x(left)}] [expr {$edge_x(right)}] [expr {$across_bottom + $space}] $across_top]
 set rings(vss) [list [expr {-$edge_x(left) - $ring - $space}] [expr {$edge_x(right) + $ring + $space}] \
-    [expr {$bottom - 1.0 - $ring - $space}] [expr {$ceiling + 1.0}]]
+    $across_bottom $across_top]
 foreach net {vdd vss} {
     lassign $rings($net) xl xr yb yt
     set low [expr {$net eq "vdd" ? $yb : $yb - $ring}]
