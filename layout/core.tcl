@@ -31,17 +31,12 @@ set half [expr {$wide(cmfb) / 2.0}]
 set close 1.0
 set gap 2.0
 set buses {refn refp vbnc vbpc}
+set bottom -1.0
 
 set y 0
 inst bias xbias [expr {-$half}] $y
 inst otaref xref [expr {$half - $wide(otaref)}] $y flip
 set y [expr {$y + max($tall(bias), $tall(otaref)) + $close}]
-set bus_y {}
-foreach net $buses {
-    lappend bus_y [expr {$y + 0.3}]
-    set y [expr {$y + 0.6}]
-}
-set y [expr {$y + $close}]
 inst cmfb xcmfb [expr {-$half}] $y
 set y [expr {$y + $tall(cmfb) + $close}]
 inst nboost xbn1 [expr {-1.0 - $wide(nboost)}] $y
@@ -62,8 +57,8 @@ set top [expr {$y + $tall(pboost)}]
 # the inputs innermost with a vss column between them and the outputs: in
 # amplify any coupling from a summing node to the output that it feeds
 # back from adds to Cf, where the calibration cannot see it.
-# Nets that both halves need run in both channels and cross on buses below
-# the CMFB or on the main amplifier's own trunks.
+# Nets that both halves need run in both channels and cross on buses along
+# the bottom edge or on the main amplifier's own trunks.
 set pairs {
     inp inn  shield shield  outn outp  sinkn sinkp  gnn gnp  foldn foldp  gpn gpp
 }
@@ -151,7 +146,10 @@ proc stub {net side px py} {
     rect via4 [expr {$cx - 0.1}] [expr {$py - 0.1}] [expr {$cx + 0.1}] [expr {$py + 0.1}]
 }
 
-# buses across, each with a pad on both of its columns
+# Buses across, each with a pad on both of its columns. They run below the
+# channels' ends, under the vss strap across the bottom.
+set bus_y {}
+foreach net $buses {lappend bus_y [expr {$bottom - 0.3 - 0.6 * [llength $bus_y]}]}
 foreach net $buses by $bus_y {
     set xa $column($net,left)
     set xb $column($net,right)
@@ -165,7 +163,6 @@ foreach net $buses by $bus_y {
 }
 
 # The columns of a pair both span the ends of either, so that they match.
-set bottom -1.0
 set ceiling $top
 foreach {net items} $sides {
     foreach side {left right} {
