@@ -218,7 +218,6 @@ set ring 4.0
 set space 2.0
 foreach side {left right} {
     set edge_x($side) [expr {max($inner, $inner + $pitch * $count($side) + 1.0 - 2 * $ring - $space)}]
-    puts "channel $side: $count($side) columns"
 }
 set across_top [expr {$top + 0.3 - $ring}]
 set across_bottom [expr {$bottom + 0.25}]
