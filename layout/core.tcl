@@ -18,9 +18,9 @@ source $here/cmfb.tcl
 # centred below them, and the bias and the boost references below it. The
 # core is meant to sit a quarter turn round in the stage, so that the axis
 # is the stage's own, with the top edge, nearest the inputs, facing capdac
-# and the bottom edge facing the comparators. Blocks are 1 um apart, except
-# 2 um above and below the main amplifier, whose supply stubs widen into
-# those gaps.
+# and the bottom edge facing the comparators. Blocks are 0.6 um apart,
+# except 2 um above and below the main amplifier, whose supply stubs widen
+# into those gaps.
 load core -silent
 foreach cell {bias otaref nboost pboost ota_main cmfb} {
     lassign $bbox($cell) x1 y1 x2 y2
@@ -28,7 +28,7 @@ foreach cell {bias otaref nboost pboost ota_main cmfb} {
     set tall($cell) [expr {$y2 - $y1}]
 }
 set half [expr {$wide(cmfb) / 2.0}]
-set close 1.0
+set close 0.6
 set gap 2.0
 set buses {refn refp vbnc vbpc}
 set bottom -1.0
@@ -107,14 +107,18 @@ foreach {net items} $sides {
     }
 }
 
-# columns: pairs first, mirrored, then the rest on each side outward
-set inner [expr {$half + 1.0}]
+# Columns: pairs first, mirrored, then the rest on each side outward. The
+# inputs keep 0.6 um to their vss columns, because at 0.48 um each summing
+# node gained 0.53 fF, which moved the model's null away from the
+# transistors' (null gap at tt 0.235 to 0.252 codes).
+set inner [expr {$half + 0.6}]
 set pitch 0.48
+proc offset {k} {expr {$k == 0 ? 0.0 : 0.6 + $::pitch * ($k - 1)}}
 set count(left) 0
 set count(right) 0
 foreach {n p} $pairs {
-    set column($n,left) [expr {-$inner - $pitch * $count(left)}]
-    set column($p,right) [expr {$inner + $pitch * $count(right)}]
+    set column($n,left) [expr {-$inner - [offset $count(left)]}]
+    set column($p,right) [expr {$inner + [offset $count(right)]}]
     incr count(left)
     incr count(right)
 }
@@ -123,7 +127,7 @@ foreach {net items} $sides {
         if {[info exists column($net,$side)]} continue
         if {$ends($net,$side) eq "" && !($net in $buses)} continue
         set sign [expr {$side eq "left" ? -1 : 1}]
-        set column($net,$side) [expr {$sign * ($inner + $pitch * $count($side))}]
+        set column($net,$side) [expr {$sign * ($inner + [offset $count($side)])}]
         incr count($side)
     }
 }
@@ -217,7 +221,7 @@ foreach {net items} $sides {
 set ring 4.0
 set space 2.0
 foreach side {left right} {
-    set edge_x($side) [expr {max($inner, $inner + $pitch * $count($side) + 1.0 - 2 * $ring - $space)}]
+    set edge_x($side) [expr {max($inner, $inner + [offset $count($side)] + 1.0 - 2 * $ring - $space)}]
 }
 set across_top [expr {$top + 0.3 - $ring}]
 set across_bottom [expr {$bottom + 0.25}]
