@@ -52,7 +52,7 @@ set top [expr {$y + $tall(pboost)}]
 # Channels
 # ------------------------------------------------------------------------------
 
-# One channel on each side, columns 0.48 um apart from the blocks outward.
+# One channel on each side, columns 0.6 um apart from the blocks outward.
 # A pair of the OTA's halves takes the same column on both sides, first,
 # the inputs innermost with a vss column between them and the outputs: in
 # amplify any coupling from a summing node to the output that it feeds
@@ -107,18 +107,16 @@ foreach {net items} $sides {
     }
 }
 
-# Columns: pairs first, mirrored, then the rest on each side outward. The
-# inputs keep 0.6 um to their vss columns, because at 0.48 um each summing
-# node gained 0.53 fF, which moved the model's null away from the
-# transistors' (null gap at tt 0.235 to 0.252 codes).
+# Columns: pairs first, mirrored, then the rest on each side outward. They
+# stay 0.6 um apart, because at 0.48 um the transistors' null moved away
+# from the model's (null gap at tt 0.234 to 0.251 codes).
 set inner [expr {$half + 0.6}]
-set pitch 0.48
-proc offset {k} {expr {$k == 0 ? 0.0 : 0.6 + $::pitch * ($k - 1)}}
+set pitch 0.6
 set count(left) 0
 set count(right) 0
 foreach {n p} $pairs {
-    set column($n,left) [expr {-$inner - [offset $count(left)]}]
-    set column($p,right) [expr {$inner + [offset $count(right)]}]
+    set column($n,left) [expr {-$inner - $pitch * $count(left)}]
+    set column($p,right) [expr {$inner + $pitch * $count(right)}]
     incr count(left)
     incr count(right)
 }
@@ -127,7 +125,7 @@ foreach {net items} $sides {
         if {[info exists column($net,$side)]} continue
         if {$ends($net,$side) eq "" && !($net in $buses)} continue
         set sign [expr {$side eq "left" ? -1 : 1}]
-        set column($net,$side) [expr {$sign * ($inner + [offset $count($side)])}]
+        set column($net,$side) [expr {$sign * ($inner + $pitch * $count($side))}]
         incr count($side)
     }
 }
@@ -221,7 +219,7 @@ foreach {net items} $sides {
 set ring 4.0
 set space 2.0
 foreach side {left right} {
-    set edge_x($side) [expr {max($inner, $inner + [offset $count($side)] + 1.0 - 2 * $ring - $space)}]
+    set edge_x($side) [expr {max($inner, $inner + $pitch * $count($side) + 1.0 - 2 * $ring - $space)}]
 }
 set across_top [expr {$top + 0.3 - $ring}]
 set across_bottom [expr {$bottom + 0.25}]
