@@ -108,8 +108,8 @@ foreach {net items} $sides {
 }
 
 # Columns: pairs first, mirrored, then the rest on each side outward. They
-# stay 0.6 um apart, because at 0.48 um the transistors' null moved away
-# from the model's (null gap at tt 0.234 to 0.251 codes).
+# stay 0.6 um apart, because at 0.48 um the model's null moved away from
+# the transistors' (null gap at tt 0.234 to 0.251 codes).
 set inner [expr {$half + 0.6}]
 set pitch 0.6
 set count(left) 0
