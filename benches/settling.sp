@@ -47,9 +47,14 @@ vt0     trim0 0  0
 * Input near positive full scale
 * ------------------------------------------------------------------------------
 
-* 0.395 V differential selects d = +1 and gives a residue of 0.39 V
-vinp    vinps 0  0.7475
-vinn    vinns 0  0.3525
+* 0.395 V differential selects d = +1 and gives a residue of 0.39 V. It is
+* applied after the calibration cycles, so that they follow a wake with the
+* input at zero, as the calibration's search does. After conversions of the
+* full-scale input, the first calibration cycle at ss_cold read 1.09 mV in
+* pol 0 and 0.20 mV in pol 1, against 0.39 and 0.13 mV after zero input,
+* and the search's own first trials at code 128 read 0.40 and 0.16 mV.
+vinp    vinps 0  pwl(0 0.55 860n 0.55 860.2n 0.7475)
+vinn    vinns 0  pwl(0 0.55 860n 0.55 860.2n 0.3525)
 rinp    vinps vinp 50
 rinn    vinns vinn 50
 
