@@ -74,7 +74,7 @@ to vdd.
 The calibration logic's ports are listed in the table below. Every register
 acts on the falling edge of clk, at the end of the sample phase. The input
 timing is the budget that the routed logic was timed against, so the slack
-of section 9 holds only when it is met. start has no synchroniser, and a
+of section 10 holds only when it is met. start has no synchroniser, and a
 source in another clock domain must bring it in through two flops on the
 falling edge of clk.
 
@@ -514,12 +514,56 @@ corners.
 
 .. image:: plots/spectrum.png
 
-The core's layout is shown below, drawn by ``layout/plot.py`` from
-``build/layout/core.gds``.
+8 Layout
+========
+
+Two leaf blocks are drawn. The core holds the bias, the OTA, the CMFB and
+the output short of ph1, with its two halves mirrored about one axis, every
+matched array common-centroid, vdd and vss as 4 um TopMetal1 straps down
+both sides, capdac's nets at its top edge and the comparators' at its
+bottom. capdac holds Cs and Cf of each side as interleaved 50 fF units
+(9 and 10) in a ring of dummies, the trim array of each side as 255 units
+of 2.17 fF behind a 124 fF bridge capacitor, the four bootstrapped switches,
+the calibration, DAC and feedback switches and the summing-node and bridge
+resets, with its two sides mirrored about one axis and the summing and
+bridge nodes between vss shields. Both pass DRC and LVS in their own
+configurations (``signoff/core.toml`` and ``signoff/capdac.toml``), whose
+runs sit beside the stage's, and the stage simulates their extractions.
+The tables of this section are written by ``python3 doc/tables.py`` from
+those runs, made by the same ``.ci/run`` as section 5.
+
+The table below gives each block's area, the worst static drop from the
+core's supply ports to one of its blocks (from the drawn straps and the
+block currents simulated at each corner), and the worst difference of
+extracted capacitance within a differential pair of the core's nets.
+
+.. begin tables.py layout
+.. end tables.py layout
+
+The OTA's pairs of nets are given in the table below, as extracted. Each
+boost amplifier's nets are also compared with its twin's, and none of
+those differ by more than the pairs below.
+
+.. begin tables.py pairs
+.. end tables.py pairs
+
+capdac's trim step and its worst step over the 255 steps of the code are
+given in the table below, from an AC run at each code on the extracted
+block. The row on capdac holds the worst step within 0.04% to 0.12% of Cf,
+so that every step is positive and none adds more than 0.02% to the gain
+error.
+
+.. begin tables.py trim
+.. end tables.py trim
+
+The core and capdac are shown below, drawn by ``layout/plot.py`` from
+``build/layout/core.gds`` and ``build/layout/capdac.gds``.
 
 .. image:: core_layout.png
 
-8 Model parameters
+.. image:: capdac_layout.png
+
+9 Model parameters
 ==================
 
 The model takes its parameters at each corner from block simulations run
@@ -654,8 +698,8 @@ The table below gives them, from the run of section 5.
 
 .. end tables.py parameters
 
-9 Calibration logic
-===================
+10 Calibration logic
+====================
 
 The logic's own testbench and reset test and its routed flow run as
 command benches of the same configuration. The table below gives their
@@ -687,8 +731,8 @@ figures from the run of section 5.
 The flow is the PDK's stock OpenROAD flow, run by ``flow/run.py`` with the
 clock at 10 MHz and every register on the falling edge.
 
-10 Open items
-=============
+11 Open items
+==============
 
 The items below are open, and each is listed in ``signoff/pending``.
 

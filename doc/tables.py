@@ -241,6 +241,66 @@ def parameters(run):
 
 
 # ------------------------------------------------------------------------------
+# Drawn blocks, from the runs of their own configurations beside the stage's
+# ------------------------------------------------------------------------------
+PAIR_LABELS = {"in": "inp, inn", "out": "outp, outn", "fold": "foldn, foldp", "sink": "sinkn, sinkp",
+               "gp": "gpn, gpp", "gn": "gnn, gnp"}
+
+
+def floorplans(run):
+    spec = run.parent / "core" / "spec" / "floorplan"
+    return {corner: printed(spec / corner / "command.log") for corner in CORNERS}
+
+
+def block_area(run, block):
+    report = run.parent / block / "report.json"
+    try:
+        figures = json.loads(report.read_text())["figures"]
+        return float(figures[f"{block}.area_um2"]["value"])
+    except (OSError, ValueError, KeyError) as error:
+        raise TableError(f"{report}: no figure {block}.area_um2 ({error})") from None
+
+
+def layout(run):
+    """Areas, supply drops and pair balance of the drawn blocks."""
+    logs = floorplans(run)
+    where = run.parent / "core" / "spec" / "floorplan"
+    drops = [(needed(logs[corner], "supply_drop_mv", where / corner), corner) for corner in CORNERS]
+    drop, drop_corner = max(drops)
+    pairs = [(needed(logs["tt"], name, where / "tt"), name) for name in logs["tt"]
+             if name.startswith("pair_") and name.endswith("_pct") and name != "pair_worst_pct"]
+    pair, pair_name = max(pairs)
+    lines = [["core", f"{block_area(run, 'core'):,.0f}", f"{drop:.2f} ({drop_corner})",
+              f"{pair:.2f} ({pair_name[5:-4]})"],
+             ["capdac", f"{block_area(run, 'capdac'):,.0f}", "not computed", "not computed"]]
+    return ["Block", "Bounding box (um2)", "Worst static supply drop (mV)", "Worst pair difference (%)"], lines
+
+
+def pairs(run):
+    """The OTA's pairs of nets at tt, from the extracted core."""
+    log = floorplans(run)["tt"]
+    where = run.parent / "core" / "spec" / "floorplan" / "tt"
+    lines = []
+    for name, label in PAIR_LABELS.items():
+        lines.append([label, number(needed(log, f"pair_{name}_ff", where), 2),
+                      number(needed(log, f"pair_{name}_partner_ff", where), 2),
+                      number(needed(log, f"pair_{name}_pct", where), 2)])
+    return ["Nets", "First (fF)", "Second (fF)", "Difference (%)"], lines
+
+
+def trim(run):
+    """capdac's trim step and its worst step at each corner."""
+    spec = run.parent / "capdac" / "spec" / "capdac"
+    lines = []
+    for corner in CORNERS:
+        log = printed(spec / corner / "run.log")
+        lines.append([corner, number(needed(log, "step_pct", spec / corner), 4),
+                      number(needed(log, "worst_step_pct", spec / corner), 4),
+                      number(needed(log, "worst_code", spec / corner), 0)])
+    return ["Corner", "Trim step (% of Cf)", "Worst step (% of Cf)", "At code"], lines
+
+
+# ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
 def rst(header, lines, widths=None):
@@ -292,6 +352,8 @@ def main(argv=None):
             "calibration": (calibration(run), None),
             "parameters": (parameters(run), None),
         }
+        if ".. begin tables.py layout" in Path(arguments.datasheet).read_text():
+            tables.update({"layout": (layout(run), None), "pairs": (pairs(run), None), "trim": (trim(run), None)})
         count, low, high = mismatch(run)
         spread = f"The {count} mismatch samples at tt gave {low:.3f}% to {high:.3f}% after calibration.\n"
         fill(Path(arguments.datasheet), "rst",

@@ -135,3 +135,42 @@ def test_a_run_without_its_netlist_fails(tmp_path):
     (tmp_path / "reufold" / "spec" / "settling" / "tt" / "cells.spice").unlink()
     with pytest.raises(tables.TableError, match="cells.spice"):
         tables.performance(tmp_path / "reufold", ROWS, BENCHES)
+
+
+def write_blocks(folder, drops, pair_pcts):
+    for block, area in (("core", 40061.5), ("capdac", 40648.0)):
+        (folder / block).mkdir(parents=True, exist_ok=True)
+        (folder / block / "report.json").write_text(json.dumps(
+            {"figures": {f"{block}.area_um2": {"value": area, "recorded": True, "scale": None}}}))
+    for corner, drop in zip(tables.CORNERS, drops):
+        lines = [f"supply_drop_mv = {drop}"]
+        for name, pct in pair_pcts.items():
+            lines += [f"pair_{name}_ff = 40.0", f"pair_{name}_partner_ff = 41.0", f"pair_{name}_pct = {pct}"]
+        lines.append(f"pair_worst_pct = {max(pair_pcts.values())}")
+        path = folder / "core" / "spec" / "floorplan" / corner
+        path.mkdir(parents=True)
+        (path / "command.log").write_text("\n".join(lines) + "\n")
+        path = folder / "capdac" / "spec" / "capdac" / corner
+        path.mkdir(parents=True)
+        (path / "run.log").write_text("step_pct = 0.0775\nworst_step_pct = 0.0488\nworst_code = 128\n")
+
+
+def test_layout_tables_pick_the_worst(tmp_path):
+    pcts = {"in": 0.07, "out": 1.27, "fold": 0.65, "sink": 2.29, "gp": 0.39, "gn": 0.32}
+    for drops, corner in (([1.2, 1.3, 1.1, 1.0, 1.42], "ff_hot"), ([1.42, 1.3, 1.1, 1.0, 1.2], "tt")):
+        folder = tmp_path / corner
+        write_run(folder / "reufold", every_row(1.0))
+        write_blocks(folder, drops, pcts)
+        header, lines = tables.layout(folder / "reufold")
+        assert lines[0] == ["core", "40,062", f"1.42 ({corner})", "2.29 (sink)"]
+        assert lines[1][:2] == ["capdac", "40,648"]
+    header, lines = tables.pairs(folder / "reufold")
+    assert lines[1] == ["outp, outn", "40.00", "41.00", "1.27"]
+    header, lines = tables.trim(folder / "reufold")
+    assert lines[0] == ["tt", "0.0775", "0.0488", "128"]
+
+
+def test_layout_tables_need_the_blocks_runs(tmp_path):
+    write_run(tmp_path / "reufold", every_row(1.0))
+    with pytest.raises(tables.TableError):
+        tables.layout(tmp_path / "reufold")
