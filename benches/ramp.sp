@@ -59,7 +59,10 @@ xload   vdd 0 voutp voutn vcm xdut.ph1 xdut.ph1b xdut.ph2 xdut.ph2b next_stage
 * A long transient of the whole stage, so Newton tolerance is relaxed to the
 * default. In the ramp deck at tt the residues moved by less than 10 uV
 * against reltol=1e-4.
-.option reltol=1e-3
+* KLU factors the whole stage's matrix faster than Sparse 1.3. Run alone at
+* tt, the settling deck took 36 s against 41 s to the same figures, and the
+* calibration deck's gain error moved by less than 1e-6 %.
+.option reltol=1e-3 klu
 .tran 1n 5.15u
 .save v(vinps) v(vinns) v(voutp) v(voutn) v(xdut.ph2) v(dhi) v(dlo)
 

@@ -746,9 +746,14 @@ The items below are open, and each is listed in ``signoff/pending``.
   repair the OTA keeps enough gain under either that the model's row holds.
   The resistor of the NMOS boost reference typed 7 um for 70 um is the
   model fault that is caught.
-* The sign-off takes more than its 30-minute aim on 8 cores and more than
-  200 CPU-minutes, because the repaired OTA and CMFB bring the extracted
-  core to 455 transistors and every stage transient slows with it.
+* The drawn core's bounding box, 40,061 um2, is above its 25,000 um2 row
+  after two recorded attempts. The blocks' own boxes add up to 26,747 um2
+  before any wiring, and the CMFB's rows and the bias row with its
+  decoupling capacitors set the width.
+* The comparators and the clocks are not drawn yet, and the assembled
+  stage has no configuration of its own, so the wiring between the leaf
+  blocks is the floorplan's estimate. The sleep mode and the quick
+  re-trim are not built.
 
 The noise figures take the preamp as settled when the latch decides. Its
 short now opens 32 to 36 ns into ph2, so the preamp settles from zero for

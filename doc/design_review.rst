@@ -434,8 +434,9 @@ from the run named in the datasheet's section on the layout.
      - The stage simulates each drawn block's extraction with its parallel
        fingers merged into one device and its parallel MIM units into one
        plate (reufold/parallel.py), which keeps the drawn junctions,
-       capacitances and mismatch. The model's capacitance deck runs the
-       core only once. The settling deck was not shortened, because its
-       calibration cycles need the whole wake (a run with two cycles less
-       moved the first calibration residue by 1 mV at ss_cold).
+       capacitances and mismatch. The calibration, ramp and settling decks
+       run on KLU. The model's capacitance deck runs the core only once.
+       The settling deck was not shortened, because its calibration cycles
+       need the whole wake (a deck two cycles shorter moved the first
+       calibration residue by 1 mV at ss_cold).
      - the run table of the README, measured in the clean-clone run

@@ -96,6 +96,19 @@ def bridges(text):
     return found or sorted(flat)
 
 
+def flat_paths(text, paths):
+    """A deck's paths to the bridge nodes, as the netlist names them.
+
+    signoff writes a drawn block's inner nets in the decks that it runs as
+    the extraction names them (x1.n becomes x1_n), and a deck composed here
+    must do the same, or its resistor would hold a new node of its own.
+    """
+    for path in paths:
+        if "." not in path:
+            text = text.replace("." + path.replace("_", ".", 1), "." + path)
+    return text
+
+
 def held(name, paths):
     """1 Gohm from each bridge node below instance name to vcm."""
     return "\n".join(f"rbr{name}{number} {name}.{path} vcm 1g" for number, path in enumerate(paths))
@@ -418,7 +431,8 @@ def parameters(folder, header, netlist, noise=True):
     values["ota_gain"] = 10 ** (found["dc_gain_db"] / 20)
 
     if noise:
-        text = decks.compose("model noise", header, netlist, decks.body(ROOT / "benches/noise.sp", netlist))
+        body = decks.body(ROOT / "benches/noise.sp", netlist)
+        text = decks.compose("model noise", header, netlist, flat_paths(body, pins["bridges"]))
         found = decks.run(text, folder / "noise", "noise")
         ktc, amplify, output, preamp, latch = decks.need(
             found, ["ktc_uv", "amplify_uv", "amplify_output_uv", "preamp_uv", "latch_uv"], "noise")

@@ -322,3 +322,10 @@ def test_calibration_residue_matches_the_stage(tmp_path):
     # pol 0's residue falls with code, so a higher residue puts its null higher
     assert found.code - bare.code == pytest.approx(0.2e-3 / step, rel=0.02)
 
+
+
+def test_bridge_paths_follow_a_flat_extraction():
+    deck = "rbrp    xcapdac.xtrimp.bridge vcm 1g noisy=0\nrbrn    xcapdac.xtrimn.bridge vcm 1g noisy=0\n"
+    flat = model.flat_paths(deck, ["xtrimn_bridge", "xtrimp_bridge"])
+    assert flat == deck.replace("xtrimp.bridge", "xtrimp_bridge").replace("xtrimn.bridge", "xtrimn_bridge")
+    assert model.flat_paths(deck, ["xtrimp.bridge", "xtrimn.bridge"]) == deck

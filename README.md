@@ -210,9 +210,17 @@ All figures come from `signoff sim signoff/reufold.toml flow --corner tt` on com
 
 ## 7 Layout
 
-The core is drawn by `layout/core.tcl` and the files it sources, one for each block. Every transistor comes from the kit's Magic generator with its own guard ring and substrate or well tie. Matched devices that share a source are drawn as one diffusion of two-finger units with dummies at both ends: the input pair, the NMOS sinks and the PMOS sources of the OTA in common-centroid order, the bias mirrors interdigitated, and in the CMFB the four pair tails with their diode, the fold sources and the mirror in common-centroid order on shared diffusions, with each pair device split in two halves placed a1 a2 b2 b1 b1 b2 a2 a1. Each side's cascodes are placed symmetrically about the main rows. The drawn core measures 350.8 by 305.9 um (107,310 um2 in its bounding box, from `build/layout/core.gds` of commit 2a9b5a2), up from 74,255 um2 with the larger CMFB and OTA of the repairs; a compact floorplan is the next step of the drawn stage. The blocks are stacked with their ports at the left edge, and all wiring between them runs in one channel, where the summing-node inputs run between vss shields on the far side from the outputs. The figure below is made by `layout/plot.py` from `build/layout/core.gds`.
+Two leaf blocks are drawn, each by a short Magic script from the kit's generators, and each passes DRC and LVS in a configuration of its own, with rows on that block alone.
+
+The core is drawn by `layout/core.tcl` and the files it sources, one for each block. Every transistor comes from the kit's generator with its own guard ring and substrate or well tie. Matched devices that share a source are drawn as one diffusion with dummies at both ends, in common-centroid order, with both drain bands between two source bars. The two halves of the OTA are mirrored about one axis with their boost amplifiers beside them, and each differential pair of nets runs on mirrored tracks. The CMFB's pairs, tails and degeneration resistors are common-centroid in folded rows, and the output short of ph1 is drawn in mirrored halves, so that its clock couples to both outputs alike. vdd and vss run as 4 um TopMetal1 straps over the channels on both sides, and every source bar is fed at both ends and the middle. capdac's nets (the inputs between their vss columns, the outputs, vcmi and vcm) leave at the top edge and the comparators' at the bottom. The script lists the supply straps it draws in `build/layout/core_straps.txt`, and the core's floorplan bench (`python3 -m reufold.core`) takes from them and the block currents simulated at each corner the static drop to each block. It also prints the bounding box and, from the extracted netlist, the capacitance of each net of every differential pair and of every boost amplifier against its twin.
+
+capdac is drawn by `layout/capdac.tcl`. Each side holds Cs and Cf as 9 and 10 interleaved units of 50 fF in a ring of dummies, and the trim array as a 16 by 16 grid of 255 units of 2.17 fF under one bridge plate, with the bridge capacitor beside it. The two sides are mirrored about one axis, the summing and bridge nodes run between vss shields, the inputs, references and controls leave at the outer edge, and the summing nodes, outputs, vcmi and vcm at the edge that faces the core. `layout/nsd.py` adds the nSD layer that Magic leaves off rhigh. Its own row holds the trim step from an AC run at every code on the extracted block.
+
+The figures of both blocks are given in section 8 of the datasheet, from the clean-clone run of section 2. The core's bounding box misses its 25,000 um2 row, and the pending list says why. The figures below are made by `layout/plot.py` from `build/layout/core.gds` and `build/layout/capdac.gds`.
 
 ![core layout](doc/core_layout.png)
+
+![capdac layout](doc/capdac_layout.png)
 
 ## 8 CPU time of the benches
 
