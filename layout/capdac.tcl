@@ -69,23 +69,7 @@ proc small {name type w l x y} {
 # ---- high-resistance poly ----------------------------------------------------------
 # As res, on the kit's rhigh generator, with pads 2.4 um long.
 proc rhi {name w l x y} {
-    lassign [place $name rhigh [list w $w l $l bar 0] $x $y] x1 y1 x2 y2
-    set xc [expr {($x1 + $x2) / 2.0}]
-    set bars [dict create bbox [list $x1 $y1 $x2 $y2]]
-    foreach {term sign} {p 1 n -1} {
-        set yt [expr {$y + $sign * ($l / 2.0 + 0.24)}]
-        rect metal2 [expr {$xc - 0.2}] [expr {$yt - 0.2}] [expr {$xc + 0.2}] [expr {$yt + 0.2}]
-        rect via2 [expr {$xc - 0.1}] [expr {$yt - 0.1}] [expr {$xc + 0.1}] [expr {$yt + 0.1}]
-        set xa [expr {$xc - 1.2}]
-        set xb [expr {$xc + 1.2}]
-        rect metal3 $xa [expr {$yt - 0.2}] $xb [expr {$yt + 0.2}]
-        dict set bars $term [list $xa [expr {$yt - 0.2}] $xb [expr {$yt + 0.2}]]
-        dict set bars ${term}x [expr {$xc - $sign * 0.55}]
-    }
-    set ex [expr {$w / 2.0 + 0.18}]
-    set ey [expr {$l / 2.0 + 0.18}]
-    lappend ::extblock [expr {$xc - $ex}] [expr {$y - $ey}] [expr {$xc + $ex}] [expr {$y + $ey}]
-    return $bars
+    return [res $name $w $l $x $y rhigh 1.2]
 }
 
 # ---- rows ----------------------------------------------------------------------------

@@ -290,26 +290,32 @@ proc tie {bars} {
 }
 
 # ---- resistors ------------------------------------------------------------------
-# A vertical rppd. Its ends get metal3 pads (bars p at the top and n at the
-# bottom), and each end takes its drop 0.55 um to its own side, so that a
-# drop running past the far end never shares its column.
+# A vertical rppd, or another generator's resistor. Its ends get metal3 pads
+# (bars p at the top and n at the bottom), and each end takes its drop
+# 0.55 um to its own side, so that a drop running past the far end never
+# shares its column. A half length gives both pads that length each way.
 set extblock {}
-proc res {name w l x y} {
-    lassign [place $name rppd [list w $w l $l bar 0] $x $y] x1 y1 x2 y2
+proc res {name w l x y {generator rppd} {half 0}} {
+    lassign [place $name $generator [list w $w l $l bar 0] $x $y] x1 y1 x2 y2
     set xc [expr {($x1 + $x2) / 2.0}]
     set bars [dict create bbox [list $x1 $y1 $x2 $y2]]
     foreach {term sign} {p 1 n -1} {
         set yt [expr {$y + $sign * ($l / 2.0 + 0.24)}]
         rect metal2 [expr {$xc - 0.2}] [expr {$yt - 0.2}] [expr {$xc + 0.2}] [expr {$yt + 0.2}]
         rect via2 [expr {$xc - 0.1}] [expr {$yt - 0.1}] [expr {$xc + 0.1}] [expr {$yt + 0.1}]
-        set xa [expr {$xc - 0.2 - ($sign > 0 ? 0.6 : 0)}]
-        set xb [expr {$xc + 0.2 + ($sign < 0 ? 0.6 : 0)}]
+        if {$half > 0} {
+            set xa [expr {$xc - $half}]
+            set xb [expr {$xc + $half}]
+        } else {
+            set xa [expr {$xc - 0.2 - ($sign > 0 ? 0.6 : 0)}]
+            set xb [expr {$xc + 0.2 + ($sign < 0 ? 0.6 : 0)}]
+        }
         rect metal3 $xa [expr {$yt - 0.2}] $xb [expr {$yt + 0.2}]
         dict set bars $term [list $xa [expr {$yt - 0.2}] $xb [expr {$yt + 0.2}]]
         dict set bars ${term}x [expr {$xc - $sign * 0.55}]
     }
 
-    # Magic writes no EXTBlock over an rppd, so its body gets a mask hint
+    # Magic writes no EXTBlock over an rppd or rhigh, so its body gets a mask hint
     set ex [expr {$w / 2.0 + 0.18}]
     set ey [expr {$l / 2.0 + 0.18}]
     lappend ::extblock [expr {$xc - $ex}] [expr {$y - $ey}] [expr {$xc + $ex}] [expr {$y + $ey}]

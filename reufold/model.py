@@ -218,26 +218,15 @@ let omega = 2 * pi * 1e6
 * amplify with d = +1, trim code 0
 alter vsph2 dc = 1
 alter vsselp dc = 1
-ac lin 1 1meg 1meg
-let y_code0 = abs(i(vhp) - i(vhn)) / omega
-echo "y_code0 = $&y_code0"
-""")
+""" + held_current("y_code0"))
     for bit in range(8):
-        lines.append(f"""alter vstrim{bit} dc = 1
-ac lin 1 1meg 1meg
-let y_bit{bit} = abs(i(vhp) - i(vhn)) / omega
-echo "y_bit{bit} = $&y_bit{bit}"
-alter vstrim{bit} dc = 0
-""")
+        lines.append(f"alter vstrim{bit} dc = 1\n" + held_current(f"y_bit{bit}") + f"alter vstrim{bit} dc = 0\n")
     lines.append("""* outputs in amplify: Cf and the coupling
 alter @vhrp[acmag] = 0
 alter @vhrn[acmag] = 0
 alter @vhop[acmag] = 0.5
 alter @vhon[acmag] = -0.5
-ac lin 1 1meg 1meg
-let y_output = abs(i(vhp) - i(vhn)) / omega
-echo "y_output = $&y_output"
-
+""" + held_current("y_output") + """
 * Cf alone, on the references as calibration samples them
 alter vsph2 dc = 0
 alter vsselp dc = 0
@@ -247,12 +236,16 @@ alter @vhop[acmag] = 0
 alter @vhon[acmag] = 0
 alter @vhrp[acmag] = 0.5
 alter @vhrn[acmag] = -0.5
-ac lin 1 1meg 1meg
-let y_feedback = abs(i(vhp) - i(vhn)) / omega
-echo "y_feedback = $&y_feedback"
-.endc
-""")
+""" + held_current("y_feedback") + ".endc\n")
     return "\n".join(lines)
+
+
+def held_current(name):
+    """One AC run and the capacitance that the held summing nodes read."""
+    return f"""ac lin 1 1meg 1meg
+let {name} = abs(i(vhp) - i(vhn)) / omega
+echo "{name} = $&{name}"
+"""
 
 
 CAPS_FIGURES = ["c_total", "y_code0", "y_output", "y_feedback"] + [f"y_bit{bit}" for bit in range(8)]
