@@ -180,15 +180,16 @@ remain, and they set the gain error after calibration.
 =============
 
 The table below gives the worst figure of each row over the five corners,
-from ``signoff run`` in ``.ci/run`` on a clean clone of commit 8151fd1 with
-an empty HOME (44 minutes on 8 cores). The tables of sections 5, 6 and 8
+from ``signoff run`` in ``.ci/run`` on a clean clone of commit 74f9a31 with
+an empty HOME (36.4 minutes on 8 cores). The tables of sections 5, 6, 8 and 9
 and the mismatch range of section 6 are written between their marker
 comments by ``python3 doc/tables.py`` from that run's folder,
 build/signoff/reufold, and are not edited by hand. Each row's description
 comes from the configuration, and its netlist and corner from the run that
-made its worst figure. "Extracted core" means that the drawn core (bias,
-OTA and CMFB) was extracted and every other block simulated as its
-schematic with estimated wire loads. The rows from bootstrap_stress on are
+made its worst figure. "Extracted core, capdac" means that the drawn core
+and capdac were extracted and the comparators, preamp and clock gates
+simulated as their schematics, with the stage's wire loads on every net
+between leaf blocks. The rows from bootstrap_stress on are
 the project's own. Noise figures are kT/C plus ``.noise`` estimates, because
 ngspice has no periodic noise analysis and its devices are silent in
 transient.
@@ -207,39 +208,39 @@ transient.
      - Status
    * - Residue error for a full-scale ramp, trim from pins, typical (function_tt)
      - at most 8 mV
-     - 0.117 mV
+     - 0.209 mV
      - tt
-     - extracted core
+     - extracted core, capdac
      - met
    * - Residue error for a full-scale ramp, trim from pins (function)
      - at most 8 mV
-     - 0.176 mV
-     - ff_hot
-     - extracted core
+     - 0.393 mV
+     - ss_cold
+     - extracted core, capdac
      - met
    * - Residue gain error after calibration, transistors, search acting, count 1 (gain_after_cal)
      - within 0.2%
-     - -0.046%
-     - ss_hot
-     - extracted core
+     - 0.034%
+     - ss_cold
+     - extracted core, capdac
      - met
    * - Residue gain error after calibration over fixed-seed mismatch of capacitors, OTA and comparators (gain_after_cal_mismatch)
      - within 0.2%
-     - -0.043%
-     - tt sample 8
-     - extracted core
+     - 0.038%
+     - tt sample 10
+     - extracted core, capdac
      - met
    * - Residue gain error after calibration, model with noise over 200 wakes, abs(mean) + 3 sigma (gain_after_cal_model)
      - at most 0.2%
-     - 0.097%
-     - ff_hot
-     - extracted core
+     - 0.054%
+     - ff_cold
+     - extracted core, capdac
      - met
    * - Residue error at the end of a 42 ns amplify phase, full-scale step, half-size next stage as load, extracted core (settling)
      - at most 0.4 mV
-     - 0.162 mV
+     - 0.149 mV
      - ss_cold
-     - extracted core
+     - extracted core, capdac
      - met
    * - OTA DC gain across +-0.4 V differential output, extracted (dc_gain)
      - at least 66 dB
@@ -249,13 +250,13 @@ transient.
      - met
    * - Phase margin of the amplify loop, extracted (pm_amplify)
      - at least 60 deg
-     - 78.0 deg
+     - 78.6 deg
      - ff_cold
      - extracted core
      - met
    * - Phase margin of the CMFB loop, extracted (pm_cmfb)
      - at least 50 deg
-     - 78.9 deg
+     - 78.1 deg
      - ff_cold
      - extracted core
      - met
@@ -267,25 +268,25 @@ transient.
      - met
    * - Noise of one calibration comparison referred to the residue, kT/C plus .noise estimate (noise)
      - at most 350 uV
-     - 291.1 uV
+     - 293.6 uV
      - ff_hot
-     - extracted core
+     - extracted core, capdac
      - met
    * - Stage power at 10 MS/s, schematic (power)
      - at most 1.1 mW
-     - 0.856 mW
+     - 0.883 mW
      - tt
-     - extracted core
+     - extracted core, capdac
      - met
    * - Noiseless model against transistors, calibrated gain error (model_agreement)
      - at most 0.05%
-     - 0.031%
-     - ff_cold
-     - extracted core
+     - 0.023%
+     - ss_hot
+     - extracted core, capdac
      - met
    * - Wake: en rising to output common mode within 15 mV of vcm (startup)
      - at most 1000 ns
-     - 570.1 ns
+     - 581.9 ns
      - ff_hot
      - extracted core
      - met
@@ -321,15 +322,15 @@ transient.
      - met
    * - Gain error before calibration at mid-code, stretch (gain_before_cal)
      - within 1%
-     - -0.030%
+     - 0.029%
      - tt
-     - extracted core
+     - extracted core, capdac
      - met
    * - SNDR at 1 MHz of a 10-bit pipeline built from the model with this stage in front, stretch (sndr)
      - at least 58 dB
-     - 58.7 dB
+     - 58.9 dB
      - ff_hot
-     - extracted core
+     - extracted core, capdac
      - met
    * - Worst voltage between two terminals of a bootstrap switch device, above vdd (bootstrap_stress)
      - at most 0 mV
@@ -339,14 +340,14 @@ transient.
      - missed
    * - Phase margin of the NMOS cascode boost loop, worst end of the swing (pm_nboost)
      - at least 60 deg
-     - 73.7 deg
+     - 72.8 deg
      - ff_hot
      - extracted core
      - met
    * - Phase margin of the PMOS cascode boost loop, worst end of the swing (pm_pboost)
      - at least 60 deg
-     - 65.7 deg
-     - ff_cold
+     - 80.0 deg
+     - ff_hot
      - extracted core
      - met
    * - OTA DC gain across +-0.4 V differential output at ss, 1.32 V, -40 C, extracted (dc_gain_ss_1v32)
@@ -357,21 +358,21 @@ transient.
      - met
    * - Output common mode from its target over full swing, ten fixed-seed mismatch samples at tt (output_cm_mismatch)
      - at most 15 mV
-     - 5.9 mV
-     - tt sample 3
+     - 4.8 mV
+     - tt sample 4
      - extracted core
      - met
    * - Noise of one calibration comparison at ff, 1.14 V, 105 C, kT/C plus .noise estimate (noise_1v14_hot)
      - at most 350 uV
-     - 298.7 uV
+     - 298.9 uV
      - ff_hot vdd=1.14
-     - extracted core
+     - extracted core, capdac
      - met
    * - Noiseless model's null against the transistors', in trim codes, from the search trials' residues (null_gap)
      - at most 0.25
-     - 0.20
+     - 0.19
      - ss_hot
-     - extracted core
+     - extracted core, capdac
      - met
 
 .. end tables.py performance
@@ -407,70 +408,70 @@ reversed.
      - SNDR (dB)
    * - tt
      - 128
-     - -0.033
-     - 128.73
+     - 0.027
+     - 128.34
      - 128
-     - -0.043
-     - 128.90
-     - 0.010
-     - 0.17
-     - 0.086
-     - 0.086
-     - 59.2
+     - 0.013
+     - 128.39
+     - 0.014
+     - 0.05
+     - 0.013
+     - 0.013
+     - 59.3
    * - ss_cold
      - 128
-     - -0.022
-     - 128.62
+     - 0.034
+     - 128.22
      - 128
-     - -0.042
-     - 128.79
-     - 0.020
+     - 0.025
+     - 128.39
+     - 0.009
      - 0.17
-     - 0.064
-     - 0.061
-     - 58.8
+     - 0.025
+     - 0.025
+     - 58.9
    * - ss_hot
-     - 128
-     - -0.046
-     - 128.55
-     - 128
-     - -0.054
-     - 128.75
-     - 0.008
-     - 0.20
-     - 0.076
-     - 0.077
-     - 58.8
+     - 127
+     - -0.001
+     - 127.74
+     - 127
+     - -0.025
+     - 127.94
+     - 0.023
+     - 0.19
+     - 0.045
+     - 0.047
+     - 59.0
    * - ff_cold
      - 128
-     - -0.027
-     - 129.11
-     - 129
-     - 0.004
-     - 129.15
-     - 0.031
-     - 0.04
-     - 0.004
-     - 0.004
+     - 0.022
+     - 128.87
+     - 128
+     - 0.019
+     - 128.83
+     - 0.003
+     - 0.05
+     - 0.051
+     - 0.054
      - 59.5
    * - ff_hot
      - 128
-     - -0.043
-     - 128.88
+     - -0.013
+     - 128.24
      - 128
-     - -0.054
-     - 128.86
+     - 0.002
+     - 128.13
+     - 0.014
+     - 0.11
      - 0.011
-     - 0.03
-     - 0.097
-     - 0.097
-     - 58.7
+     - 0.012
+     - 58.9
 
 .. end tables.py calibration
 
 .. begin tables.py mismatch
 
-The 10 mismatch samples at tt gave -0.043% to -0.005% after calibration.
+The 10 mismatch samples at tt gave -0.011% to 0.038% after calibration.
 
 .. end tables.py mismatch
 
@@ -538,6 +539,23 @@ block currents simulated at each corner), and the worst difference of
 extracted capacitance within a differential pair of the core's nets.
 
 .. begin tables.py layout
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Bounding box (um2)
+     - Worst static supply drop (mV)
+     - Worst pair difference (%)
+   * - core
+     - 40,061
+     - 1.42 (ff_hot)
+     - 2.29 (sink)
+   * - capdac
+     - 40,648
+     - not computed
+     - not computed
+
 .. end tables.py layout
 
 The OTA's pairs of nets are given in the table below, as extracted. Each
@@ -545,6 +563,39 @@ boost amplifier's nets are also compared with its twin's, and none of
 those differ by more than the pairs below.
 
 .. begin tables.py pairs
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - First (fF)
+     - Second (fF)
+     - Difference (%)
+   * - inp, inn
+     - 44.87
+     - 44.84
+     - 0.07
+   * - outp, outn
+     - 183.92
+     - 186.28
+     - 1.27
+   * - foldn, foldp
+     - 115.70
+     - 114.94
+     - 0.65
+   * - sinkn, sinkp
+     - 62.33
+     - 63.80
+     - 2.29
+   * - gpn, gpp
+     - 37.35
+     - 37.20
+     - 0.39
+   * - gnn, gnp
+     - 43.08
+     - 42.94
+     - 0.32
+
 .. end tables.py pairs
 
 capdac's trim step and its worst step over the 255 steps of the code are
@@ -554,6 +605,35 @@ so that every step is positive and none adds more than 0.02% to the gain
 error.
 
 .. begin tables.py trim
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim step (% of Cf)
+     - Worst step (% of Cf)
+     - At code
+   * - tt
+     - 0.0775
+     - 0.0488
+     - 128
+   * - ss_cold
+     - 0.0776
+     - 0.0510
+     - 128
+   * - ss_hot
+     - 0.0776
+     - 0.0513
+     - 128
+   * - ff_cold
+     - 0.0773
+     - 0.0462
+     - 128
+   * - ff_hot
+     - 0.0773
+     - 0.0461
+     - 128
+
 .. end tables.py trim
 
 The core and capdac are shown below, drawn by ``layout/plot.py`` from
@@ -582,107 +662,113 @@ The table below gives them, from the run of section 5.
      - ff_cold
      - ff_hot
    * - Cs without trim (fF)
-     - 448.8
-     - 493.3
-     - 493.6
-     - 404.1
-     - 404.4
+     - 458.8
+     - 502.9
+     - 503.1
+     - 414.5
+     - 414.7
    * - Cf (fF)
-     - 500
-     - 549.6
-     - 549.9
-     - 450.2
-     - 450.5
-   * - Summing node to ground (fF)
-     - 239.1
-     - 251.2
-     - 244.3
-     - 244
-     - 242.2
-   * - Bridge capacitor (fF)
-     - 128.3
-     - 140.9
-     - 141
-     - 115.6
-     - 115.6
-   * - Bridge node to ground (fF)
-     - 12.37
-     - 13.42
-     - 13.47
-     - 11.27
-     - 11.31
+     - 508.5
+     - 557.4
+     - 557.7
+     - 459.3
+     - 459.5
+   * - Rest of the summing node, trim array included (fF)
+     - 380.5
+     - 401.6
+     - 394.6
+     - 376.5
+     - 374.5
    * - Output to summing node (fF)
-     - 0.15
-     - 0.165
-     - 0.165
+     - 0.151
+     - 0.106
+     - 0.164
      - 0.135
      - 0.135
+   * - Weight of trim bit 0 at the summing node (fF)
+     - 0.433
+     - 0.475
+     - 0.472
+     - 0.394
+     - 0.394
+   * - Weight of trim bit 7 at the summing node (fF)
+     - 50.22
+     - 55.16
+     - 55.18
+     - 45.26
+     - 45.28
+   * - Weight of all eight trim bits (fF)
+     - 100.2
+     - 110
+     - 110.1
+     - 90.3
+     - 90.34
    * - OTA DC gain, least over the swing (dB)
-     - 88.33
+     - 88.32
      - 89.6
-     - 79.1
+     - 79.09
      - 95.87
-     - 81.44
+     - 81.43
    * - Closed-loop time constant (ns)
-     - 1.802
-     - 0.9929
-     - 2.502
-     - 1.298
-     - 2.244
+     - 2.121
+     - 1.364
+     - 2.821
+     - 1.555
+     - 2.461
    * - Steepest slope of a full-scale step (V/ns)
-     - 0.1349
-     - 0.1283
-     - 0.09113
-     - 0.1717
-     - 0.1812
+     - 0.08514
+     - 0.1192
+     - 0.07324
+     - 0.1187
+     - 0.1322
    * - Remainder at 42 ns of the full-scale step (mV)
-     - 0.0759
-     - 0.1619
-     - 0.067
-     - 0.0744
-     - 0.0161
+     - 0.0623
+     - 0.1493
+     - 0.0465
+     - 0.0859
+     - 0.0205
    * - Zero latch clocked after ph2 rises (ns)
-     - 48.69
-     - 48.35
-     - 48.16
-     - 49.14
+     - 48.39
+     - 47.93
+     - 47.74
      - 48.96
+     - 48.77
    * - Remainder at the latch of the full-scale step (mV)
-     - 0.052
-     - 0.124
-     - 0.0561
-     - 0.0463
-     - 0.0058
+     - 0.0693
+     - 0.1315
+     - 0.0395
+     - 0.0628
+     - 0.021
    * - Residue read as zero by the zero comparison, pol 0 (uV)
+     - -1.94
+     - -1.933
+     - -1.917
      - -1.941
-     - -1.934
-     - -1.937
-     - -1.941
-     - -1.944
+     - -1.942
    * - Residue read as zero by the zero comparison, pol 1 (uV)
      - -1.941
-     - -1.934
-     - -1.943
+     - -1.933
+     - 1.917
      - -1.941
-     - -1.945
+     - -1.947
    * - Sampled kT/C at the residue (uV)
-     - 207
-     - 173.3
-     - 220
-     - 194.6
-     - 247.6
+     - 207.9
+     - 174.1
+     - 221.1
+     - 195.4
+     - 248.5
    * - OTA in amplify at the comparison (uV)
-     - 99.79
-     - 89.38
-     - 126.1
-     - 80.83
-     - 139.7
+     - 102.2
+     - 98.27
+     - 130.4
+     - 83.05
+     - 143.2
    * - OTA in amplify at the residue, closed-loop band (uV)
-     - 231.6
-     - 301.5
-     - 269.9
-     - 202.6
-     - 266.6
+     - 223.5
+     - 307
+     - 260.8
+     - 192.9
+     - 252.1
    * - Preamp and latch at the residue (uV)
      - 44.83
      - 31.71
@@ -690,11 +776,11 @@ The table below gives them, from the run of section 5.
      - 34.08
      - 62.67
    * - Amplify loop phase margin, model loop (deg)
-     - 81.04
-     - 69.64
-     - 84.36
-     - 77.63
-     - 79.01
+     - 81.81
+     - 62.31
+     - 82.42
+     - 79.91
+     - 78.07
 
 .. end tables.py parameters
 
@@ -750,6 +836,8 @@ The items below are open, and each is listed in ``signoff/pending``.
   after two recorded attempts. The blocks' own boxes add up to 26,747 um2
   before any wiring, and the CMFB's rows and the bias row with its
   decoupling capacitors set the width.
+* The sign-off took 36.4 minutes on 8 cores, over its 30-minute aim,
+  and 198 CPU-minutes, within the 200 that a 2-core machine needs.
 * The comparators and the clocks are not drawn yet, and the assembled
   stage has no configuration of its own, so the wiring between the leaf
   blocks is the floorplan's estimate. The sleep mode and the quick

@@ -31,7 +31,7 @@ MARKERS = {"rst": (".. begin tables.py {name}", ".. end tables.py {name}"),
 # Decimal places by unit
 PLACES = {"mV": 3, "%": 3, "dB": 1, "deg": 1, "uV": 1, "mW": 3, "ns": 1, "": 0}
 PLACES_BY_ROW = {"logic_setup": 3, "logic_hold": 3, "output_cm": 1, "output_cm_mismatch": 1, "null_gap": 2}
-EXTRACTED     = re.compile(r"^\*\s*(\w+), extracted by Magic", re.MULTILINE)
+EXTRACTED     = re.compile(r"^\*\s*(\w+), extracted by (?:Magic|the project)", re.MULTILINE)
 FLOW_CORNER   = re.compile(r"^(\w+): setup slack (\S+) ns, hold slack (\S+) ns$", re.MULTILINE)
 
 # Model parameters: (log name, what the datasheet calls it)
@@ -256,8 +256,8 @@ def block_area(run, block):
     report = run.parent / block / "report.json"
     try:
         figures = json.loads(report.read_text())["figures"]
-        return float(figures[f"{block}.area_um2"]["value"])
-    except (OSError, ValueError, KeyError) as error:
+        return float(figures[f"{block}.area_um2"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
         raise TableError(f"{report}: no figure {block}.area_um2 ({error})") from None
 
 

@@ -141,7 +141,7 @@ def write_blocks(folder, drops, pair_pcts):
     for block, area in (("core", 40061.5), ("capdac", 40648.0)):
         (folder / block).mkdir(parents=True, exist_ok=True)
         (folder / block / "report.json").write_text(json.dumps(
-            {"figures": {f"{block}.area_um2": {"value": area, "recorded": True, "scale": None}}}))
+            {"figures": {f"{block}.area_um2": area}}))
     for corner, drop in zip(tables.CORNERS, drops):
         lines = [f"supply_drop_mv = {drop}"]
         for name, pct in pair_pcts.items():

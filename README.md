@@ -26,40 +26,40 @@ The signal path and the calibration loop are shown below.
 
 ## 2 Results
 
-The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and ten mismatch samples at tt where a row has them. Every figure comes from `signoff run` (the run that `make check` makes) in `.ci/run` on a clean clone of commit 8151fd1 with an empty HOME, which was green in 44 minutes on 8 cores. This table and the next are written between their marker comments by `python3 doc/tables.py build/signoff/reufold` from that run's folder, and are not edited by hand: each row's description comes from the configuration, and its netlist and corner from the run that made its worst figure. "Extracted core" means that the drawn core (bias, OTA and CMFB) was extracted and every other block simulated as its schematic with estimated wire loads; the model's rows name the netlist that its block simulations used. Noise figures are kT/C plus `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The rows from bootstrap_stress on are the project's own, not the specification's.
+The table below gives the worst figure of each row over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and ten mismatch samples at tt where a row has them. Every figure comes from `signoff run` (the run that `make check` makes) in `.ci/run` on a clean clone of commit 74f9a31 with an empty HOME, which was green in 36.4 minutes on 8 cores and 198 CPU-minutes. This table and the next are written between their marker comments by `python3 doc/tables.py build/signoff/reufold` from that run's folder, and are not edited by hand: each row's description comes from the configuration, and its netlist and corner from the run that made its worst figure. "Extracted core, capdac" means that the drawn core and capdac were extracted and the comparators, preamp and clock gates simulated as their schematics, with the stage's wire loads on every net between leaf blocks; the model's rows name the netlist that its block simulations used. Noise figures are kT/C plus `.noise` estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The rows from bootstrap_stress on are the project's own, not the specification's.
 
 <!-- begin tables.py performance -->
 
 | Row | Limit | Worst | At | Netlist | Status |
 |---|---|---|---|---|---|
-| Residue error for a full-scale ramp, trim from pins, typical (function_tt) | at most 8 mV | 0.117 mV | tt | extracted core | met |
-| Residue error for a full-scale ramp, trim from pins (function) | at most 8 mV | 0.176 mV | ff_hot | extracted core | met |
-| Residue gain error after calibration, transistors, search acting, count 1 (gain_after_cal) | within 0.2% | -0.046% | ss_hot | extracted core | met |
-| Residue gain error after calibration over fixed-seed mismatch of capacitors, OTA and comparators (gain_after_cal_mismatch) | within 0.2% | -0.043% | tt sample 8 | extracted core | met |
-| Residue gain error after calibration, model with noise over 200 wakes, abs(mean) + 3 sigma (gain_after_cal_model) | at most 0.2% | 0.097% | ff_hot | extracted core | met |
-| Residue error at the end of a 42 ns amplify phase, full-scale step, half-size next stage as load, extracted core (settling) | at most 0.4 mV | 0.162 mV | ss_cold | extracted core | met |
+| Residue error for a full-scale ramp, trim from pins, typical (function_tt) | at most 8 mV | 0.209 mV | tt | extracted core, capdac | met |
+| Residue error for a full-scale ramp, trim from pins (function) | at most 8 mV | 0.393 mV | ss_cold | extracted core, capdac | met |
+| Residue gain error after calibration, transistors, search acting, count 1 (gain_after_cal) | within 0.2% | 0.034% | ss_cold | extracted core, capdac | met |
+| Residue gain error after calibration over fixed-seed mismatch of capacitors, OTA and comparators (gain_after_cal_mismatch) | within 0.2% | 0.038% | tt sample 10 | extracted core, capdac | met |
+| Residue gain error after calibration, model with noise over 200 wakes, abs(mean) + 3 sigma (gain_after_cal_model) | at most 0.2% | 0.054% | ff_cold | extracted core, capdac | met |
+| Residue error at the end of a 42 ns amplify phase, full-scale step, half-size next stage as load, extracted core (settling) | at most 0.4 mV | 0.149 mV | ss_cold | extracted core, capdac | met |
 | OTA DC gain across +-0.4 V differential output, extracted (dc_gain) | at least 66 dB | 79.1 dB | ss_hot | extracted core | met |
-| Phase margin of the amplify loop, extracted (pm_amplify) | at least 60 deg | 78.0 deg | ff_cold | extracted core | met |
-| Phase margin of the CMFB loop, extracted (pm_cmfb) | at least 50 deg | 78.9 deg | ff_cold | extracted core | met |
+| Phase margin of the amplify loop, extracted (pm_amplify) | at least 60 deg | 78.6 deg | ff_cold | extracted core | met |
+| Phase margin of the CMFB loop, extracted (pm_cmfb) | at least 50 deg | 78.1 deg | ff_cold | extracted core | met |
 | Output common mode from its target over full swing (output_cm) | at most 15 mV | 4.3 mV | ff_cold | extracted core | met |
-| Noise of one calibration comparison referred to the residue, kT/C plus .noise estimate (noise) | at most 350 uV | 291.1 uV | ff_hot | extracted core | met |
-| Stage power at 10 MS/s, schematic (power) | at most 1.1 mW | 0.856 mW | tt | extracted core | met |
-| Noiseless model against transistors, calibrated gain error (model_agreement) | at most 0.05% | 0.031% | ff_cold | extracted core | met |
-| Wake: en rising to output common mode within 15 mV of vcm (startup) | at most 1000 ns | 570.1 ns | ff_hot | extracted core | met |
+| Noise of one calibration comparison referred to the residue, kT/C plus .noise estimate (noise) | at most 350 uV | 293.6 uV | ff_hot | extracted core, capdac | met |
+| Stage power at 10 MS/s, schematic (power) | at most 1.1 mW | 0.883 mW | tt | extracted core, capdac | met |
+| Noiseless model against transistors, calibrated gain error (model_agreement) | at most 0.05% | 0.023% | ss_hot | extracted core, capdac | met |
+| Wake: en rising to output common mode within 15 mV of vcm (startup) | at most 1000 ns | 581.9 ns | ff_hot | extracted core | met |
 | Self-checking bench of the calibration logic around the model (logic_bench) | at most 0 | 0 | no corner | no SPICE netlist | met |
 | Reset test in Icarus, unknown outputs after reset (logic_reset) | at most 0 | 0 | no corner | no SPICE netlist | met |
 | Worst setup slack of the routed logic at the slow and fast corners, 5% derate (logic_setup) | at least 0 ns | 1.848 ns | slow Liberty | no SPICE netlist | met |
 | Worst hold slack of the routed logic at the slow and fast corners, 5% derate (logic_hold) | at least 0 ns | 0.128 ns | fast Liberty | no SPICE netlist | met |
 | Routing violations of the logic after detailed routing (logic_route) | at most 0 | 0 | no corner | no SPICE netlist | met |
-| Gain error before calibration at mid-code, stretch (gain_before_cal) | within 1% | -0.030% | tt | extracted core | met |
-| SNDR at 1 MHz of a 10-bit pipeline built from the model with this stage in front, stretch (sndr) | at least 58 dB | 58.7 dB | ff_hot | extracted core | met |
+| Gain error before calibration at mid-code, stretch (gain_before_cal) | within 1% | 0.029% | tt | extracted core, capdac | met |
+| SNDR at 1 MHz of a 10-bit pipeline built from the model with this stage in front, stretch (sndr) | at least 58 dB | 58.9 dB | ff_hot | extracted core, capdac | met |
 | Worst voltage between two terminals of a bootstrap switch device, above vdd (bootstrap_stress) | at most 0 mV | 29.826 mV | ss_cold | schematic | missed |
-| Phase margin of the NMOS cascode boost loop, worst end of the swing (pm_nboost) | at least 60 deg | 73.7 deg | ff_hot | extracted core | met |
-| Phase margin of the PMOS cascode boost loop, worst end of the swing (pm_pboost) | at least 60 deg | 65.7 deg | ff_cold | extracted core | met |
+| Phase margin of the NMOS cascode boost loop, worst end of the swing (pm_nboost) | at least 60 deg | 72.8 deg | ff_hot | extracted core | met |
+| Phase margin of the PMOS cascode boost loop, worst end of the swing (pm_pboost) | at least 60 deg | 80.0 deg | ff_hot | extracted core | met |
 | OTA DC gain across +-0.4 V differential output at ss, 1.32 V, -40 C, extracted (dc_gain_ss_1v32) | at least 66 dB | 94.8 dB | ss_cold vdd=1.32 | extracted core | met |
-| Output common mode from its target over full swing, ten fixed-seed mismatch samples at tt (output_cm_mismatch) | at most 15 mV | 5.9 mV | tt sample 3 | extracted core | met |
-| Noise of one calibration comparison at ff, 1.14 V, 105 C, kT/C plus .noise estimate (noise_1v14_hot) | at most 350 uV | 298.7 uV | ff_hot vdd=1.14 | extracted core | met |
-| Noiseless model's null against the transistors', in trim codes, from the search trials' residues (null_gap) | at most 0.25 | 0.20 | ss_hot | extracted core | met |
+| Output common mode from its target over full swing, ten fixed-seed mismatch samples at tt (output_cm_mismatch) | at most 15 mV | 4.8 mV | tt sample 4 | extracted core | met |
+| Noise of one calibration comparison at ff, 1.14 V, 105 C, kT/C plus .noise estimate (noise_1v14_hot) | at most 350 uV | 298.9 uV | ff_hot vdd=1.14 | extracted core, capdac | met |
+| Noiseless model's null against the transistors', in trim codes, from the search trials' residues (null_gap) | at most 0.25 | 0.19 | ss_hot | extracted core, capdac | met |
 
 <!-- end tables.py performance -->
 
@@ -69,15 +69,15 @@ The calibration is given at each corner in the table below, from the same run. T
 
 | Corner | Transistor code | Transistors (%) | Transistor null | Model code | Noiseless model (%) | Model null | Model gap (%) | Null gap (codes) | abs(mean) + 3 sigma, comparison error as measured (%) | The same, reversed (%) | SNDR (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 128 | -0.033 | 128.73 | 128 | -0.043 | 128.90 | 0.010 | 0.17 | 0.086 | 0.086 | 59.2 |
-| ss_cold | 128 | -0.022 | 128.62 | 128 | -0.042 | 128.79 | 0.020 | 0.17 | 0.064 | 0.061 | 58.8 |
-| ss_hot | 128 | -0.046 | 128.55 | 128 | -0.054 | 128.75 | 0.008 | 0.20 | 0.076 | 0.077 | 58.8 |
-| ff_cold | 128 | -0.027 | 129.11 | 129 | 0.004 | 129.15 | 0.031 | 0.04 | 0.004 | 0.004 | 59.5 |
-| ff_hot | 128 | -0.043 | 128.88 | 128 | -0.054 | 128.86 | 0.011 | 0.03 | 0.097 | 0.097 | 58.7 |
+| tt | 128 | 0.027 | 128.34 | 128 | 0.013 | 128.39 | 0.014 | 0.05 | 0.013 | 0.013 | 59.3 |
+| ss_cold | 128 | 0.034 | 128.22 | 128 | 0.025 | 128.39 | 0.009 | 0.17 | 0.025 | 0.025 | 58.9 |
+| ss_hot | 127 | -0.001 | 127.74 | 127 | -0.025 | 127.94 | 0.023 | 0.19 | 0.045 | 0.047 | 59.0 |
+| ff_cold | 128 | 0.022 | 128.87 | 128 | 0.019 | 128.83 | 0.003 | 0.05 | 0.051 | 0.054 | 59.5 |
+| ff_hot | 128 | -0.013 | 128.24 | 128 | 0.002 | 128.13 | 0.014 | 0.11 | 0.011 | 0.012 | 58.9 |
 
 <!-- end tables.py calibration -->
 
-Both nulls come from the residues of the search trials, read as the zero latch is clocked, and the model lands within 0.20 code of the transistors' at every corner. Every transistor search ended at code 128. At ss_hot, whose null is 128.55, it ended one code high before the zero comparison's repair. At ff_cold the two passes' crossings lie at 128.85 and 129.37, so the final code should be 129, as the model's is, and one trial within about 0.4 code of zero was decided the wrong way; its cause was not isolated. The model's 200 wakes end at 128 or 129 at tt and ss_hot, where the null lies near mid-code, so the spread is no longer hidden. The zero comparison's bench reads the same error, -1.9 uV for both polarities, at every corner, which is within its 4 uV resolution, so the runs with that error as measured and reversed differ by 0.003% at most. The ten mismatch samples at tt gave -0.043% to -0.005% after calibration. The OTA's amplify term of the comparison noise at ff_hot is 139.7 uV (151.1 uV at 1.14 V), of 291.1 uV (298.7 uV) in all, with 247.6 uV of kT/C, from the noise bench in the same run. The same run of `signoff/core.toml` passed DRC and LVS of the drawn core (107,310 um2 in its bounding box), its extraction, the OTA's DC gain on the extracted core at every corner and the planted layout fault, and ended SIGNOFF PASS. The stage's configuration ended SIGNOFF OPEN, on the bootstrap row and on two planted slips of the NMOS boost tail that the model's row no longer catches, as listed in `signoff/pending`. Its other planted faults (the CMFB pair, the resistor of the NMOS boost reference and the dropped rounding of the logic) were caught.
+Both nulls come from the residues of the search trials, read as the zero latch is clocked, and the model lands within 0.19 code of the transistors' at every corner. The transistor searches ended at code 128, and at 127 at ss_hot, whose null is 127.74. The zero comparison's bench reads -1.92 to -1.95 uV at every corner and polarity, except +1.92 uV for pol 1 at one corner, within its 4 uV resolution, so the runs with that error as measured and reversed differ by 0.003% at most. The ten mismatch samples at tt gave -0.011% to 0.038% after calibration. The OTA's amplify term of the comparison noise at ff_hot is 143.2 uV (150.0 uV at 1.14 V), of 293.6 uV (298.9 uV) in all, with 248.5 uV of kT/C, from the noise bench in the same run. The same run of `signoff/capdac.toml` passed DRC and LVS of capdac (40,648 um2 in its bounding box), its trim-step row at every corner and its planted layout fault, and ended SIGNOFF PASS. The run of `signoff/core.toml` passed DRC, LVS, the OTA's DC gain, the pair balance and the supply drop at every corner and its planted layout fault, and ended SIGNOFF OPEN on the core's area (40,061 um2 against 25,000). The stage's configuration ended SIGNOFF OPEN, on the bootstrap row and on two planted slips of the NMOS boost tail that the model's row does not catch, as listed in `signoff/pending`. Its other planted faults (the CMFB pair, the resistor of the NMOS boost reference and the dropped rounding of the logic) were caught.
 
 The mismatch of the blocks is shown by `benches/blocks/offset.sp`, run by `signoff sim signoff/reufold.toml offset --corner tt --samples 10` on the working tree of commit 8151fd1 with the extracted core, over the same ten seeds as the sign-off. The table below gives its figures.
 
@@ -99,15 +99,15 @@ The stage's main job, the 41-point ramp at the typical corner with the trim at m
 
     make ramp
 
-The drawn core, written to `build/layout/core.gds`:
+The drawn core and capdac, written to `build/layout/core.gds` and `build/layout/capdac.gds`, and their extractions with the parallel devices merged, in `build/extracted/`:
 
-    make layout
+    make layout capdac extracted
 
 The tests and the sign-off, as CI runs them:
 
     make check
 
-`make check` builds the d_cosim library from `rtl/` and the core's layout from `layout/`, runs the tests in `tests/`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The configuration `signoff/reufold.toml` holds the stage's rows, with the core extracted from its layout. `make extracted` writes Magic's extraction of the core with `signoff extract` and merges its parallel fingers with `reufold/parallel.py`, and the stage's configuration names that netlist as its own extraction of the core. Fingers of one size with the same gate, bulk and channel nets become one device with m fingers, whose junction areas and perimeters are the fingers' sums on each net divided by m. A finger whose four terminals lie on one net is dropped, and a finger that Magic gave no source area keeps its own line, because the kit's subcircuit then takes default junction sizes. The kit scales each device's mismatch by the square root of its whole area, so a merged device draws the mismatch of its fingers' sum. The merge takes the core from 455 transistors to 111 and the stage's transients to less than half their time. The settling deck of the clean-clone run of commit 8151fd1 at tt, run again by hand with the merged core in place of Magic's netlist, took 27 s instead of 68 s, and moved the settling error by 0.1 uV, the residue at the latch by 0.4 uV and the calibration residues by 0.005 uV. The configuration `signoff/core.toml` holds the core alone: DRC and LVS of the drawn core, its extraction, the OTA's DC gain on the extracted core at every corner, and the planted layout fault.
+`make check` builds the d_cosim library from `rtl/` and the two drawn blocks from `layout/`, runs the tests in `tests/`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The configuration `signoff/reufold.toml` holds the stage's rows, with the core and capdac extracted from their layouts. `make extracted` writes Magic's extraction of each drawn block with `signoff extract` and merges its parallel devices with `reufold/parallel.py`, and the stage's configuration names those netlists as its own extractions. Fingers of one size with the same gate, bulk and channel nets become one device with m fingers, whose junction areas and perimeters are the fingers' sums on each net divided by m. A finger whose four terminals lie on one net is dropped, and a finger that Magic gave no source area keeps its own line, because the kit's subcircuit then takes default junction sizes. The kit scales each device's mismatch by the square root of its whole area, so a merged device draws the mismatch of its fingers' sum. MIM units that join the same two nets become one plate of their summed area and perimeter, which the kit's model reads exactly as it reads the units, with the mismatch of their whole area, and a unit with both plates on one net (a dummy) is dropped. The merge takes the core from 455 transistors to 111 and capdac from 316 to 212 and from 610 MIM units to 30 plates, and the stage's transients to less than half their time. The settling deck of the clean-clone run of commit 8151fd1 at tt, run again by hand with the merged core in place of Magic's netlist, took 27 s instead of 68 s, and moved the settling error by 0.1 uV, the residue at the latch by 0.4 uV and the calibration residues by 0.005 uV. The configurations `signoff/core.toml` and `signoff/capdac.toml` hold each drawn block alone: DRC and LVS, the extraction as Magic writes it, the block's own rows at every corner (the OTA's DC gain and the core's area, pair balance and supply drop; capdac's trim step and worst step), and a planted layout fault each.
 
 The calibration logic through the OpenROAD flow, with its slack and routing figures:
 
@@ -224,26 +224,28 @@ The figures of both blocks are given in section 8 of the datasheet, from the cle
 
 ## 8 CPU time of the benches
 
-Design review finding R6 caps the calibration and ramp decks at 3 CPU-minutes each at tt and every other deck at 1. The table below gives the time of each bench's runs in the clean-clone run of `.ci/run` on commit 8151fd1, taken from the first and last file that each run wrote. The runs went eight at a time on 8 cores, one thread each, so each figure is close to that run's CPU time.
+The table below gives the time of each bench's runs in the clean-clone run of `.ci/run` on commit 74f9a31, taken from the first and last file that each run wrote. The runs went eight at a time on 8 cores, one thread each, so each figure is close to that run's CPU time.
 
 | Bench | Runs | Seconds at tt | Seconds in all |
 |---|---|---|---|
-| calibration, with its model gap at the corners | 15 | 527 | 6,656 |
-| ramp | 5 | 308 | 1,549 |
-| model | 5 | 234 | 1,164 |
-| noise | 6 | 59 | 365 |
-| bootstrap | 5 | 63 | 320 |
-| settling | 5 | 62 | 303 |
-| flow | 1 | 113 | 113 |
-| stability | 5 | 20 | 110 |
-| boost | 5 | 21 | 96 |
-| power | 1 | 85 | 85 |
-| common_mode | 15 | 5 | 71 |
-| ota | 6 | 8 | 53 |
-| startup | 5 | 8 | 40 |
+| calibration, with its model gap at the corners | 15 | 396 | 5,009 |
+| ramp | 5 | 218 | 1,120 |
+| model | 5 | 224 | 1,074 |
+| noise | 6 | 90 | 485 |
+| bootstrap | 5 | 79 | 385 |
+| settling | 5 | 48 | 221 |
+| flow | 1 | 121 | 121 |
+| power | 1 | 75 | 75 |
+| boost | 5 | 8 | 40 |
+| stability | 5 | 8 | 37 |
+| common_mode | 15 | 1 | 26 |
+| startup | 5 | 3 | 17 |
+| ota | 6 | 1 | 15 |
 | logic | 1 | 1 | 1 |
+| capdac's trim step (signoff/capdac.toml) | 5 | 41 | 250 |
+| the core's OTA and floorplan (signoff/core.toml) | 10 | 14 | 72 |
 
-The rows took 182 of these minutes, and the planted faults about 60 more, most of them in the model bench, which each of the three faults of the model's row runs at every corner. The calibration, ramp and model benches are over their caps, and the whole run is over the 200 CPU-minutes that a 2-core machine needs to finish within CI's 120 minutes, because the repaired OTA and CMFB bring the extracted core from 314 to 455 transistors and every stage transient slows with it. The run took 44 minutes on 8 cores and 246 CPU-minutes (the user and system time of the whole script), as listed in `signoff/pending`.
+The stage's rows took 1,106 s of wall time and its planted faults 905 s, most of them in the model bench, which each of the three faults of the model's row runs at every corner. The whole run took 36.4 minutes on 8 cores and 198 CPU-minutes (the user and system time of the whole script), within the 200 CPU-minutes that a 2-core machine needs to finish within CI's 120 minutes and over the 30-minute aim, as listed in `signoff/pending`. The drawn blocks' extractions are simulated with their parallel devices merged (section 3), the calibration, ramp and settling decks run on KLU, and the model's capacitance deck carries the core in one AC run only. Design review finding R6 capped the calibration and ramp decks at 3 CPU-minutes each at tt and every other deck at 1; with the core and capdac drawn, the calibration, ramp and model benches are over those caps.
 
 ## 9 Files
 
