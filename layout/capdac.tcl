@@ -154,30 +154,10 @@ proc riser {x ya yb} {
     return $x
 }
 
-# As drop, trying every free column along the bar, nearest first.
+# As drop, trying every free column along the bar at half the pitch, nearest
+# first, with at least 0.8 um of metal4 for its area rule.
 proc reach {bars term x y} {
-    lassign [dict get $bars $term] x1 y1 x2 y2
-    set yb [expr {($y1 + $y2) / 2.0}]
-    set up [expr {$y > $yb ? 1 : -1}]
-    set ya [expr {$yb - $up * (($y2 - $y1) / 2.0 + 0.06)}]
-    set ye [expr {$y + $up * 0.16}]
-    set chosen ""
-    for {set step 0} {$step < 40} {incr step} {
-        foreach sign {1 -1} {
-            set xs [expr {$x + $sign * $step * 0.105}]
-            if {$chosen ne "" || $xs < $x1 + 0.15 || $xs > $x2 - 0.15} continue
-            if {[free $xs [min $ya $ye] [max $ya $ye]]} {set chosen $xs}
-        }
-    }
-    if {$chosen eq ""} {set chosen $x}
-    set x $chosen
-    # at least 0.8 um of metal4, for its area rule
-    if {abs($ye - $ya) < 0.8} {set ye [expr {$ya + $up * 0.8}]}
-    claim $x [min $ya $ye] [max $ya $ye]
-    rect via3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
-    rect metal4 [expr {$x - 0.1}] $ya [expr {$x + 0.1}] $ye
-    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    return $x
+    return [drop $bars $term $x $y 0.105 39 0.8]
 }
 
 # As net, with the columns of other lines that already reach the trunk.

@@ -394,16 +394,20 @@ proc claim {x ya yb} {
     lappend ::verticals [list $x $ya $yb $::current]
 }
 
-# a via3 on a metal3 bar near x, a metal4 drop to the trunk at y, and a via4
-proc drop {bars term x y} {
+# a via3 on a metal3 bar near x, a metal4 drop to the trunk at y, and a via4.
+# The first free column within steps pitches of x is taken, nearest first,
+# and the metal4 is made at least least um long.
+proc drop {bars term x y {pitch 0.21} {steps 6} {least 0}} {
     lassign [dict get $bars $term] x1 y1 x2 y2
     set yb [expr {($y1 + $y2) / 2.0}]
     set up [expr {$y > $yb ? 1 : -1}]
     set ya [expr {$yb - $up * (($y2 - $y1) / 2.0 + 0.06)}]
     set ye [expr {$y + $up * 0.16}]
     set chosen $x
-    foreach step {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6} {
-        set xs [expr {$x + $step * 0.21}]
+    set order {0}
+    for {set step 1} {$step <= $steps} {incr step} {lappend order $step [expr {-$step}]}
+    foreach step $order {
+        set xs [expr {$x + $step * $pitch}]
         if {$xs < $x1 + 0.15 || $xs > $x2 - 0.15} continue
         if {[free $xs [min $ya $ye] [max $ya $ye]]} {
             set chosen $xs
@@ -411,6 +415,7 @@ proc drop {bars term x y} {
         }
     }
     set x $chosen
+    if {abs($ye - $ya) < $least} {set ye [expr {$ya + $up * $least}]}
     claim $x [min $ya $ye] [max $ya $ye]
     rect via3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
     rect metal4 [expr {$x - 0.1}] $ya [expr {$x + 0.1}] $ye

@@ -109,6 +109,16 @@ def flat_paths(text, paths):
     return text
 
 
+def capdac_copy(name, wiring, pins, switched, references, vcmi, sums, outputs, vbn, cmfb):
+    """A capdac instance, the stage's wire loads on its nets and its bridges held."""
+    dac = instance(name, "capdac", pins["capdac"], dict(
+        switched, vdd="vdd", vss="0", vinp="vcm", vinn="vcm", vrefp=references[0], vrefn=references[1], vcm="vcm",
+        vcmi=vcmi, sump=sums[0], sumn=sums[1], voutp=outputs[0], voutn=outputs[1]))
+    loads = wires(wiring, pins["stage_wires"], dict(
+        sump=sums[0], sumn=sums[1], voutp=outputs[0], voutn=outputs[1], vcmi=vcmi, vbn=vbn, cmfb=cmfb), switched)
+    return [dac, loads, held(name, pins["bridges"])]
+
+
 def held(name, paths):
     """1 Gohm from each bridge node below instance name to vcm."""
     return "\n".join(f"rbr{name}{number} {name}.{path} vcm 1g" for number, path in enumerate(paths))
@@ -158,12 +168,8 @@ def caps_core_deck(pins):
 xcore   vdd 0 iref en vcm kp kn kon kop kcmi kbn kcmfb kcmfb on off core
 vkrp    krp 0 0.75
 vkrn    krn 0 0.35""")
-    lines.append(instance("xcapk", "capdac", pins["capdac"], dict(
-        switched, vdd="vdd", vss="0", vinp="vcm", vinn="vcm", vrefp="krp", vrefn="krn", vcm="vcm", vcmi="kcmi",
-        sump="kp", sumn="kn", voutp="vcm", voutn="vcm")))
-    lines.append(wires("xwirek", pins["stage_wires"], dict(
-        sump="kp", sumn="kn", voutp="vcm", voutn="vcm", vcmi="kcmi", vbn="kbn", cmfb="kcmfb"), switched))
-    lines.append(held("xcapk", pins["bridges"]))
+    lines += capdac_copy("xcapk", "xwirek", pins, switched, ("krp", "krn"), "kcmi", ("kp", "kn"), ("vcm", "vcm"),
+                         "kbn", "kcmfb")
     lines.append("""rdckp   kp kcmi 1g noisy=0
 rdckn   kn kcmi 1g noisy=0
 ikp     0 kp dc 0 ac 1
@@ -204,12 +210,8 @@ vhrp    hrp  0 dc 0.75 ac 0.5
 vhrn    hrn  0 dc 0.35 ac -0.5
 vhop    hop  0 dc 0.55 ac 0
 vhon    hon  0 dc 0.55 ac 0""")
-    lines.append(instance("xcaph", "capdac", pins["capdac"], dict(
-        switched, vdd="vdd", vss="0", vinp="vcm", vinn="vcm", vrefp="hrp", vrefn="hrn", vcm="vcm", vcmi="hcmi",
-        sump="hp", sumn="hn", voutp="hop", voutn="hon")))
-    lines.append(wires("xwireh", pins["stage_wires"], dict(
-        sump="hp", sumn="hn", voutp="hop", voutn="hon", vcmi="hcmi", vbn="vcm", cmfb="vcm"), switched))
-    lines.append(held("xcaph", pins["bridges"]))
+    lines += capdac_copy("xcaph", "xwireh", pins, switched, ("hrp", "hrn"), "hcmi", ("hp", "hn"), ("hop", "hon"),
+                         "vcm", "vcm")
 
     lines.append("""
 .control
@@ -269,11 +271,8 @@ def amplify_loop(pins, inputs, sums, references, select):
     calibration.
     """
     switched = controls(("ph2", select))
-    dac = instance("xcapdac", "capdac", pins["capdac"], dict(
-        switched, vdd="vdd", vss="0", vinp="vcm", vinn="vcm", vrefp=references[0], vrefn=references[1], vcm="vcm",
-        vcmi="vcmi", sump=sums[0], sumn=sums[1], voutp="outp", voutn="outn"))
-    wiring = wires("xwires", pins["stage_wires"], dict(
-        sump=sums[0], sumn=sums[1], voutp="outp", voutn="outn", vcmi="vcmi", vbn="vbn", cmfb="cmfb"), switched)
+    dac, wiring, bridges = capdac_copy("xcapdac", "xwires", pins, switched, references, "vcmi", sums,
+                                       ("outp", "outn"), "vbn", "cmfb")
     return f"""xcore   vdd 0 iref en vcm {inputs[0]} {inputs[1]} outn outp vcmi vbn cmfb cmfb off on core
 {dac}
 {wiring}
@@ -285,7 +284,7 @@ rdcp    {sums[0]} sumdc 1g
 rdcn    {sums[1]} sumdc 1g
 rfbp    outp {sums[0]} 1g
 rfbn    outn {sums[1]} 1g
-{held("xcapdac", pins["bridges"])}"""
+{bridges}"""
 
 
 def loop_deck(pins):

@@ -116,18 +116,21 @@ def merge(text):
     out = []
     groups = {}
     read = dropped = 0
+
+    def collect(device):
+        key = device.key()
+        if key not in groups:
+            groups[key] = []
+            out.append(groups[key])
+        groups[key].append(device)
+
     for line in lines:
         words = line.split()
         if words and words[0][0] in "Xx" and len(words) > 3 and words[3] in MIM_MODELS:
             plate = Plate(line)
             if plate.top == plate.bottom:
                 continue
-            key = plate.key()
-            if key not in groups:
-                groups[key] = [plate]
-                out.append(groups[key])
-            else:
-                groups[key].append(plate)
+            collect(plate)
             continue
         if words and words[0][0] in "Xx" and len(words) > 5 and words[5] in MOS_MODELS:
             finger = Finger(line)
@@ -139,12 +142,7 @@ def merge(text):
             if finger.defaulted():
                 out.append([finger])
                 continue
-            key = finger.key()
-            if key not in groups:
-                groups[key] = [finger]
-                out.append(groups[key])
-            else:
-                groups[key].append(finger)
+            collect(finger)
             continue
         if words and words[0].lower() == ".ends":
             groups = {}
