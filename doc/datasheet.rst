@@ -71,6 +71,10 @@ to vdd.
      - in
      - from the calibration logic
 
+The next stage must end its sample before ph2, the stage's amplify phase,
+starts to fall just after clk rises, because the opening feedback switches
+move the outputs.
+
 The calibration logic's ports are listed in the table below. Every register
 acts on the falling edge of clk, at the end of the sample phase. The input
 timing is the budget that the routed logic was timed against, so the slack
@@ -376,6 +380,19 @@ transient.
      - met
 
 .. end tables.py performance
+
+The amplify loop's margin (pm_amplify) is taken on the extracted core in the
+stability bench's own amplify network, with the outputs balanced. The whole
+stage, with the drawn capdac and the next stage behind its switches, has
+less margin at ss_cold with balanced outputs, and no bench of the sign-off
+measures it. The output common mode row (output_cm) is the settled common
+mode, from a DC sweep of the core. At the end of the amplify phase after a
+full-scale residue the common mode is further from vcm while the CMFB loop
+recovers (18.9 mV below vcm 42 ns into ph2 after a +0.39 V residue at tt,
+where the settling row is met, from the settling deck of commit 84992af at
+tt, run on its own with the outputs written out). The bootstrap row's figure
+is the schematic switch's, from the block bench, and section 11 gives the
+drawn capdac's.
 
 6 Gain after calibration
 ========================
@@ -823,10 +840,16 @@ clock at 10 MHz and every register on the falling edge.
 The items below are open, and each is listed in ``signoff/pending``.
 
 * The bootstrap switch's project row asks that no device sees more than vdd
-  between two terminals. Driven by the stage's own clock gates, some 20 to
-  30 mV remain above vdd for tens of ps at every corner, on nodes that rest
+  between two terminals. Its figure is the schematic switch's, from the
+  block bench. Driven by the stage's own clock gates, some 20 to 30 mV
+  remain above vdd there for tens of ps at every corner, on nodes that rest
   at a rail and are kicked past it by clock edges, after three recorded
-  attempts made with ideal clocks.
+  attempts made with ideal clocks. On the drawn capdac the row is missed by
+  several times more. At each turn-off of the Cf input switches, phd (the
+  gate of xmcu) is pulled below vss for about a nanosecond and the track
+  phase below vss too, so xmcu sees 124 mV and xmcd 99 mV above vdd at tt
+  (the settling deck of commit 84992af at tt, run on its own with those
+  nodes written out).
 * Two planted slips of the NMOS boost tail are not caught: the tail at a
   quarter of its width and the tail typed 10 um long. Since the noise
   repair the OTA keeps enough gain under either that the model's row holds.

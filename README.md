@@ -63,6 +63,8 @@ The table below gives the worst figure of each row over the five corners (tt, ss
 
 <!-- end tables.py performance -->
 
+The amplify loop's margin (pm_amplify) is taken on the extracted core in the stability bench's own amplify network, with the outputs balanced. The whole stage, with the drawn capdac and the next stage behind its switches, has less margin at ss_cold with balanced outputs, and no bench of the sign-off measures it. The output common mode row (output_cm) is the settled common mode, from a DC sweep of the core. At the end of the amplify phase after a full-scale residue the common mode is further from vcm while the CMFB loop recovers (18.9 mV below vcm 42 ns into ph2 after a +0.39 V residue at tt, where the settling row is met). The bootstrap row's figure is the schematic switch's, from the block bench. On the drawn capdac the row is missed by several times more. At each turn-off of the Cf input switches, phd (the gate of xmcu) is pulled below vss for about a nanosecond and the track phase below vss too, so xmcu sees 124 mV and xmcd 99 mV above vdd at tt. The figures at tt in this paragraph come from the settling deck of commit 84992af at tt, run on its own with those nodes written out.
+
 The calibration is given at each corner in the table below, from the same run. The model gap is the difference of the transistors' and the noiseless model's gain errors, both fitted from the same eight known levels.
 
 <!-- begin tables.py calibration -->
@@ -107,7 +109,7 @@ The tests and the sign-off, as CI runs them:
 
     make check
 
-`make check` builds the d_cosim library from `rtl/` and the two drawn blocks from `layout/`, runs the tests in `tests/`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The configuration `signoff/reufold.toml` holds the stage's rows, with the core and capdac extracted from their layouts. `make extracted` writes Magic's extraction of each drawn block with `signoff extract` and merges its parallel devices with `reufold/parallel.py`, and the stage's configuration names those netlists as its own extractions. Fingers of one size with the same gate, bulk and channel nets become one device with m fingers, whose junction areas and perimeters are the fingers' sums on each net divided by m. A finger whose four terminals lie on one net is dropped, and a finger that Magic gave no source area keeps its own line, because the kit's subcircuit then takes default junction sizes. The kit scales each device's mismatch by the square root of its whole area, so a merged device draws the mismatch of its fingers' sum. MIM units that join the same two nets become one plate of their summed area and perimeter, which the kit's model reads exactly as it reads the units, with the mismatch of their whole area, and a unit with both plates on one net (a dummy) is dropped. The merge takes the core from 455 transistors to 111 and capdac from 316 to 212 and from 610 MIM units to 30 plates, and the stage's transients to less than half their time. The settling deck of the clean-clone run of commit 8151fd1 at tt, run again by hand with the merged core in place of Magic's netlist, took 27 s instead of 68 s, and moved the settling error by 0.1 uV, the residue at the latch by 0.4 uV and the calibration residues by 0.005 uV. The configurations `signoff/core.toml` and `signoff/capdac.toml` hold each drawn block alone: DRC and LVS, the extraction as Magic writes it, the block's own rows at every corner (the OTA's DC gain and the core's area, pair balance and supply drop; capdac's trim step and worst step), and a planted layout fault each.
+`make check` builds the d_cosim library from `rtl/` and the two drawn blocks from `layout/`, runs the tests in `tests/`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The configuration `signoff/reufold.toml` holds the stage's rows, with the core and capdac extracted from their layouts. `make extracted` writes Magic's extraction of each drawn block with `signoff extract` and merges its parallel devices with `reufold/parallel.py`, and the stage's configuration names those netlists as its own extractions. Fingers of one size with the same gate, bulk and channel nets become one device with m fingers, whose junction areas and perimeters are the fingers' sums on each net divided by m. A finger whose four terminals lie on one net is dropped, and a finger that Magic gave no source area keeps its own line, because the kit's subcircuit then takes default junction sizes. The kit scales each device's mismatch by the square root of its whole area, so a merged device draws the mismatch of its fingers' sum. MIM units that join the same two nets become one plate of their summed area and perimeter, which the kit's model reads exactly as it reads the units, with the mismatch of their whole area, and a unit with both plates on one net (a dummy) is dropped. The merge takes the core from 455 transistors to 111 and capdac from 316 to 212 and from 610 MIM units to 30 plates, and the stage's transients to less than half their time. The settling deck of the clean-clone run of commit 8151fd1 at tt, run again on its own with the merged core in place of Magic's netlist, took 27 s instead of 68 s, and moved the settling error by 0.1 uV, the residue at the latch by 0.4 uV and the calibration residues by 0.005 uV. The configurations `signoff/core.toml` and `signoff/capdac.toml` hold each drawn block alone: DRC and LVS, the extraction as Magic writes it, the block's own rows at every corner (the OTA's DC gain and the core's area, pair balance and supply drop; capdac's trim step and worst step), and a planted layout fault each.
 
 The calibration logic through the OpenROAD flow, with its slack and routing figures:
 
@@ -177,7 +179,7 @@ which runs `python3 -m reufold.logic`. It compiles each testbench with `iverilog
 
 The sign-off run of section 2 gave the same two figures.
 
-The planted fault `tests/faults/logic_rounding_dropped.patch` leaves the + 1 out of the final rounding, so the code is (c0 + c1) >> 1. Applied by hand to a clone of commit f928c6c, `python3 -m reufold.logic` printed `failures = 44` there, from every case whose two passes end at codes of odd sum. The sign-off run of section 2 caught it.
+The planted fault `tests/faults/logic_rounding_dropped.patch` leaves the + 1 out of the final rounding, so the code is (c0 + c1) >> 1. Applied outside the sign-off to a clone of commit f928c6c, `python3 -m reufold.logic` printed `failures = 44` there, from every case whose two passes end at codes of odd sum. The sign-off run of section 2 caught it.
 
 ## 6 Calibration logic flow
 
