@@ -859,8 +859,11 @@ The items below are open, and each is listed in ``signoff/pending``.
   after two recorded attempts. The blocks' own boxes add up to 26,747 um2
   before any wiring, and the CMFB's rows and the bias row with its
   decoupling capacitors set the width.
-* The sign-off took 36.4 minutes on 8 cores, over its 30-minute aim,
-  and 198 CPU-minutes, within the 200 that a 2-core machine needs.
+* The sign-off took 36.4 minutes on 8 cores, over its 30-minute aim, and 198
+  CPU-minutes, within the 200 that a 2-core machine needs. On a machine
+  whose threads ran about 2.3 times slower the sign-off of commit fd30725,
+  which differs only in its documents, took 93.2 minutes and 487
+  CPU-minutes.
 * The comparators and the clocks are not drawn yet, and the assembled
   stage has no configuration of its own, so the wiring between the leaf
   blocks is the floorplan's estimate. The sleep mode and the quick
