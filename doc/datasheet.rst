@@ -849,7 +849,9 @@ The items below are open, and each is listed in ``signoff/pending``.
   gate of xmcu) is pulled below vss for about a nanosecond and the track
   phase below vss too, so xmcu sees 124 mV and xmcd 99 mV above vdd at tt
   (the settling deck of commit 84992af at tt, run on its own with those
-  nodes written out).
+  nodes written out). Half of phd's dip comes through its wire's coupling to
+  the gate and bottom plate of the Cs switch beside it, and the rest from
+  the undershoot of track.
 * Two planted slips of the NMOS boost tail are not caught: the tail at a
   quarter of its width and the tail typed 10 um long. Since the noise
   repair the OTA keeps enough gain under either that the model's row holds.
@@ -861,8 +863,9 @@ The items below are open, and each is listed in ``signoff/pending``.
   decoupling capacitors set the width.
 * The sign-off took 36.4 minutes on 8 cores, over its 30-minute aim, and 198
   CPU-minutes, within the 200 that a 2-core machine needs. On a machine
-  whose threads ran about 2.3 times slower the sign-off of commit fd30725,
-  which differs only in its documents, took 93.2 minutes and 487
+  whose threads ran about 2.3 times slower (every bench 1.9 to 2.7 times as
+  long) the sign-off of commit fd30725, whose layouts, merged netlists and
+  generated decks are those of 74f9a31, took 93.2 minutes and 487
   CPU-minutes.
 * The comparators and the clocks are not drawn yet, and the assembled
   stage has no configuration of its own, so the wiring between the leaf

@@ -247,7 +247,7 @@ The table below gives the time of each bench's runs in the clean-clone run of `.
 | capdac's trim step (signoff/capdac.toml) | 5 | 41 | 250 |
 | the core's OTA and floorplan (signoff/core.toml) | 10 | 14 | 72 |
 
-The stage's rows took 1,106 s of wall time and its planted faults 905 s, most of them in the model bench, which each of the three faults of the model's row runs at every corner. The whole run took 36.4 minutes on 8 cores and 198 CPU-minutes (the user and system time of the whole script), within the 200 CPU-minutes that a 2-core machine needs to finish within CI's 120 minutes and over the 30-minute aim, as listed in `signoff/pending`. The drawn blocks' extractions are simulated with their parallel devices merged (section 3), the calibration, ramp and settling decks run on KLU, and the model's capacitance deck carries the core in one AC run only. Design review finding R6 capped the calibration and ramp decks at 3 CPU-minutes each at tt and every other deck at 1; with the core and capdac drawn, the calibration, ramp and model benches are over those caps. On a machine whose threads ran about 2.3 times slower (the settling deck at tt 84 s against 48 s), the clean-clone run of commit fd30725, which differs only in its documents and gave the same figures, took 93.2 minutes on 8 cores and 487 CPU-minutes, so the CPU budget holds only on a machine as fast as that of the 74f9a31 run.
+The stage's rows took 1,106 s of wall time and its planted faults 905 s, most of them in the model bench, which each of the three faults of the model's row runs at every corner. The whole run took 36.4 minutes on 8 cores and 198 CPU-minutes (the user and system time of the whole script), within the 200 CPU-minutes that a 2-core machine needs to finish within CI's 120 minutes and over the 30-minute aim, as listed in `signoff/pending`. The drawn blocks' extractions are simulated with their parallel devices merged (section 3), the calibration, ramp and settling decks run on KLU, and the model's capacitance deck carries the core in one AC run only. Design review finding R6 capped the calibration and ramp decks at 3 CPU-minutes each at tt and every other deck at 1; with the core and capdac drawn, the calibration, ramp and model benches are over those caps. On a machine whose threads ran about 2.3 times slower (the logic flow, which no commit since 74f9a31 touched, took 293 s against 121 s, and every bench 1.9 to 2.7 times as long), the clean-clone run of commit fd30725, whose layouts, merged netlists and generated decks are those of 74f9a31 and which gave the same figures, took 93.2 minutes on 8 cores and 487 CPU-minutes, so the CPU budget holds only on a machine as fast as that of the 74f9a31 run.
 
 ## 9 Files
 
